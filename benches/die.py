@@ -1,0 +1,110 @@
+"""One simulated die for the command benches: the corner's models, the macro and its trim pins."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from vigil import measure, trim  # noqa: E402
+
+# Settled point below the window, and the 1 V/s ramp through it
+WINDOW = dict(vlow=1.55, vhigh=2.45, rate=1.0, hold=5e-3, powerup=1e3)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Die:
+    """A die is one corner and one mismatch sample. Every deck it runs has the same devices, so a
+    27 C trim run and the measurement that follows are the same die."""
+
+    def __init__(self, header=None, netlist=None, folder=None, temp=None, vdd=None):
+        try:
+            self.header = header if header is not None else Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = Path(netlist or os.environ["SIGNOFF_NETLIST"]).resolve()
+            self.folder = Path(folder or os.environ["SIGNOFF_DIR"])
+            self.temp = float(temp if temp is not None else os.environ["SIGNOFF_TEMP"])
+            self.vdd = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+        self.cpu = 0.0
+        self.count = 0
+
+    def deck(self, stimulus, analysis, saves, temp, code):
+        header = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", self.header)
+        bits = " ".join(f"code{bit}={(code >> bit) & 1}" for bit in range(5))
+        return f"""* VIGIL die
+{header}
+.include "{self.netlist}"
+.include "{ROOT / 'ip' / 'vigil.spice'}"
+.param {bits}
+xdut vbat 0 trim0 trim1 trim2 trim3 trim4 rst vigil
+etrim0 trim0 0 vbat 0 {{code0}}
+etrim1 trim1 0 vbat 0 {{code1}}
+etrim2 trim2 0 vbat 0 {{code2}}
+etrim3 trim3 0 vbat 0 {{code3}}
+etrim4 trim4 0 vbat 0 {{code4}}
+cload rst 0 1p
+rsource supply vbat 1
+vbat supply 0 {stimulus}
+.option method=gear
+.control
+save {' '.join(saves)}
+{analysis}
+wrdata wave.txt {' '.join(saves)}
+.endc
+.end
+"""
+
+    def run(self, name, stimulus, analysis, saves=("v(vbat)", "v(xdut.rst)", "i(vbat)"), temp=None, code=None):
+        """Simulate and return the saved waveforms with time."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        code = trim.nominal(trim.read_table()) if code is None else code
+        deck = self.deck(stimulus, analysis, list(saves), self.temp if temp is None else temp, code)
+        (folder / "deck.sp").write_text(deck)
+        begin = os.times()
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        end = os.times()
+        self.cpu += (end.children_user - begin.children_user) + (end.children_system - begin.children_system)
+        self.count += 1
+        log = done.stdout + done.stderr
+        (folder / "ngspice.log").write_text(log)
+        bad = [line for line in log.split("\n") if re.search(
+            r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", line)]
+        if done.returncode != 0 or bad or not (folder / "wave.txt").exists():
+            raise SimulationError(f"ngspice failed in {folder}: {bad[:2] or done.returncode}")
+        names = ["vbat", "rst", "ivbat"] if list(saves) == ["v(vbat)", "v(xdut.rst)", "i(vbat)"] else list(saves)
+        return measure.read_wrdata(folder / "wave.txt", names)
+
+    def thresholds(self, name, temp=None, code=None):
+        """Rising and falling trip from a settled point below the window, at 1 V/s up and down."""
+        w = WINDOW
+        t1 = w["vlow"] / w["powerup"]
+        t2 = t1 + w["hold"]
+        t3 = t2 + (w["vhigh"] - w["vlow"]) / w["rate"]
+        t4 = t3 + (w["vhigh"] - w["vlow"]) / w["rate"]
+        stimulus = f"pwl(0 0 {t1:.6g} {w['vlow']} {t2:.6g} {w['vlow']} {t3:.6g} {w['vhigh']} {t4:.6g} {w['vlow']})"
+        wave = self.run(name, stimulus, f"tran 20u {t4:.6g} 0 100u", temp=temp, code=code)
+        rising = measure.trip_rise(wave["time"], wave["vbat"], wave["rst"])
+        falling = measure.trip_fall(wave["time"], wave["vbat"], wave["rst"])
+        return rising, falling
+
+    def trimmed_code(self):
+        """The production trim: one rising trip at 27 C with the nominal code, one code out."""
+        table = trim.read_table()
+        nominal = trim.nominal(table)
+        rising, _ = self.thresholds("trim", temp=27, code=nominal)
+        code = trim.choose(rising, table)
+        print(f"trim_measured_v = {rising:.5f}")
+        print(f"trim_code = {code}")
+        return code
+
+    def report_time(self):
+        print(f"ngspice_runs = {self.count}")
+        print(f"ngspice_cpu_s = {self.cpu:.1f}")

@@ -1,0 +1,43 @@
+"""Assertion delay, tracking on fast and slow ramps, and peak current, after the production trim.
+
+The tracking window ends at this die's own static rising threshold, never at RST's edge, so a
+die that releases early fails.
+"""
+
+from die import Die
+from vigil import measure
+
+die = Die()
+code = die.trimmed_code()
+vdd = die.vdd
+rising, falling = die.thresholds("static", code=code)
+print(f"vrise_static = {rising:.5f}")
+print(f"vfall_static = {falling:.5f}")
+
+# 1 V/us power-up
+ramp = vdd * 1e-6
+wave = die.run("ramp_us", f"pwl(0 0 {ramp:.6g} {vdd} {ramp + 50e-6:.6g} {vdd})",
+               f"tran 2n {ramp + 50e-6:.6g} 0 5n", code=code)
+print(f"track_us = {measure.tracking_error(wave['time'], wave['vbat'], wave['rst'], rising):.3f}")
+
+# 1 V/ms up through the window and back down to 1.0 V
+up = vdd * 1e-3
+down = up + 2e-3 + (vdd - 1.0) * 1e-3
+stop = down + 2e-3
+wave = die.run("ramp_ms", f"pwl(0 0 {up:.6g} {vdd} {up + 2e-3:.6g} {vdd} {down:.6g} 1.0 {stop:.6g} 1.0)",
+               f"tran 1u {stop:.6g} 0 2u", code=code)
+print(f"track_ms = {measure.tracking_error(wave['time'], wave['vbat'], wave['rst'], rising):.3f}")
+ipeak = measure.peak_current(wave["time"], wave["ivbat"], 0, stop)
+print(f"ipeak = {ipeak * 1e6:.5f}")
+
+# 1 us step from 100 mV above to 100 mV below the falling threshold, RST released
+high, low = falling + 0.1, falling - 0.1
+settle = up + 2e-3 + (vdd - high) * 1e-3
+step = settle + 3e-3
+stop = step + 300e-6
+stimulus = (f"pwl(0 0 {up:.6g} {vdd} {up + 2e-3:.6g} {vdd} {settle:.6g} {high:.6g} "
+            f"{step:.6g} {high:.6g} {step + 1e-6:.6g} {low:.6g} {stop:.6g} {low:.6g})")
+wave = die.run("step", stimulus, f"tran 1u {stop:.6g} 0 2u", code=code)
+delay = measure.assert_delay(wave["time"], wave["vbat"], wave["rst"], step)
+print(f"t_assert = {delay * 1e6:.3f}")
+die.report_time()

@@ -1,0 +1,1 @@
+"""VIGIL design code: kit access, sizing tables, trim and measurements."""
