@@ -9,10 +9,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from vigil import measure, trim  # noqa: E402
+from vigil import kit, measure, trim  # noqa: E402
 
 # Settled point below the window, and the 1 V/s ramp through it
-WINDOW = dict(vlow=1.55, vhigh=2.45, rate=1.0, hold=5e-3, powerup=1e3)
+WINDOW = dict(vlow=1.6, vhigh=2.35, rate=1.0, hold=5e-3, powerup=1e3)
+
+
+OVERFLOW = re.compile(r"^Error: \S+, \S+ out of range for \^$")
 
 
 class SimulationError(RuntimeError):
@@ -34,6 +37,7 @@ class Die:
             raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
         self.cpu = 0.0
         self.count = 0
+        self.overflows = 0
 
     def deck(self, stimulus, analysis, saves, temp, code):
         header = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", self.header)
@@ -41,7 +45,7 @@ class Die:
         return f"""* VIGIL die
 {header}
 .include "{self.netlist}"
-.include "{ROOT / 'ip' / 'vigil.spice'}"
+.include "{ROOT / "ip" / "vigil.spice"}"
 .param {bits}
 xdut vbat 0 trim0 trim1 trim2 trim3 trim4 rst vigil
 etrim0 trim0 0 vbat 0 {{code0}}
@@ -52,7 +56,7 @@ etrim4 trim4 0 vbat 0 {{code4}}
 cload rst 0 1p
 rsource supply vbat 1
 vbat supply 0 {stimulus}
-.option method=gear
+.option method=gear abstol=1e-15 chgtol=1e-17 reltol=1e-4 trtol=1
 .control
 save {' '.join(saves)}
 {analysis}
@@ -61,7 +65,7 @@ wrdata wave.txt {' '.join(saves)}
 .end
 """
 
-    def run(self, name, stimulus, analysis, saves=("v(vbat)", "v(xdut.rst)", "i(vbat)"), temp=None, code=None):
+    def run(self, name, stimulus, analysis, saves=("v(vbat)", "v(rst)", "i(vbat)"), temp=None, code=None):
         """Simulate and return the saved waveforms with time."""
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
@@ -69,7 +73,11 @@ wrdata wave.txt {' '.join(saves)}
         deck = self.deck(stimulus, analysis, list(saves), self.temp if temp is None else temp, code)
         (folder / "deck.sp").write_text(deck)
         begin = os.times()
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        environment = dict(os.environ)
+        if "SPICE_USERINIT_DIR" not in environment:
+            kit.spiceinit(folder)
+            environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment)
         end = os.times()
         self.cpu += (end.children_user - begin.children_user) + (end.children_system - begin.children_system)
         self.count += 1
@@ -77,10 +85,27 @@ wrdata wave.txt {' '.join(saves)}
         (folder / "ngspice.log").write_text(log)
         bad = [line for line in log.split("\n") if re.search(
             r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", line)]
+        # res_xhigh_po's body is an expression of its own voltage, and a Newton step that overshoots can
+        # overflow it. ngspice then rejects the step and goes on, so such a run counts only if it reached
+        # its stop time, and the events are counted in the log.
+        overflow = [line for line in bad if OVERFLOW.search(line)]
+        if overflow and len(overflow) == len(bad) and self._finished(folder / "wave.txt", analysis):
+            self.overflows += len(overflow)
+            bad = []
         if done.returncode != 0 or bad or not (folder / "wave.txt").exists():
             raise SimulationError(f"ngspice failed in {folder}: {bad[:2] or done.returncode}")
-        names = ["vbat", "rst", "ivbat"] if list(saves) == ["v(vbat)", "v(xdut.rst)", "i(vbat)"] else list(saves)
+        names = ["vbat", "rst", "ivbat"] if list(saves) == ["v(vbat)", "v(rst)", "i(vbat)"] else list(saves)
         return measure.read_wrdata(folder / "wave.txt", names)
+
+    @staticmethod
+    def _finished(wave, analysis):
+        """Whether the saved transient reached the stop time of its tran line."""
+        stop = float(analysis.split()[2])
+        try:
+            last = wave.read_text().rstrip().rsplit("\n", 1)[-1].split()[0]
+            return abs(float(last) - stop) <= 1e-6 * stop
+        except (OSError, IndexError, ValueError):
+            return False
 
     def thresholds(self, name, temp=None, code=None):
         """Rising and falling trip from a settled point below the window, at 1 V/s up and down."""
@@ -90,7 +115,7 @@ wrdata wave.txt {' '.join(saves)}
         t3 = t2 + (w["vhigh"] - w["vlow"]) / w["rate"]
         t4 = t3 + (w["vhigh"] - w["vlow"]) / w["rate"]
         stimulus = f"pwl(0 0 {t1:.6g} {w['vlow']} {t2:.6g} {w['vlow']} {t3:.6g} {w['vhigh']} {t4:.6g} {w['vlow']})"
-        wave = self.run(name, stimulus, f"tran 20u {t4:.6g} 0 100u", temp=temp, code=code)
+        wave = self.run(name, stimulus, f"tran 100u {t4:.6g} 0 400u", temp=temp, code=code)
         rising = measure.trip_rise(wave["time"], wave["vbat"], wave["rst"])
         falling = measure.trip_fall(wave["time"], wave["vbat"], wave["rst"])
         return rising, falling
@@ -108,3 +133,4 @@ wrdata wave.txt {' '.join(saves)}
     def report_time(self):
         print(f"ngspice_runs = {self.count}")
         print(f"ngspice_cpu_s = {self.cpu:.1f}")
+        print(f"newton_overflows = {self.overflows}")

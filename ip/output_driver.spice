@@ -1,0 +1,145 @@
+* VIGIL output driver
+
+.subckt output_driver VBAT VSS FILT RST HYS
+
+* first stage, FILT to HYS
+* The pull-up draws through 3.7 MOhm. When VBAT steps up in the good state FILT
+* lags by the filter's time constant (about 1.3 V at 1 V/us), and the resistor
+* keeps this pull-up weaker than the stack below, so HYS stays low. At 0.9 V
+* it still lifts HYS within a few us.
+Xup1 HYS FILT UP VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xrup1 VBAT u1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrup2 u1 u2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrup3 u2 u3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrup4 u3 u4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrup5 u4 UP VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+
+* Three 20 um devices in series limit the crowbar and the fall of HYS, whose
+* charge comes from VBAT through its capacitor, to about 0.1 uA at release.
+Xdown1a HYS FILT PULL1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xdown1b PULL1 FILT PULL2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xdown1c PULL2 FILT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* holds HYS near VBAT on a 1 V/us ramp, where the pull-up cannot
+Xchys HYS VBAT sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* second stage, HYS to DRIVE
+* Two 20 um PMOS in series limit DRIVE's rise to about 0.2 uA at release and
+* still let DRIVE follow a 1 V/us step in the good state within 0.3 V, which
+* keeps the output PMOS off.
+Xup2a DRIVE HYS LIFT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xup2b LIFT HYS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* fast fall of DRIVE at 0.9 V
+Xdown2 DRIVE HYS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* holds DRIVE low against the output PMOS gate on a fast ramp
+Xcdrive DRIVE VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* output pull-up
+* About 0.4 uA at 0.9 V, ss and 0 C, which lifts RST and its 15 pF to half of
+* VBAT within 50 us after a fast drop to 0.9 V. It is off in the good state
+* and its leakage is negligible.
+Xup3 RST DRIVE VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* output pull-down, current-limited
+* The 15 MOhm arm limits the release current, which is mostly the recharge of
+* the coupling capacitor, to VBAT/15 MOhm (under 0.2 uA at 2 V). RST then falls
+* with a time constant of 120 to 160 us.
+Xdown3 SINK DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrsink1 RST s1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrsink2 s1 s2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrsink3 s2 s3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrsink4 s3 s4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrsink5 s4 s5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrsink6 s5 s6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrsink7 s6 s7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrsink8 s7 s8 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrsink9 s8 s9 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrsink10 s9 s10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrsink11 s10 s11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrsink12 s11 s12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrsink13 s12 s13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrsink14 s13 s14 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrsink15 s14 s15 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrsink16 s15 s16 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrsink17 s16 s17 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrsink18 s17 s18 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrsink19 s18 s19 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrsink20 s19 SINK VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+
+* coupling from VBAT, 13 pF nominal in sixteen 20 um plates
+* At cap low this is nine times RST's 1 pF load and its parasitics, so RST
+* follows a 1 V/us ramp while the PMOS is still in weak inversion.
+Xccouple1 RST VBAT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xccouple2 RST VBAT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xccouple3 RST VBAT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xccouple4 RST VBAT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xccouple5 RST VBAT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xccouple6 RST VBAT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xccouple7 RST VBAT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xccouple8 RST VBAT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xccouple9 RST VBAT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xccouple10 RST VBAT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xccouple11 RST VBAT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xccouple12 RST VBAT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xccouple13 RST VBAT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xccouple14 RST VBAT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xccouple15 RST VBAT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+Xccouple16 RST VBAT sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* keeper enable
+* KEEP, the keeper's gate, sets only once RST has fallen below about 50 mV.
+* A native at Vgs = 0 sets a leakage-sized reference, and six mirror copies
+* pull KEEP up against the native RST sense, which therefore trips at nUT ln 6.
+* KEEP then climbs at pA to nA, so the keeper comes on gradually and the charge
+* left on RST drains slowly. Once KEEP_N falls the reference is switched off
+* and the hold PMOS latches KEEP to FEED. KEEP's capacitance to VSS is the
+* gates of the keeper and the inverter.
+Xreference REFERENCE VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xenable BIAS KEEP_N REFERENCE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xdiode BIAS BIAS FEED FEED sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmirror1 KEEP BIAS FEED FEED sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmirror2 KEEP BIAS FEED FEED sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmirror3 KEEP BIAS FEED FEED sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmirror4 KEEP BIAS FEED FEED sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmirror5 KEEP BIAS FEED FEED sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xmirror6 KEEP BIAS FEED FEED sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xsense KEEP RST VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* 20 um, so that the latch closes over about a microsecond
+Xhold KEEP KEEP_N FEED FEED sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* clears KEEP as soon as HYS rises
+Xclear KEEP HYS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* KEEP crosses this inverter slowly, so its PMOS is three 20 um devices in
+* series and draws on FEED's capacitor rather than on VBAT.
+Xinvertp1 KEEP_N KEEP STEP1 FEED sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xinvertp2 STEP1 KEEP STEP2 FEED sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xinvertp3 STEP2 KEEP FEED FEED sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xinvertn KEEP_N KEEP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xckeepn KEEP_N FEED sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xcbias BIAS VBAT sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* latch supply
+* FEED follows VBAT through 5 MOhm with 0.4 pF to VSS. When VBAT collapses,
+* KEEP stays up for a few us and the keeper holds RST at VSS instead of letting
+* the coupling capacitor drag it below ground and keep that charge. The
+* latch's PMOS wells sit on FEED for the same reason. FEED gets no capacitor
+* to VBAT, because that would defeat the hold.
+Xrfeed1 VBAT h1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrfeed2 h1 h2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrfeed3 h2 h3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrfeed4 h3 h4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrfeed5 h4 h5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrfeed6 h5 h6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrfeed7 h6 FEED VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xcfeed FEED VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* keeper
+* Sinks the 11 uA that the coupling capacitor injects when VBAT rises at
+* 1 V/us from 1.9 V, with RST under 15 mV at ss and 0 C.
+Xkeep RST KEEP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.ends output_driver
