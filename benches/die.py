@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from vigil import kit, measure, trim  # noqa: E402
 
 # Settled point below the window, and the 1 V/s ramp through it
-WINDOW = dict(vlow=1.6, vhigh=2.35, rate=1.0, hold=5e-3, powerup=1e3)
+WINDOW = dict(vlow=1.5, vhigh=2.35, rate=1.0, hold=5e-3, powerup=1e3)
 
 
 OVERFLOW = re.compile(r"^Error: \S+, \S+ out of range for \^$")

@@ -38,6 +38,11 @@ stop = step + 300e-6
 stimulus = (f"pwl(0 0 {up:.6g} {vdd} {up + 2e-3:.6g} {vdd} {settle:.6g} {high:.6g} "
             f"{step:.6g} {high:.6g} {step + 1e-6:.6g} {low:.6g} {stop:.6g} {low:.6g})")
 wave = die.run("step", stimulus, f"tran 1u {stop:.6g} 0 2u", code=code)
-delay = measure.assert_delay(wave["time"], wave["vbat"], wave["rst"], step)
+try:
+    delay = measure.assert_delay(wave["time"], wave["vbat"], wave["rst"], step)
+except measure.MeasureError:
+    # Printed as the window's length, a lower bound, so that the row fails with a figure.
+    delay = stop - step
+    print(f"note: RST did not assert within {delay * 1e6:.0f} us of the step; t_assert is a lower bound")
 print(f"t_assert = {delay * 1e6:.3f}")
 die.report_time()

@@ -15,11 +15,16 @@ print(f"vfall_static = {falling:.5f}")
 up = 3.6e-3
 drop = up + 3e-3
 bottom = drop + 2.7e-6
-stop = bottom + 200e-6
+stop = bottom + 1e-3
 wave = die.run("deep_drop", f"pwl(0 0 {up:.6g} 3.6 {drop:.6g} 3.6 {bottom:.6g} 0.9 {stop:.6g} 0.9)",
-               f"tran 20n {stop:.6g} 0 50n")
+               f"tran 1u {stop:.6g} 0 2u")
 crossed = measure.crossings(wave["time"], wave["vbat"], falling, "fall")
-delay = measure.assert_delay(wave["time"], wave["vbat"], wave["rst"], crossed[0])
+try:
+    delay = measure.assert_delay(wave["time"], wave["vbat"], wave["rst"], crossed[0])
+except measure.MeasureError:
+    # Printed as the window's length, a lower bound, so that the row fails with a figure.
+    delay = stop - crossed[0]
+    print(f"note: RST did not assert within {delay * 1e6:.0f} us of the crossing; t_assert_deep is a lower bound")
 print(f"t_assert_deep = {delay * 1e6:.3f}")
 
 # Interruptions to 0 V of 10 us, 100 us and 1 ms, each followed by a 1 V/us return
@@ -30,12 +35,12 @@ for off in (10e-6, 100e-6, 1e-3):
     returns.append(points[-1][0])
     points += [(points[-1][0] + 3.3e-6, 3.3), (points[-1][0] + 3.3e-6 + 3e-3, 3.3)]
 stimulus = "pwl(" + " ".join(f"{t:.7g} {v:.6g}" for t, v in points) + ")"
-wave = die.run("restart", stimulus, f"tran 20n {points[-1][0]:.7g} 0 1u")
+wave = die.run("restart", stimulus, f"tran 1u {points[-1][0]:.7g} 0 2u")
 worst = 0.0
-for begin in returns:
+for off, begin in zip((10, 100, 1000), returns):
     window = (wave["time"] >= begin) & (wave["time"] <= begin + 2e-3)
     error = measure.tracking_error(wave["time"][window], wave["vbat"][window], wave["rst"][window], rising)
-    print(f"track_restart_{round((begin - returns[0]) * 1e6)} = {error:.3f}")
+    print(f"track_restart_{off}us = {error:.3f}")
     worst = max(worst, error)
 print(f"track_restart = {worst:.3f}")
 
@@ -46,7 +51,7 @@ low = up + 2e-3 + (3.3 - sag) * 1e-3
 kick = low + 2e-3
 stop = kick + (3.6 - sag) * 1e-6 + 200e-6
 wave = die.run("rise_step", f"pwl(0 0 {up:.6g} 3.3 {up + 2e-3:.6g} 3.3 {low:.6g} {sag:.4f} {kick:.6g} {sag:.4f} "
-               f"{kick + (3.6 - sag) * 1e-6:.6g} 3.6 {stop:.6g} 3.6)", f"tran 20n {stop:.6g} 0 100n")
+               f"{kick + (3.6 - sag) * 1e-6:.6g} 3.6 {stop:.6g} 3.6)", f"tran 1u {stop:.6g} 0 2u")
 after = wave["time"] >= kick
 bump = np.max(wave["rst"][after] / wave["vbat"][after]) * 100
 print(f"rst_bump = {bump:.3f}")

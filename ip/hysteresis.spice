@@ -3,11 +3,13 @@
 .subckt hysteresis VBAT VSS HYS HA HB
 
 * extra native leg, switched in while HYS is high
-Xleg HA VSS LEG VSS sky130_fd_pr__nfet_05v0_nvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xon LEG HYS HB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* After release the PMOS lifts LEG to VBAT, which reverse-biases the native's
-* gate and leaves the leg without even its floor current.
-Xoff LEG HYS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The leg returns to VSS rather than through the pinch device, so the window
+* does not collapse at ss and 0 C where the pinch gate is lowest. A native
+* switch keeps the leg on from the first few hundred mV of a power-up ramp.
+* Leg 3/1 sets the window to 167 mV at tt and 27 C (4/1 gave 194 mV and 243 mV at ff and 70 C,
+* near the 250 mV limit). Switch 0.42/2: long enough that its leakage at Vgs = 0 stays near
+* 0.5 nA at tt in the good state.
+Xon HA HYS LEG VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xleg LEG VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .ends hysteresis

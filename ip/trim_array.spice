@@ -4,9 +4,11 @@
 * VSS) with a 5 V NMOS switch to TB whose gate is the trim pin. Two subthreshold
 * drops in every finger double the trip shift per e-fold of strength. The switch
 * sits on the TB side, so an off switch sees Vgs <= 0 in reset, when TB is low.
+* Cell sizes match the detector's base cells, so that every finger is one unit u of the
+* base b = 7u. The 0.42/0.5 switch is the smallest device that passes the cell's nA.
 .subckt trim_unit VBAT VSS TA TB EN
-Xdiode middle middle TA TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpull drain VSS middle TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.65 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xdiode middle middle TA TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.57 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpull drain VSS middle TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.57 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xswitch drain EN TB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends trim_unit
 
