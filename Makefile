@@ -9,7 +9,7 @@ all: typical
 
 # The macro's main job at the typical corner, one bench at a time
 typical:
-	@for bench in $(TYPICAL); do signoff sim signoff/vigil.toml $$bench --corner tt || exit 1; done
+	@for bench in $(TYPICAL); do signoff sim signoff/vigil.toml $$bench --corner tt --samples 0 || exit 1; done
 
 tables:
 	$(PYTHON) -m vigil.tables

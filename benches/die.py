@@ -38,6 +38,7 @@ class Die:
         self.cpu = 0.0
         self.count = 0
         self.overflows = 0
+        self.retries = 0
 
     def deck(self, stimulus, analysis, saves, temp, code):
         header = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", self.header)
@@ -66,7 +67,23 @@ wrdata wave.txt {' '.join(saves)}
 """
 
     def run(self, name, stimulus, analysis, saves=("v(vbat)", "v(rst)", "i(vbat)"), temp=None, code=None):
-        """Simulate and return the saved waveforms with time."""
+        """Simulate and return the saved waveforms with time.
+
+        A run that stops on 'Timestep too small' is run once more with half the step limit. ngspice
+        gives up there on a Newton failure at one time point, which a smaller step usually avoids.
+        """
+        try:
+            return self._run(name, stimulus, analysis, saves, temp, code)
+        except SimulationError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            words = analysis.split()
+            words[4] = f"{float(words[4][:-1]) / 2:g}{words[4][-1]}"
+            print(f"note: {name}: ngspice stopped on a too small timestep; run again with a step limit of {words[4]}")
+            self.retries += 1
+            return self._run(name + "_retry", stimulus, " ".join(words), saves, temp, code)
+
+    def _run(self, name, stimulus, analysis, saves, temp, code):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         code = trim.nominal(trim.read_table()) if code is None else code
@@ -117,7 +134,13 @@ wrdata wave.txt {' '.join(saves)}
         stimulus = f"pwl(0 0 {t1:.6g} {w['vlow']} {t2:.6g} {w['vlow']} {t3:.6g} {w['vhigh']} {t4:.6g} {w['vlow']})"
         wave = self.run(name, stimulus, f"tran 100u {t4:.6g} 0 400u", temp=temp, code=code)
         rising = measure.trip_rise(wave["time"], wave["vbat"], wave["rst"])
-        falling = measure.trip_fall(wave["time"], wave["vbat"], wave["rst"])
+        try:
+            falling = measure.trip_fall(wave["time"], wave["vbat"], wave["rst"])
+        except measure.MeasureError as error:
+            # The rising trip stands on its own, so a missing assertion is reported, not fatal here.
+            # Benches that need the falling trip fail on None.
+            print(f"note: {name}: {error}")
+            falling = None
         return rising, falling
 
     def trimmed_code(self):
@@ -134,3 +157,4 @@ wrdata wave.txt {' '.join(saves)}
         print(f"ngspice_runs = {self.count}")
         print(f"ngspice_cpu_s = {self.cpu:.1f}")
         print(f"newton_overflows = {self.overflows}")
+        print(f"solver_retries = {self.retries}")

@@ -12,6 +12,8 @@ code = die.trimmed_code()
 vdd = die.vdd
 rising, falling = die.thresholds("static", code=code)
 print(f"vrise_static = {rising:.5f}")
+if falling is None:
+    raise SystemExit("RST did not assert on the 1 V/s falling ramp, so the falling threshold is unknown")
 print(f"vfall_static = {falling:.5f}")
 
 # 1 V/us power-up

@@ -1,7 +1,7 @@
-* VIGIL supply current after power-up
+* VIGIL supply current after power-up, nominal trim code 9
 .include ../ip/vigil.spice
 .param ramp={vdd*1m}
-xdut vbat 0 vbat vbat vbat 0 0 rst vigil
+xdut vbat 0 vbat 0 0 vbat 0 rst vigil
 cload rst 0 1p
 vbat vbat 0 pwl(0 0 {ramp} {vdd})
 .option method=gear

@@ -1,7 +1,7 @@
 * VIGIL settled supply current from just above the rising threshold to vdd
 .include ../ip/vigil.spice
 .param step={(vdd-2.1)/5} hold=5m rise=2.1m
-xdut vbat 0 vbat vbat vbat 0 0 rst vigil
+xdut vbat 0 vbat 0 0 vbat 0 rst vigil
 cload rst 0 1p
 vbat vbat 0 pwl(0 0 {rise} 2.1 {rise+hold} 2.1
 + {rise+hold+1u} {2.1+step} {rise+2*hold} {2.1+step}

@@ -9,6 +9,8 @@ from vigil import measure
 die = Die()
 rising, falling = die.thresholds("static")
 print(f"vrise_static = {rising:.5f}")
+if falling is None:
+    raise SystemExit("RST did not assert on the 1 V/s falling ramp, so the falling threshold is unknown")
 print(f"vfall_static = {falling:.5f}")
 
 # Deep drop from 3.6 V to 0.9 V at 1 V/us, RST released

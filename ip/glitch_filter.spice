@@ -3,10 +3,11 @@
 .subckt glitch_filter TRIP FILT VSS
 
 * 14 MOhm arm, nineteen 100 um segments in a serpentine
-* With the capacitor below and the output driver's input gates (about 0.1 pF
-* more) the time constant is 3.4 to 3.6 us at res and cap high. That stays
-* inside 3 to 4 us over 0 to 70 C whether or not the poly's tc1 applies
-* (ngspice drops it for this model, the kit gives about -2.5e-3/K).
+* With the capacitor below and the output driver's input gates and FILT clamp
+* (about 0.12 pF more) the time constant is 3.3 to 3.4 us at res and cap
+* high. That stays inside 3 to 4 us over 0 to 70 C whether or not the poly's
+* tc1 applies (ngspice drops it for this model, the kit gives about
+* -2.5e-3/K).
 Xr1 TRIP f1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 Xr2 f1 f2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 Xr3 f2 f3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
@@ -29,6 +30,6 @@ Xr19 f18 FILT VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 
 * Kept small because its charge at release comes from VBAT. The driver's gates
 * make up the rest of the filter capacitance.
-Xc FILT VSS sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
+Xc FILT VSS sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9
 
 .ends glitch_filter

@@ -5,9 +5,10 @@
 * first stage, FILT to HYS
 * The pull-up draws through 3.7 MOhm. When VBAT steps up in the good state FILT
 * lags by the filter's time constant (about 1.3 V at 1 V/us), and the resistor
-* keeps this pull-up weaker than the stack below, so HYS stays low. At 0.9 V
-* it still lifts HYS within a few us.
-Xup1 HYS FILT UP VBAT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* keeps this pull-up weaker than the stack below, so HYS stays low. It is
+* 16 um wide because at 0.9 V, ss and 0 C it only conducts once FILT is within
+* about 0.1 V of VSS.
+Xup1 HYS FILT UP VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xrup1 VBAT u1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 Xrup2 u1 u2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 Xrup3 u2 u3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
@@ -30,17 +31,34 @@ Xchys HYS VBAT sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Xup2a DRIVE HYS LIFT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xup2b LIFT HYS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* fast fall of DRIVE at 0.9 V
-Xdown2 DRIVE HYS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* DRIVE pull-down through 4 MOhm
+* The output PMOS gate draws its charge from VBAT as DRIVE falls, so the fall
+* is slowed to under 1 V/us at 1.8 V to keep that current near 0.1 uA. HYS
+* clears the keeper well before DRIVE reaches the PMOS threshold.
+Xdown2 DRIVE HYS DSINK VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrdrive1 DSINK d1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrdrive2 d1 d2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrdrive3 d2 d3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrdrive4 d3 d4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrdrive5 d4 d5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrdrive6 d5 d6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+Xrdrive7 d6 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 
 * holds DRIVE low against the output PMOS gate on a fast ramp
 Xcdrive DRIVE VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * output pull-up
-* About 0.4 uA at 0.9 V, ss and 0 C, which lifts RST and its 15 pF to half of
-* VBAT within 50 us after a fast drop to 0.9 V. It is off in the good state
-* and its leakage is negligible.
-Xup3 RST DRIVE VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* With VBAT steady the supply delivers only the load's share of the charging
+* current, about a tenth of it, because the coupling capacitor returns the
+* rest.
+* The large PMOS charges RST through 0.57 MOhm, which caps that share near
+* 0.35 uA at 1.84 V. It is 120 um wide for the fast drop to 0.9 V, where it
+* runs in weak inversion at about 0.5 uA (ss, 0 C).
+Xup3 PULL DRIVE VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+Xrpull PULL RST VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+
+* saturated at VBAT near 1.8 V, adds a nearly constant 2 uA at assertion
+Xfast RST DRIVE VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output pull-down, current-limited
 * The 15 MOhm arm limits the release current, which is mostly the recharge of
@@ -141,5 +159,13 @@ Xcfeed FEED VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * Sinks the 11 uA that the coupling capacitor injects when VBAT rises at
 * 1 V/us from 1.9 V, with RST under 15 mV at ss and 0 C.
 Xkeep RST KEEP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* FILT clamp
+* A fast drop leaves FILT well above VBAT, and the detector's output NMOS has
+* only tens of nA at 0.9 V to remove that charge. This native dumps it into
+* VBAT. It carries no current in the good state (FILT at VBAT), and in reset
+* it leaks at Vgs = 0 into FILT, up to about 35 mV through the filter
+* resistor at ff and 70 C.
+Xclamp FILT FILT VBAT VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends output_driver
