@@ -89,6 +89,7 @@ wrdata wave.txt {' '.join(saves)}
         code = trim.nominal(trim.read_table()) if code is None else code
         deck = self.deck(stimulus, analysis, list(saves), self.temp if temp is None else temp, code)
         (folder / "deck.sp").write_text(deck)
+        (folder / "wave.txt").unlink(missing_ok=True)
         begin = os.times()
         environment = dict(os.environ)
         if "SPICE_USERINIT_DIR" not in environment:

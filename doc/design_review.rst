@@ -78,7 +78,7 @@ Plan review
      - About 200 runs of up to 2 CPU minutes would take 50 minutes on 8 cores.
      - About 150 runs averaging 45 s or less, the longest under 2 minutes.
      - Every command bench prints ``ngspice_cpu_s``, and ``.ci/run`` prints its wall time.
-       A threshold bench run takes 45 to 63 s of CPU for its two ngspice runs, the dynamics bench 127 to 145 s for five.
+       A threshold bench run takes 45 to 63 s of CPU for its two ngspice runs, the dynamics bench 127 to 145 s for five. A whole ``.ci/run`` on a clean clone took 802 s of wall time on 8 cores (its last line prints the figure).
 
 Second reading of the plan
 --------------------------
