@@ -9,32 +9,6 @@
 * 2/4: wide enough that its drop barely moves the trip (a 4 against 3.5 um length moved it 10 mV).
 Xhead VBAT VBAT TA VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* trimmed base, seven unit cells matching the trim array's
-* Seven cells make u/b = 1/7, so the first trim step is s ln(8/7), about 20 mV. Minimum width keeps
-* each cell small next to its switch. L = 0.57 um puts the nominal code at 2.00 V at tt and 27 C
-* (0.555 gave 2.002 V with the wider leg, 0.53 gave 1.957 V).
-Xbdiode0 bmid0 bmid0 TA TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.57 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xbpull0 bdrain0 VSS bmid0 TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.57 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xbswitch0 bdrain0 VBAT TB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xbdiode1 bmid1 bmid1 TA TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.57 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xbpull1 bdrain1 VSS bmid1 TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.57 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xbswitch1 bdrain1 VBAT TB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xbdiode2 bmid2 bmid2 TA TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.57 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xbpull2 bdrain2 VSS bmid2 TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.57 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xbswitch2 bdrain2 VBAT TB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xbdiode3 bmid3 bmid3 TA TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.57 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xbpull3 bdrain3 VSS bmid3 TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.57 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xbswitch3 bdrain3 VBAT TB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xbdiode4 bmid4 bmid4 TA TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.57 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xbpull4 bdrain4 VSS bmid4 TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.57 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xbswitch4 bdrain4 VBAT TB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xbdiode5 bmid5 bmid5 TA TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.57 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xbpull5 bdrain5 VSS bmid5 TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.57 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xbswitch5 bdrain5 VBAT TB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xbdiode6 bmid6 bmid6 TA TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.57 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xbpull6 bdrain6 VSS bmid6 TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.57 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xbswitch6 bdrain6 VBAT TB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
 * Native cascode with its gate at VBAT keeps the trim array's capacitance off DET.
 * 0.42/1: the smallest native, because its source junction is part of DET.
 Xcasc TB VBAT HA VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -4,8 +4,9 @@
 * VSS) with a 5 V NMOS switch to TB whose gate is the trim pin. Two subthreshold
 * drops in every finger double the trip shift per e-fold of strength. The switch
 * sits on the TB side, so an off switch sees Vgs <= 0 in reset, when TB is low.
-* Cell sizes match the detector's base cells, so that every finger is one unit u of the
-* base b = 7u. The 0.42/0.5 switch is the smallest device that passes the cell's nA.
+* Minimum width keeps each cell small next to its switch. L = 0.57 um puts the nominal code at
+* 2.00 V at tt and 27 C (0.555 gave 2.002 V with the wider leg, 0.53 gave 1.957 V). The 0.42/0.5
+* switch is the smallest device that passes the cell's nA.
 .subckt trim_unit VBAT VSS TA TB EN
 Xdiode middle middle TA TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.57 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xpull drain VSS middle TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.57 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -13,6 +14,16 @@ Xswitch drain EN TB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.
 .ends trim_unit
 
 .subckt trim_array VBAT VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TA TB
+
+* base, seven cells that are always on
+* Seven cells make u/b = 1/7, so the first trim step is s ln(8/7), about 20 mV.
+Xbase0 VBAT VSS TA TB VBAT trim_unit
+Xbase1 VBAT VSS TA TB VBAT trim_unit
+Xbase2 VBAT VSS TA TB VBAT trim_unit
+Xbase3 VBAT VSS TA TB VBAT trim_unit
+Xbase4 VBAT VSS TA TB VBAT trim_unit
+Xbase5 VBAT VSS TA TB VBAT trim_unit
+Xbase6 VBAT VSS TA TB VBAT trim_unit
 
 * bit 0
 Xb0u0 VBAT VSS TA TB TRIM0 trim_unit
