@@ -28,7 +28,12 @@ steps-check:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: steps-check
+# Draws the core into build/layout, where the sign-off checks read it
+.PHONY: layout
+layout:
+	$(PYTHON) layout/core.py
+
+signoff: steps-check layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
