@@ -17,9 +17,73 @@ WINDOW = dict(vlow=1.5, vhigh=2.35, rate=1.0, hold=5e-3, powerup=1e3)
 
 OVERFLOW = re.compile(r"^Error: \S+, \S+ out of range for \^$")
 
+# The bench's own vectors, under short names
+PORTS = {"vbat": "v(vbat)", "rst": "v(rst)", "ivbat": "i(vbat)"}
+
 
 class SimulationError(RuntimeError):
     pass
+
+
+def _report(kind, error, trace):
+    """A refused or failed run ends the bench with its reason as the last line."""
+    if issubclass(kind, (SimulationError, measure.MeasureError)):
+        print(f"error: {error}", file=sys.stderr)
+    else:
+        sys.__excepthook__(kind, error, trace)
+
+
+def _subcircuits(*texts):
+    """{name: (ports, [(instance, nets, model)])} of every .subckt in the texts."""
+    found = {}
+    for text in texts:
+        lines = re.sub(r"\n\+", " ", text).split("\n")
+        current = None
+        for line in lines:
+            words = re.split(r"\s[$;]", line)[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = words[1].lower()
+                found[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+            elif keyword == ".ends":
+                current = None
+            elif current and keyword[0] in "xrc":
+                nets = [word.lower() for word in words[1:] if "=" not in word]
+                found[current][1].append((keyword, nets[:-1], nets[-1]))
+    return found
+
+
+def watched_nets(netlist_text):
+    """Vectors that show a false state: the top level's inner nets, every inner net below it on a
+    res_xhigh_po body, and the ends of other resistor chains. res_xhigh_po turns negative above
+    about 900 V per 100 um, so a joint that only such bodies hold can run away in ngspice without
+    an error, and the rest of the circuit then follows it off the rails."""
+    blocks = _subcircuits((ROOT / "ip" / "vigil.spice").read_text(), netlist_text)
+    if "vigil" not in blocks:
+        raise SimulationError("the top level vigil is not in ip/vigil.spice")
+    ports, devices = blocks["vigil"]
+    nets = {net for _, connected, _ in devices for net in connected} - set(ports) - {"0"}
+    vectors = [f"v(xdut.{net})" for net in sorted(nets)]
+
+    # Resistor nets in the blocks below
+    pending = [("xdut", "vigil")]
+    while pending:
+        path, name = pending.pop(0)
+        ports, devices = blocks[name]
+        touched, ends = set(), []
+        for instance, connected, model in devices:
+            if model in blocks and instance.startswith("x"):
+                pending.append((f"{path}.{instance}", model))
+            elif model.endswith("__res_xhigh_po"):
+                touched.update(connected[:2])
+            elif "__res_" in model:
+                ends += connected[:2]
+        touched.update(net for net in ends if ends.count(net) == 1)
+        if name != "vigil":
+            vectors += [f"v({path}.{net})" for net in sorted(touched - set(ports))]
+    return vectors
 
 
 class Die:
@@ -35,6 +99,8 @@ class Die:
             self.vdd = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"])
         except KeyError as missing:
             raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+        sys.excepthook = _report
+        self.watched = watched_nets(self.netlist.read_text())
         self.cpu = 0.0
         self.count = 0
         self.overflows = 0
@@ -66,11 +132,12 @@ wrdata wave.txt {' '.join(saves)}
 .end
 """
 
-    def run(self, name, stimulus, analysis, saves=("v(vbat)", "v(rst)", "i(vbat)"), temp=None, code=None):
-        """Simulate and return the saved waveforms with time.
+    def run(self, name, stimulus, analysis, saves=(), temp=None, code=None):
+        """Simulate and return time, vbat, rst, ivbat and the watched and saved vectors by name.
 
         A run that stops on 'Timestep too small' is run once more with half the step limit. ngspice
         gives up there on a Newton failure at one time point, which a smaller step usually avoids.
+        A waveform with a node off the rails or the supply taking current back is refused.
         """
         try:
             return self._run(name, stimulus, analysis, saves, temp, code)
@@ -87,7 +154,9 @@ wrdata wave.txt {' '.join(saves)}
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         code = trim.nominal(trim.read_table()) if code is None else code
-        deck = self.deck(stimulus, analysis, list(saves), self.temp if temp is None else temp, code)
+        vectors = list(PORTS.values()) + [vector for vector in dict.fromkeys([*self.watched, *saves])
+                                          if vector not in PORTS.values()]
+        deck = self.deck(stimulus, analysis, vectors, self.temp if temp is None else temp, code)
         (folder / "deck.sp").write_text(deck)
         (folder / "wave.txt").unlink(missing_ok=True)
         begin = os.times()
@@ -112,8 +181,13 @@ wrdata wave.txt {' '.join(saves)}
             bad = []
         if done.returncode != 0 or bad or not (folder / "wave.txt").exists():
             raise SimulationError(f"ngspice failed in {folder}: {bad[:2] or done.returncode}")
-        names = ["vbat", "rst", "ivbat"] if list(saves) == ["v(vbat)", "v(rst)", "i(vbat)"] else list(saves)
-        return measure.read_wrdata(folder / "wave.txt", names)
+        wave = measure.read_wrdata(folder / "wave.txt", list(PORTS) + vectors[len(PORTS):])
+        nodes = {vector: wave[vector] for vector in vectors[len(PORTS):] if vector.startswith("v(")}
+        try:
+            measure.physical(wave["time"], wave["vbat"], wave["ivbat"], {"rst": wave["rst"], **nodes})
+        except measure.MeasureError as error:
+            raise SimulationError(f"non-physical waveform in {folder}: {error}") from None
+        return wave
 
     @staticmethod
     def _finished(wave, analysis):

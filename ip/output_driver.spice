@@ -9,11 +9,21 @@
 * 16 um wide because at 0.9 V, ss and 0 C it only conducts once FILT is within
 * about 0.1 V of VSS.
 Xup1 HYS FILT UP VBAT sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xrup1 VBAT u1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrup2 u1 u2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrup3 u2 u3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrup4 u3 u4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrup5 u4 UP VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+
+* 3.7 MOhm of res_high_po, whose model is linear. A res_xhigh_po chain can run
+* away in ngspice to a false state with its joints at kV, and a MOS limiter
+* would starve this pull-up at 0.9 V. Ten 370 um pieces keep the line's own
+* capacitance (about 0.13 pF) spread out, so little of it dumps into HYS.
+Xrup1 VBAT u1 VSS sky130_fd_pr__res_high_po w=0.35 l=370
+Xrup2 u1 u2 VSS sky130_fd_pr__res_high_po w=0.35 l=370
+Xrup3 u2 u3 VSS sky130_fd_pr__res_high_po w=0.35 l=370
+Xrup4 u3 u4 VSS sky130_fd_pr__res_high_po w=0.35 l=370
+Xrup5 u4 u5 VSS sky130_fd_pr__res_high_po w=0.35 l=370
+Xrup6 u5 u6 VSS sky130_fd_pr__res_high_po w=0.35 l=370
+Xrup7 u6 u7 VSS sky130_fd_pr__res_high_po w=0.35 l=370
+Xrup8 u7 u8 VSS sky130_fd_pr__res_high_po w=0.35 l=370
+Xrup9 u8 u9 VSS sky130_fd_pr__res_high_po w=0.35 l=370
+Xrup10 u9 UP VSS sky130_fd_pr__res_high_po w=0.35 l=370
 
 * Three 20 um devices in series limit the crowbar and the fall of HYS, whose
 * charge comes from VBAT through its capacitor, to about 0.1 uA at release.
@@ -31,18 +41,25 @@ Xchys HYS VBAT sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 Xup2a DRIVE HYS LIFT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xup2b LIFT HYS VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* DRIVE pull-down through 4 MOhm
+* DRIVE pull-down, current-limited
 * The output PMOS gate draws its charge from VBAT as DRIVE falls, so the fall
-* is slowed to under 1 V/us at 1.8 V to keep that current near 0.1 uA. HYS
-* clears the keeper well before DRIVE reaches the PMOS threshold.
+* is slowed to keep that current near 0.2 uA at 1.8 V. HYS clears the keeper
+* well before DRIVE reaches the PMOS threshold.
 Xdown2 DRIVE HYS DSINK VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrdrive1 DSINK d1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrdrive2 d1 d2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrdrive3 d2 d3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrdrive4 d3 d4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrdrive5 d4 d5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrdrive6 d5 d6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrdrive7 d6 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+
+* Ten native 0.42/25 in series with their gates on VBAT carry 0.18 to 0.19 uA
+* at 1.8 V and still 37 to 49 nA at 0.9 V at the three corners, where a 5 V
+* NMOS of the same strength at 1.8 V leaves DRIVE a few nA at 0.9 V.
+Xlimit1 DSINK VBAT d1 VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xlimit2 d1 VBAT d2 VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xlimit3 d2 VBAT d3 VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xlimit4 d3 VBAT d4 VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xlimit5 d4 VBAT d5 VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xlimit6 d5 VBAT d6 VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xlimit7 d6 VBAT d7 VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xlimit8 d7 VBAT d8 VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xlimit9 d8 VBAT d9 VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xlimit10 d9 VBAT VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=25 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * holds DRIVE low against the output PMOS gate on a fast ramp
 Xcdrive DRIVE VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -61,30 +78,20 @@ Xrpull PULL RST VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 Xfast RST DRIVE VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output pull-down, current-limited
-* The 15 MOhm arm limits the release current, which is mostly the recharge of
-* the coupling capacitor, to VBAT/15 MOhm (under 0.2 uA at 2 V). RST then falls
-* with a time constant of 120 to 160 us.
-Xdown3 SINK DRIVE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrsink1 RST s1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrsink2 s1 s2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrsink3 s2 s3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrsink4 s3 s4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrsink5 s4 s5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrsink6 s5 s6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrsink7 s6 s7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrsink8 s7 s8 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrsink9 s8 s9 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrsink10 s9 s10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrsink11 s10 s11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrsink12 s11 s12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrsink13 s12 s13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrsink14 s13 s14 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrsink15 s14 s15 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrsink16 s15 s16 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrsink17 s16 s17 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrsink18 s17 s18 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrsink19 s18 s19 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrsink20 s19 SINK VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+* The release current is mostly the recharge of the coupling capacitor. Eight
+* 0.42/20 NMOS in series with their gates on VBAT hold it at 0.13 to 0.15 uA
+* at 2 V at the three corners, so RST falls in about 100 us. The stack sits
+* below the switch because above it, its channel would be discharged from
+* VBAT through the gate capacitance at every release.
+Xdown3 RST DRIVE SINK VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsink1 SINK VBAT s1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xsink2 s1 VBAT s2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xsink3 s2 VBAT s3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xsink4 s3 VBAT s4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xsink5 s4 VBAT s5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xsink6 s5 VBAT s6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xsink7 s6 VBAT s7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xsink8 s7 VBAT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * coupling from VBAT, 13 pF nominal in sixteen 20 um plates
 * At cap low this is nine times RST's 1 pF load and its parasitics, so RST
@@ -141,19 +148,18 @@ Xckeepn KEEP_N FEED sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 Xcbias BIAS VBAT sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * latch supply
-* FEED follows VBAT through 5 MOhm with 0.4 pF to VSS. When VBAT collapses,
+* FEED follows VBAT through 5.2 MOhm with 0.4 pF to VSS. When VBAT collapses,
 * KEEP stays up for a few us and the keeper holds RST at VSS instead of letting
 * the coupling capacitor drag it below ground and keep that charge. The
 * latch's PMOS wells sit on FEED for the same reason. FEED gets no capacitor
 * to VBAT, because that would defeat the hold.
-Xrfeed1 VBAT h1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrfeed2 h1 h2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrfeed3 h2 h3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrfeed4 h3 h4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrfeed5 h4 h5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrfeed6 h5 h6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xrfeed7 h6 FEED VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
-Xcfeed FEED VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* The resistor is res_high_po, linear in its model, in four 1300 um pieces.
+* Its own capacitance adds about 0.1 pF, so the MIM is 12.3 um square.
+Xrfeed1 VBAT h1 VSS sky130_fd_pr__res_high_po w=0.35 l=1300
+Xrfeed2 h1 h2 VSS sky130_fd_pr__res_high_po w=0.35 l=1300
+Xrfeed3 h2 h3 VSS sky130_fd_pr__res_high_po w=0.35 l=1300
+Xrfeed4 h3 FEED VSS sky130_fd_pr__res_high_po w=0.35 l=1300
+Xcfeed FEED VSS sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3
 
 * keeper
 * Sinks the 11 uA that the coupling capacitor injects when VBAT rises at

@@ -432,3 +432,27 @@ def test_peak_current_window_must_hold_samples():
         measure.peak_current(t, i, 0.5e-3, 0.2e-3)
     with pytest.raises(MeasureError):
         measure.peak_current(t, i, None, 0.2e-3)
+
+
+# average current
+
+def test_average_of_a_ramp_and_a_step():
+    t = np.linspace(0, 1, 11)
+    assert measure.average(t, t, 0.25, 0.75) == pytest.approx(0.5)
+    step = np.where(t < 0.55, 2e-9, 6e-9)
+    # 0.3 of the window at 2 nA and 0.1 at 6 nA, with the edge itself 0.1 wide
+    assert measure.average(t, step, 0.2, 0.7) == pytest.approx((0.3 * 2 + 0.1 * 4 + 0.1 * 6) / 0.5 * 1e-9)
+
+
+def test_average_weighs_by_time_not_samples():
+    # ngspice samples densely around an edge; the crowded samples must not count more
+    t = np.concatenate((np.linspace(0, 0.5, 501), [0.75, 1.0]))
+    y = np.where(t < 0.5, 1.0, 3.0)
+    assert measure.average(t, y, 0.0, 1.0) == pytest.approx(2.0, abs=2e-3)
+
+
+@pytest.mark.parametrize("window", [(0.5, 0.5), (0.8, 0.2), (-0.1, 0.5), (0.5, 1.1), (None, 0.5)])
+def test_average_window_must_lie_inside(window):
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        measure.average(t, t, *window)

@@ -7,6 +7,11 @@ import numpy as np
 
 TREND_TOLERANCE = 0.01
 
+# Bounds of a physical waveform
+JUNCTION_DROP = 0.75
+MACRO_CAPACITANCE = 20e-12
+BACK_CURRENT_FLOOR = 100e-9
+
 
 class MeasureError(ValueError):
     pass
@@ -273,3 +278,59 @@ def peak_current(t, i, t_from, t_to):
     if not np.any(inside):
         raise MeasureError(f"no samples between {t_from:.6g} and {t_to:.6g} s")
     return float(np.max(np.abs(i[inside])))
+
+
+def average(t, y, t_from, t_to):
+    """Time average of y between t_from and t_to, trapezoidal, with both ends interpolated."""
+    t, y = _time(t, y=y)
+    t_from, t_to = _number("window start", t_from), _number("window end", t_to)
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise MeasureError(f"averaging window {t_from:.6g} to {t_to:.6g} s is empty or outside the waveform")
+    inside = (t > t_from) & (t < t_to)
+    times = np.concatenate(([t_from], t[inside], [t_to]))
+    values = np.interp(times, t, y)
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (t_to - t_from))
+
+
+def physical(t, vbat, ivbat, nodes, margin=JUNCTION_DROP, capacitance=MACRO_CAPACITANCE,
+             floor=BACK_CURRENT_FLOOR):
+    """Refuse a waveform that no die can produce.
+
+    Every node must stay within the rails by a junction drop, where the upper rail is the highest
+    VBAT so far. ivbat is ngspice's current into the source's positive terminal, positive when the
+    supply absorbs current. The macro can only give back charge that its capacitance released as
+    VBAT fell, so what the supply absorbs beyond the floor may never add up to more than
+    capacitance times the falls of VBAT so far.
+    """
+    if not isinstance(nodes, dict) or not nodes:
+        raise MeasureError("no node waveforms to check")
+    named = {f"node {name}": values for name, values in nodes.items()}
+    t, vbat, ivbat, *values = _time(t, vbat=vbat, ivbat=ivbat, **named)
+    margin, capacitance, floor = (_number("margin", margin), _number("capacitance", capacitance),
+                                  _number("floor", floor))
+    if min(margin, capacitance, floor) < 0:
+        raise MeasureError("margin, capacitance and floor must not be negative")
+
+    # Nodes against the rails, the earliest escape first
+    ceiling = np.maximum.accumulate(vbat) + margin
+    escapes = []
+    for name, value in zip(["vbat", *nodes], [vbat, *values]):
+        outside = (value < -margin) | (value > ceiling)
+        if np.any(outside):
+            k = int(np.argmax(outside))
+            escapes.append((k, name, value[k]))
+    if escapes:
+        k, name, value = min(escapes, key=lambda escape: escape[0])
+        raise MeasureError(f"{name} is at {value:.4g} V at {t[k]:.6g} s, outside -{margin:g} V "
+                           f"to {ceiling[k]:.4g} V (highest VBAT so far plus {margin:g} V)")
+
+    # Charge back into the supply
+    released = capacitance * np.maximum(0.0, -np.diff(vbat))
+    excess = np.maximum(0.0, ivbat - floor)
+    returned = np.diff(t) * (excess[1:] + excess[:-1]) / 2
+    balance = np.cumsum(released - returned)
+    if np.any(balance < 0):
+        k = int(np.argmax(balance < 0)) + 1
+        raise MeasureError(f"the supply absorbs {ivbat[k]:.4g} A at {t[k]:.6g} s (VBAT {vbat[k]:.4g} V), and has "
+                           f"taken back {np.sum(returned[:k]) * 1e12:.4g} pC beyond {floor * 1e9:g} nA, where "
+                           f"{capacitance * 1e12:g} pF can have released {np.sum(released[:k]) * 1e12:.4g} pC")
