@@ -1,51 +1,75 @@
 * VIGIL detector
 
-.subckt detector VBAT VSS TRIP TA TB HA HB
+.subckt detector VBAT VSS TRIP TA TB HA HB SENSE
 
-* HA is the detector node (DET) and HB the node above the pinch device. The
-* hysteresis leg returns to VSS on its own, so HB is only brought out for probing.
+* HA is the detector node (DET) and HB the node above the pinch device. SENSE
+* switches the hysteresis leg, which returns to VSS on its own, so HB is only
+* brought out for probing.
 
-* pull-up head, a native diode from VBAT to TA
-* 2/4: wide enough that its drop barely moves the trip (a 4 against 3.5 um length moved it 10 mV).
-Xhead VBAT VBAT TA VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pull-up head, a resistor and a native diode from VBAT to TA
+* The trip current through 0.2 MOhm adds a drop that grows with temperature and on
+* fast dies, against the fall of the two PMOS thresholds. 0.5 MOhm bent the hot end
+* up (86 mV of drift at ff and 70 C) and 0.25 MOhm put 242 mV of hysteresis there.
+Xrtop VBAT TOP VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+* 2/2: short enough to centre the trip with the resistor in place
+Xhead TOP TOP TA VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Native cascode with its gate at VBAT keeps the trim array's capacitance off DET.
 * 0.42/1: the smallest native, because its source junction is part of DET.
 Xcasc TB VBAT HA VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* pull-down, native over the pinch device
-* The pinch device replaces the p-JFET. Its gate is held a few hundred mV up while
-* VBAT is in the window and falls to VSS once LEVEL turns the drop devices on
-* above the window, which cuts the floor native to the pinch device's leakage.
-* Floor 2/1: about 0.24 nA per square at ss and 0 C at Vgs = 0, so two squares sink the 0.5 nA
-* that moves DET in time for assertion there. Pinch device 0.42/2: at 0.42/1 the good-state
-* current rose to 5.9 nA at tt, and a longer one starves the floor in the window.
+* pull-down, native floor over the pinch device
+* The pinch device replaces the p-JFET. GATE sits near VBAT while VBAT is below the
+* pinch onset or RST is asserted, and falls to VSS above the onset, which leaves only the
+* leakage of the two natives in series.
+* Floor 2/1: with the 2.8/1 leg, puts the nominal code at 1.99 V at tt and 27 C with the pinch
+* device fully on in the window, and sinks about 0.9 nA at ss and 0 C for assertion.
 Xfloor HA VSS HB VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Pinch device 0.42/2: passes the floor from about 0.2 V on GATE, so a fall has little charge
+* to move, and leaks 0.4 nA at tt and 5 nA at ff and 70 C when pinched.
 Xpinch HB GATE VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* pinch gate, two native followers that fall to VSS once LEVEL rises
-* All 0.42/20: each path costs one native floor current (37 pA at tt, 380 pA at ff and 70 C).
-* One follower left GATE at 0.07 to 0.11 V at ss and 0 C, so a second one stacks on it.
-* GATE has no capacitor of its own. One to VBAT pulled it below VSS on a falling
-* supply step, and the followers took hundreds of us to restore it at pA, which
-* held off assertion. The pinch device's gate is enough to hold it.
-Xlift1 VBAT VSS GATE1 VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xdrop1 GATE1 LEVEL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xlift2 VBAT GATE1 GATE VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xdrop2 GATE LEVEL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pinch gate
+* Load, a native with its gate on its source: about 0.12 nA at ss and 0 C whatever VBAT is
+* (0.9 nA at tt, 7 nA at ff and 70 C), which lifts GATE by 0.1 V within about 5 us after a
+* fall and pulls it back when a fall couples it below VSS. At L = 4 it varies by 6 % from
+* 0.9 to 3.6 V, where L = 1 drew ten times more at 3.6 V.
+Xload VBAT GATE GATE VSS sky130_fd_pr__nfet_05v0_nvt w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Mirror of the upper level diode, a few pA: takes GATE to VBAT in the window, which keeps the
+* onset sharp.
+Xsource GATE SHIFT VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Drop 0.42/2: outweighs load and mirror once LEVEL passes its threshold. A short gate keeps
+* LEVEL's capacitance to VSS small, so that LEVEL follows a falling VBAT.
+Xdrop GATE LEVEL DROP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* TRIP enables the drop, so the pinch stays released while RST is asserted. The rising trip
+* therefore never sees the pinch, and a fast power-up that lifts LEVEL cannot pinch the
+* pull-down early or draw current through the drop.
+Xenable DROP TRIP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* level shifter, LEVEL sits three PMOS diodes below VBAT
-* Three 0.42/4 diodes, because with two the pinch began at 2.1 V, inside the window.
-Xshift1 SHIFT1 SHIFT1 VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xshift2 SHIFT2 SHIFT2 SHIFT1 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xshift3 LEVEL LEVEL SHIFT2 VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xsink LEVEL VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* level, LEVEL two PMOS diodes below VBAT
+* Diodes 0.84/2 over a 0.42/8 sink put the onset near 2.00 V at tt and 27 C and 120 to
+* 170 mV above the falling threshold at every corner from 0 to 70 C.
+Xshift1 SHIFT SHIFT VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xshift2 LEVEL LEVEL SHIFT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Sink 0.42/8, about 12 pA at ss and 0 C: outruns the charging current of LEVEL's
+* capacitance on a 1 V/ms ramp, so LEVEL stays at its DC level on slow ramps.
+Xsink LEVEL VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Keeps SHIFT, and so the mirror, biased down to VBAT = 0.9 V, where the two diodes starve.
+Xbias SHIFT VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* LEVEL and SHIFT have their capacitors to VBAT, so both fall with VBAT and the drop lets go
+* at once. With 8 fF from LEVEL to VSS the pinch held for hundreds of us after a deep drop.
+Xclevel LEVEL VBAT sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+Xcshift SHIFT VBAT sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* The sense PMOS takes its source from TA, which sits about one diode drop above
-* DET in the good state, so it stays near off there although DET never reaches VBAT.
-* Both gates are short because they load DET directly.
-Xsensep SENSE HA TA VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xsensen SENSE HA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* sense inverter
+* The PMOS takes its source from TA, about one diode drop above DET in the good
+* state, so it stays near off there although DET never reaches VBAT. From VBAT it
+* drew 0.8 uA at 3.3 V. The 1/0.5 PMOS and the two stacked NMOS raise the switching
+* point towards DET's good-state level, which shortens the fall at assertion.
+* All gates are short because they load DET directly.
+Xsensep SENSE HA TA VBAT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsensen1 SENSE HA SENSEMID VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xsensen2 SENSEMID HA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output inverter
 * 0.42/8: SENSE moves slowly near the trip, so long devices bound the crowbar current.
@@ -57,7 +81,8 @@ Xoutn TRIP SENSE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.1
 * 2 by 2 um (8 fF) each, several times the gate load of the node it holds.
 Xcdetb VBAT SENSE sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xctrip TRIP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Xclevel LEVEL VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Xcta VBAT TA sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* TA: 150 fF, four times the trim array's n-well, so that TA follows a falling VBAT
+* instead of emptying its well charge through the pull-up into DET
+Xcta VBAT TA sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 
 .ends detector

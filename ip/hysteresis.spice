@@ -10,6 +10,6 @@
 * near the 250 mV limit). Switch 0.42/2: long enough that its leakage at Vgs = 0 stays near
 * 0.5 nA at tt in the good state.
 Xon HA HYS LEG VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xleg LEG VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xleg LEG VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=2.8 l=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 .ends hysteresis

@@ -2,9 +2,9 @@
 * Leaf blocks come from ip/<block>.spice (sign-off supplies them); wire loads are estimates until the core is drawn.
 
 .subckt vigil VBAT VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 RST
-xdetector VBAT VSS TRIP TA TB HA HB detector
+xdetector VBAT VSS TRIP TA TB HA HB SENSE detector
 xtrim VBAT VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TA TB trim_array
-xhysteresis VBAT VSS HYS HA HB hysteresis
+xhysteresis VBAT VSS SENSE HA HB hysteresis
 xfilter TRIP FILT VSS glitch_filter
 xdriver VBAT VSS FILT RST HYS output_driver
 
