@@ -46,32 +46,24 @@ clean:
 # No locked corner holds the passive crossings, so benches/crossings.py runs them with the kit's header.
 CROSSING_BENCHES := threshold function
 CROSSING_CORES ?= 2
-CROSSINGS := ss_70c ff_0c ff_70c_2v2 ss_passives_low ff_passives_high
-.PHONY: crossings $(addprefix crossing-,$(CROSSINGS))
+SIGNOFF_CROSSINGS := crossing-ss_70c crossing-ff_0c crossing-ff_70c_2v2
+KIT_CROSSINGS := crossing-ss_passives_low crossing-ff_passives_high
+.PHONY: crossings $(SIGNOFF_CROSSINGS) $(KIT_CROSSINGS)
 
-crossings: $(addprefix crossing-,$(CROSSINGS))
+crossings: $(SIGNOFF_CROSSINGS) $(KIT_CROSSINGS)
 
-crossing-ss_70c:
+crossing-ss_70c: CROSSING = --corner ss_cold --at temp=70
+crossing-ff_0c: CROSSING = --corner ff_hot --at temp=0
+crossing-ff_70c_2v2: CROSSING = --corner ff_hot --at vdd=2.2
+crossing-ss_passives_low: CROSSING = --process ss --temp 0 --vdd 2.2 --res low --cap low
+crossing-ff_passives_high: CROSSING = --process ff --temp 70 --vdd 3.6 --res high --cap high
+
+$(SIGNOFF_CROSSINGS): crossing-%:
 	@mkdir -p build/crossings
-	signoff sim signoff/vigil.toml $(CROSSING_BENCHES) --corner ss_cold --at temp=70 --samples 0 -j $(CROSSING_CORES) \
-		--out build/crossings/ss_70c > build/crossings/ss_70c.log 2>&1; status=$$?; cat build/crossings/ss_70c.log; exit $$status
+	signoff sim signoff/vigil.toml $(CROSSING_BENCHES) $(CROSSING) --samples 0 -j $(CROSSING_CORES) \
+		--out build/crossings/$* > build/crossings/$*.log 2>&1; status=$$?; cat build/crossings/$*.log; exit $$status
 
-crossing-ff_0c:
+$(KIT_CROSSINGS): crossing-%:
 	@mkdir -p build/crossings
-	signoff sim signoff/vigil.toml $(CROSSING_BENCHES) --corner ff_hot --at temp=0 --samples 0 -j $(CROSSING_CORES) \
-		--out build/crossings/ff_0c > build/crossings/ff_0c.log 2>&1; status=$$?; cat build/crossings/ff_0c.log; exit $$status
-
-crossing-ff_70c_2v2:
-	@mkdir -p build/crossings
-	signoff sim signoff/vigil.toml $(CROSSING_BENCHES) --corner ff_hot --at vdd=2.2 --samples 0 -j $(CROSSING_CORES) \
-		--out build/crossings/ff_70c_2v2 > build/crossings/ff_70c_2v2.log 2>&1; status=$$?; cat build/crossings/ff_70c_2v2.log; exit $$status
-
-crossing-ss_passives_low:
-	@mkdir -p build/crossings
-	$(PYTHON) benches/crossings.py $(CROSSING_BENCHES) --process ss --temp 0 --vdd 2.2 --res low --cap low \
-		--out build/crossings/ss_passives_low > build/crossings/ss_passives_low.log 2>&1; status=$$?; cat build/crossings/ss_passives_low.log; exit $$status
-
-crossing-ff_passives_high:
-	@mkdir -p build/crossings
-	$(PYTHON) benches/crossings.py $(CROSSING_BENCHES) --process ff --temp 70 --vdd 3.6 --res high --cap high \
-		--out build/crossings/ff_passives_high > build/crossings/ff_passives_high.log 2>&1; status=$$?; cat build/crossings/ff_passives_high.log; exit $$status
+	$(PYTHON) benches/crossings.py $(CROSSING_BENCHES) $(CROSSING) \
+		--out build/crossings/$* > build/crossings/$*.log 2>&1; status=$$?; cat build/crossings/$*.log; exit $$status

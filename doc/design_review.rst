@@ -114,3 +114,50 @@ Second reading of the plan
        region.
      - A sweep of the settled current from just above the rising threshold to 3.6 V.
      - Project row iq_good_sweep (``iq_sweep``). Still open: 14.9 nA at 2.7 V, tt.
+
+Review of the reworked pinch
+----------------------------
+
+The pinch of the pull-down was reworked after the first cut (a PMOS source on the pinch gate,
+a two-diode level detector whose node couples to VBAT, and a reset clamp from SENSE). Its plan
+was read once more, by hand arithmetic from the kit's parameters and with no simulation, before
+the design work. The weak-inversion calculation used there matched the detector study's native
+sink currents within 15 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - P1
+     - high
+     - At ss and 0 C a PMOS source of ten sink currents (35 to 41 pA) charges the pinch gate from 0
+       to 0.25 V in 21 to 37 us once its junction and wiring charge (0.85 to 1.5 fC) is counted,
+       and more after the fall has coupled the gate below VSS. A brown-out to 100 mV below the
+       falling threshold then takes 60 to 88 us.
+     - At least 0.2 nA of gate pull-up at ss and 0 C, and at most 0.4 fF from the gate to VBAT.
+     - PINCH_P1_STATUS
+   * - P2
+     - medium
+     - The two-diode onset lies at 2.19 V at tt with a 0.42/20 drop device, where the floor still
+       carries 10.5 to 13 nA at 2.1 V. Below about 2.0 V at ss and 0 C it starts under the step
+       of the assertion row.
+     - Size the drop device for an onset near 2.04 V at tt, above the falling threshold at every
+       corner (lowest at ss and 70 C).
+     - PINCH_P2_STATUS
+   * - P3
+     - medium
+     - In the good state at 3.6 V, DET and TB sit near 2.8 V. After a fall to 1.8 V nothing
+       removes that 70 fC, which takes 37 to 140 us at the floor's current.
+     - A release path from DET into VBAT that conducts once DET is above VBAT.
+     - PINCH_P3_STATUS
+   * - P4
+     - low
+     - With the gate at VBAT the pinch no longer starves the floor, so the rising trip moves by
+       12 mV at tt, 31 mV at ss and 0 C and 20 mV at ff and 70 C, and the falling trip more.
+     - Regenerate the step table, recentre the trim and check its reach.
+     - PINCH_P4_STATUS

@@ -1,10 +1,9 @@
 * VIGIL detector
 
-.subckt detector VBAT VSS TRIP TA TB HA HB SENSE
+.subckt detector VBAT VSS TRIP TA TB HA HB
 
-* HA is the detector node (DET) and HB the node above the pinch device. SENSE
-* switches the hysteresis leg, which returns to VSS on its own, so HB is only
-* brought out for probing.
+* HA is the detector node (DET) and HB the node above the pinch device. The
+* hysteresis leg returns to VSS on its own, so HB is only brought out for probing.
 
 * pull-up head, a resistor and a native diode from VBAT to TA
 * The trip current through 0.2 MOhm adds a drop that grows with temperature and on

@@ -352,53 +352,466 @@ def unit(cell, x, name, net, rows, contact_x):
     box(cell, MET1, side_x - width / 2, rows["bus"][net], side_x + width / 2, drop)
 
 
-def build(path):
-    library = gdstk.Library("vigil_core", unit=1e-6, precision=1e-9)
-    cell = library.new_cell("trim_array")
-    columns = trim_array(cell)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
-    return cell, columns
+# Detector
+
+# Every device of the detector, in the order it is placed. MOS terminals are drain, gate, source and
+# body, and a MIM's top plate comes first. Natives and NMOS share one row in a VSS ring, PMOS sit in
+# one n-well for each body net, and the resistor and capacitors beside them.
+DETECTOR = [
+    # name, kind, W, L, terminals
+    ("sensen1", "nmos", 0.42, 0.5, ("SENSE", "HA", "SENSEMID", "VSS")),
+    ("sensen2", "nmos", 0.42, 0.5, ("SENSEMID", "HA", "VSS", "VSS")),
+    ("casc", "native", 0.42, 1.0, ("TB", "VBAT", "HA", "VSS")),
+    ("floor", "native", 2.0, 1.0, ("HA", "VSS", "HB", "VSS")),
+    ("pinch", "native", 0.42, 2.0, ("HB", "GATE", "VSS", "VSS")),
+    ("head", "native", 2.0, 2.0, ("TOP", "TOP", "TA", "VSS")),
+    ("load", "native", 0.84, 4.0, ("VBAT", "GATE", "GATE", "VSS")),
+    ("drop", "nmos", 0.42, 2.0, ("GATE", "LEVEL", "DROP", "VSS")),
+    ("enable", "nmos", 0.42, 0.5, ("DROP", "TRIP", "VSS", "VSS")),
+    ("outn", "nmos", 0.42, 8.0, ("TRIP", "SENSE", "VSS", "VSS")),
+    ("sink", "native", 0.42, 8.0, ("LEVEL", "VSS", "VSS", "VSS")),
+    ("bias", "native", 0.42, 20.0, ("SHIFT", "VSS", "VSS", "VSS")),
+    ("sensep", "pmos", 1.0, 0.5, ("SENSE", "HA", "TA", "VBAT")),
+    ("source", "pmos", 0.42, 2.0, ("GATE", "SHIFT", "VBAT", "VBAT")),
+    ("shift1", "pmos", 0.84, 2.0, ("SHIFT", "SHIFT", "VBAT", "VBAT")),
+    ("shift2", "pmos", 0.84, 2.0, ("LEVEL", "LEVEL", "SHIFT", "VBAT")),
+    ("outp", "pmos", 0.42, 8.0, ("TRIP", "SENSE", "VBAT", "VBAT")),
+    ("rtop", "resistor", 0.35, 35.0, ("VBAT", "TOP")),
+    ("cta", "mim", 8.7, 8.7, ("VBAT", "TA")),
+    ("clevel", "mim", 1.4, 1.4, ("LEVEL", "VBAT")),
+    ("cshift", "mim", 2.0, 2.0, ("SHIFT", "VBAT")),
+    ("cdetb", "mim", 2.0, 2.0, ("VBAT", "SENSE")),
+    ("ctrip", "mim", 2.0, 2.0, ("TRIP", "VSS")),
+]
+DETECTOR_PORTS = ["VBAT", "VSS", "TRIP", "TA", "TB", "HA", "HB"]
+
+# Layers of the natives and passives
+LVTN = (125, 44)
+URPM = (79, 20)
+POLYRES = (66, 13)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+
+# Rules and spacings of the detector (um)
+STUB = CONTACT + 2 * MET1_OVER_MCON
+TRACK = VIA + 2 * METAL_OVER_VIA
+STUB_PITCH = TRACK + METAL_SPACE
+LICON_PITCH = 0.34
+GATE_CONTACT_Y = POLY_CONTACT_TO_DIFF + CONTACT / 2
+NPC_REACH = GATE_CONTACT_Y + CONTACT / 2 + NPC_OVER_CONTACT
+LVTN_OVER_GATE = 0.18
+RING_CLEARANCE = 0.3
+DEVICE_GAP = 0.4
+WELL_GAP = 2.5
+PASSIVE_GAP = 1.0
+VIA2_SIZE = 0.2
+VIA3_SIZE = 0.2
+MET2_OVER_VIA2 = 0.085
+MET3_PAD = 0.5
+MET4_OVER_VIA3 = 0.09
+MET3_OVER_CAPM = 0.2
+CAPM_TO_METAL3 = 1.4
+CAPM_OVER_VIA3 = 0.2
+VIA3_PITCH = 0.4
+CAP_GAP = 1.5
+RESISTOR_SEGMENTS = 4
+RESISTOR_SPACE = 0.48
+RESISTOR_CONTACT = (0.19, 2.0)
+URPM_OVER_POLY = 0.2
+PSDM_OVER_POLY = 0.11
+NPC_OVER_POLY = 0.095
+MCON_PITCH = 0.36
+
+# Step and bound of the placement search
+SLIDE = 0.05
+SLIDES = 400
+
+
+def clear(pins, blocked):
+    """An upper stub passes a lower one only when its track lies above the lower one's."""
+    return all(abs(x - other) >= STUB_PITCH - 1e-6 or track > other_track
+               for x, track in pins for other, other_track in blocked)
+
+
+def slide(x, offsets, blocked):
+    """First x from the given one at which pins at these offsets, each with its track, clear the
+    blocked stubs."""
+    for k in range(SLIDES):
+        trial = snap(x + k * SLIDE)
+        if clear([(trial + offset, track) for offset, track in offsets], blocked):
+            return trial
+    raise RuntimeError(f"no free pin column within {SLIDES * SLIDE:.1f} um of x = {x:.2f}")
+
+
+def track_order():
+    """Nets in the order of their tracks from the substrate row upwards: nets mostly wired below
+    come first, so that few stubs from the two sides have to pass each other."""
+    below, above = {}, {}
+    for _, kind, _, _, terminals in DETECTOR:
+        if kind in ("native", "nmos"):
+            row, tie = below, "VSS"
+        else:
+            row, tie = above, terminals[3] if kind == "pmos" else None
+        for net in terminals[:3]:
+            if net != tie:
+                row[net] = row.get(net, 0) + 1
+    nets = list(dict.fromkeys(list(below) + list(above) + DETECTOR_PORTS))
+    return sorted(nets, key=lambda net: above.get(net, 0) / max(1, above.get(net, 0) + below.get(net, 0)))
+
+
+def mos_columns(length):
+    """Drain contact, gate centre and source contact from the diffusion's left edge, and its length.
+    Short gates get wider contact gaps, so that each terminal has its own stub column."""
+    gap = max(CONTACT_TO_GATE, STUB_PITCH - CONTACT / 2 - length / 2)
+    drain = DIFF_OVER_CONTACT + CONTACT / 2
+    centre = drain + CONTACT / 2 + gap + length / 2
+    source = centre + length / 2 + gap + CONTACT / 2
+    return drain, centre, source, source + CONTACT / 2 + DIFF_OVER_CONTACT
+
+
+def mos_pins(length, nets, tie):
+    drain, centre, source, _ = mos_columns(length)
+    return [(x, net) for x, net in zip((drain, centre, source), nets[:3]) if net != tie]
+
+
+def mos(cell, x, width, length, nets, tie, far):
+    """Horizontal device whose diffusion has its top edge at y = 0. Terminals on the tie net go
+    down on li to the ring bar at y = far, the others end in an mcon above. Returns the pins."""
+    drain_x, centre, source_x, end = mos_columns(length)
+    box(cell, DIFF, x, -width, x + end, 0)
+    drain, gate_net, source = nets[:3]
+    pins = []
+
+    # Source and drain columns
+    count = max(1, int((width - 2 * DIFF_OVER_CONTACT - CONTACT) / LICON_PITCH + 1e-6) + 1)
+    top = -width / 2 + (count - 1) * LICON_PITCH / 2
+    bottom = top - (count - 1) * LICON_PITCH
+    half = CONTACT / 2
+    for xc, net in ((x + drain_x, drain), (x + source_x, source)):
+        for k in range(count):
+            square(cell, LICON, xc, top - k * LICON_PITCH, CONTACT)
+        low = far if net == tie else bottom - half - LI_OVER_CONTACT
+        box(cell, LI, xc - half, low, xc + half, top + half + LI_OVER_CONTACT)
+        if net != tie:
+            mcon(cell, xc, top)
+            pins.append((xc, top, net))
+
+    # Gate, contacted above or, when tied, below
+    xg = x + centre
+    if gate_net == tie:
+        yc = -width - GATE_CONTACT_Y
+        box(cell, POLY, xg - length / 2, yc, xg + length / 2, ENDCAP)
+        poly_contact(cell, xg, yc)
+        box(cell, LI, xg - half, far, xg + half, yc)
+    else:
+        yc = GATE_CONTACT_Y
+        box(cell, POLY, xg - length / 2, -width - ENDCAP, xg + length / 2, yc)
+        poly_contact(cell, xg, yc)
+        mcon(cell, xg, yc)
+        pins.append((xg, yc, gate_net))
+    return pins, (xg - length / 2, -width, xg + length / 2, 0), end
+
+
+def device_row(cell, devices, tie, start, tracks, blocked):
+    """One row of MOS in a tap ring on the tie net, drawn with the diffusions' top edges at y = 0
+    and the pins above them. Each device moves right until its pins clear the blocked stubs.
+    Returns the pins, the gates, the ring's outer box and the device boxes."""
+    placed, cursor = [], start + TAP_WIDTH + RING_CLEARANCE + DEVICE_GAP
+    for name, kind, width, length, nets in devices:
+        offsets = [(x, tracks[net]) for x, net in mos_pins(length, nets, tie)]
+        x = slide(cursor, offsets, blocked)
+        placed.append((x, name, kind, width, length, nets))
+        cursor = x + mos_columns(length)[3] + DEVICE_GAP
+    lowest = min(-width for _, _, _, width, _, _ in placed)
+    far = lowest - NPC_REACH - RING_CLEARANCE
+    outer = (start, far - TAP_WIDTH, cursor + RING_CLEARANCE + TAP_WIDTH, NPC_REACH + RING_CLEARANCE + TAP_WIDTH)
+
+    pins, gates, boxes = [], [], []
+    for x, name, kind, width, length, nets in placed:
+        device_pins, gate_box, end = mos(cell, x, width, length, nets, tie, far)
+        pins += device_pins
+        gates.append((kind, gate_box))
+        boxes.append((name, (x, -width, x + end, 0)))
+
+    # Ring, tapped to its net by one stub from the near bar
+    implant = NSDM if devices[0][1] == "pmos" else PSDM
+    ring(cell, *outer, implant)
+    bar = outer[3] - TAP_WIDTH / 2
+    # Stubs on the same side always block
+    own = [(x, float("inf")) for x, _, _ in pins]
+    xr = slide(outer[0] + TAP_WIDTH + STUB, [(0.0, tracks[tie])], blocked + own)
+    mcon(cell, xr, bar)
+    pins.append((xr, bar, tie))
+    return pins, gates, outer, boxes
+
+
+def substrate_row(cell, devices, tracks):
+    pins, gates, outer, boxes = device_row(cell, devices, "VSS", 0.0, tracks, [])
+    left = min(shape[0] for _, shape in boxes)
+    bottom = min(shape[1] for _, shape in boxes)
+    right = max(shape[2] for _, shape in boxes)
+    for layer, margin in ((NSDM, IMPLANT_OVER_DIFF), (HVNTM, HVNTM_OVER_NDIFF)):
+        box(cell, layer, left - margin, bottom - margin, right + margin, margin)
+    for kind, (x0, y0, x1, y1) in gates:
+        if kind == "native":
+            box(cell, LVTN, x0 - LVTN_OVER_GATE, y0 - LVTN_OVER_GATE, x1 + LVTN_OVER_GATE, y1 + LVTN_OVER_GATE)
+    box(cell, HVI, outer[0] - HVI_OVER_DIFF, outer[1] - HVI_OVER_DIFF, outer[2] + HVI_OVER_DIFF,
+        outer[3] + HVI_OVER_DIFF)
+    return pins, outer, boxes
+
+
+def well_rows(cell, devices, tracks, blocked):
+    """PMOS in one n-well for each body net, side by side from x = 0."""
+    pins, boxes, start, outers = [], [], 0.0, []
+    bodies = list(dict.fromkeys(nets[3] for *_, nets in devices))
+    for body in bodies:
+        group = [device for device in devices if device[4][3] == body]
+        group_pins, _, outer, group_boxes = device_row(cell, group, body, start, tracks, blocked)
+        pins += group_pins
+        boxes += group_boxes
+        inner = [outer[0] + TAP_WIDTH + IMPLANT_OVER_DIFF, outer[1] + TAP_WIDTH + IMPLANT_OVER_DIFF,
+                 outer[2] - TAP_WIDTH - IMPLANT_OVER_DIFF, outer[3] - TAP_WIDTH - IMPLANT_OVER_DIFF]
+        box(cell, PSDM, *inner)
+        well = (outer[0] - NWELL_OVER_DIFF, outer[1] - NWELL_OVER_DIFF, outer[2] + NWELL_OVER_DIFF,
+                outer[3] + NWELL_OVER_DIFF)
+        box(cell, NWELL, *well)
+        box(cell, HVI, well[0] - HVI_OVER_DIFF, well[1] - HVI_OVER_DIFF, well[2] + HVI_OVER_DIFF,
+            well[3] + HVI_OVER_DIFF)
+        outers.append(well)
+        start = well[2] + WELL_GAP + NWELL_OVER_DIFF
+    return pins, outers, boxes
+
+
+def resistor_pins(width):
+    pitch = width + RESISTOR_SPACE
+    return [0.0, (RESISTOR_SEGMENTS - 1) * pitch]
+
+
+def resistor(cell, x, y, width, length, nets):
+    """res_xhigh_po folded into vertical segments, both heads at the bottom with their lowest mcon
+    at y."""
+    pitch = width + RESISTOR_SPACE
+    count = RESISTOR_SEGMENTS
+
+    # Extraction counts each corner square of a bend as half a square, so every bend lengthens
+    # the segments by one width.
+    height = snap((length - (count - 1) * (RESISTOR_SPACE - width)) / count)
+    head = y - CONTACT / 2 - LI_OVER_CONTACT + POLY_OVER_CONTACT
+    body = head + RESISTOR_CONTACT[1]
+    top = body + height
+    half = width / 2
+    centres = [x + k * pitch for k in range(count)]
+
+    # Body: segments joined alternately at the top and the bottom
+    shapes = [(xc - half, body, xc + half, top) for xc in centres]
+    for k in range(count - 1):
+        yb = top - width if k % 2 == 0 else body
+        shapes.append((centres[k] - half, yb, centres[k + 1] + half, yb + width))
+    for shape in shapes:
+        box(cell, POLY, *shape)
+        box(cell, POLYRES, *shape)
+
+    # Heads with their slotted contacts
+    pins = []
+    for xc, net in zip((centres[0], centres[-1]), nets):
+        box(cell, POLY, xc - half, head - POLY_OVER_CONTACT, xc + half, body)
+        box(cell, LICON, xc - RESISTOR_CONTACT[0] / 2, head, xc + RESISTOR_CONTACT[0] / 2, body)
+        box(cell, LI, xc - half, head - POLY_OVER_CONTACT, xc + half, body + POLY_OVER_CONTACT)
+        count_mcon = int((body - y - CONTACT / 2) / MCON_PITCH) + 1
+        for k in range(count_mcon):
+            square(cell, MCON, xc, y + k * MCON_PITCH, CONTACT)
+        box(cell, MET1, xc - STUB / 2, y - STUB / 2, xc + STUB / 2, y + (count_mcon - 1) * MCON_PITCH + STUB / 2)
+        pins.append((xc, y, net))
+
+    # Implants over the whole fold
+    x0, y0, x1, y1 = centres[0] - half, head - POLY_OVER_CONTACT, centres[-1] + half, top
+    for layer, margin in ((URPM, URPM_OVER_POLY), (PSDM, PSDM_OVER_POLY), (NPC, NPC_OVER_POLY)):
+        box(cell, layer, x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+    return pins, (x0 - URPM_OVER_POLY, y0 - URPM_OVER_POLY, x1 + URPM_OVER_POLY, y1 + URPM_OVER_POLY)
+
+
+def via_stack(cell, x, y, metal4=False):
+    """From met1 up to met3, or met4, at one point."""
+    via1(cell, x, y)
+    square(cell, VIA2, x, y, VIA2_SIZE)
+    square(cell, MET2, x, y, VIA2_SIZE, MET2_OVER_VIA2)
+    square(cell, MET3, x, y, MET3_PAD)
+    if metal4:
+        square(cell, VIA3, x, y, VIA3_SIZE)
+        square(cell, MET4, x, y, VIA3_SIZE, MET4_OVER_VIA3)
+
+
+def mim_pins(side):
+    return [MET3_PAD / 2, MET3_OVER_CAPM + side - MET3_PAD / 2]
+
+
+def mim(cell, x, y, side, nets):
+    """cap_mim_m3_1 whose met3 plate starts at x. The plate comes down on a tab, and the top plate on
+    a met4 strap, to via stacks at y; the strap's landing keeps the kit's distance from the capm."""
+    top_net, bottom_net = nets
+    capm_y = y + MET3_PAD / 2 + CAPM_TO_METAL3
+    capm_x = x + MET3_OVER_CAPM
+    box(cell, CAPM, capm_x, capm_y, capm_x + side, capm_y + side)
+    box(cell, MET3, x, capm_y - MET3_OVER_CAPM, capm_x + side + MET3_OVER_CAPM, capm_y + side + MET3_OVER_CAPM)
+    bottom_x, top_x = (x + offset for offset in mim_pins(side))
+
+    # Bottom plate
+    box(cell, MET3, x, y, x + MET3_PAD, capm_y)
+    via_stack(cell, bottom_x, y)
+
+    # Top plate: via3 field, met4 over it and the strap
+    count = int((side - 2 * CAPM_OVER_VIA3 - VIA3_SIZE) / VIA3_PITCH + 1e-6) + 1
+    span = (count - 1) * VIA3_PITCH
+    for i in range(count):
+        for j in range(count):
+            square(cell, VIA3, capm_x + side / 2 - span / 2 + i * VIA3_PITCH,
+                   capm_y + side / 2 - span / 2 + j * VIA3_PITCH, VIA3_SIZE)
+    cover = CAPM_OVER_VIA3 - MET4_OVER_VIA3
+    box(cell, MET4, capm_x + cover, capm_y + cover, capm_x + side - cover, capm_y + side - cover)
+    box(cell, MET4, top_x - MET3_PAD / 2, y, top_x + MET3_PAD / 2, capm_y + cover + MET3_PAD)
+    via_stack(cell, top_x, y, metal4=True)
+    outline = (x, y - MET3_PAD / 2, capm_x + side + MET3_OVER_CAPM, capm_y + side + MET3_OVER_CAPM)
+    return [(bottom_x, y, bottom_net), (top_x, y, top_net)], outline
+
+
+def detector(cell):
+    """Substrate row at the bottom, n-wells and passives at the top, and between them one met2 track
+    for each net, reached by met1 stubs from both sides."""
+    lower = [device for device in DETECTOR if device[1] in ("native", "nmos")]
+    wired = [device for device in lower if device[4][3] != "VSS"]
+    if wired:
+        raise ValueError(f"{wired[0][0]} has its body on {wired[0][4][3]}, but the substrate is VSS")
+    nets = track_order()
+    tracks = {net: k for k, net in enumerate(nets)}
+
+    # Lower row, drawn in place
+    lower_pins, lower_ring, boxes = substrate_row(cell, lower, tracks)
+    below = [(x, tracks[net]) for x, _, net in lower_pins]
+
+    # Upper rows, drawn with their pins up and then flipped over the channel
+    upper = gdstk.Cell("upper")
+    pmos = [device for device in DETECTOR if device[1] == "pmos"]
+    well_pins, wells, well_boxes = well_rows(upper, pmos, tracks, below)
+
+    # Channel, one track for each net
+    track_pitch = TRACK + METAL_SPACE
+    channel_bottom = lower_ring[3] + RING_CLEARANCE
+    track_y = {net: channel_bottom + TRACK / 2 + k * track_pitch for k, net in enumerate(nets)}
+    channel_top = channel_bottom + len(nets) * track_pitch - METAL_SPACE + RING_CLEARANCE
+    flip = channel_top + max(well[3] for well in wells) - NWELL_OVER_DIFF
+    cell.add(gdstk.Reference(upper, (0, flip), x_reflection=True))
+    upper_pins = [(x, flip - y, net) for x, y, net in well_pins]
+    boxes += [(name, (x0, flip - y1, x1, flip - y0)) for name, (x0, y0, x1, y1) in well_boxes]
+
+    # Passives beside the wells, pins at one height
+    taken = list(below)
+    cursor = max(well[2] for well in wells) + PASSIVE_GAP
+    pin_y = channel_top + MET3_PAD / 2 + RING_CLEARANCE
+    for name, kind, width, length, terminals in DETECTOR:
+        if kind == "resistor":
+            offsets = [(offset, tracks[net]) for offset, net in zip(resistor_pins(width), terminals)]
+            x = slide(cursor + URPM_OVER_POLY + width / 2, offsets, taken)
+            pins, outline = resistor(cell, x, pin_y, width, length, terminals)
+        elif kind == "mim":
+            offsets = [(offset, tracks[net]) for offset, net in zip(mim_pins(width), terminals[::-1])]
+            x = slide(cursor, offsets, taken)
+            pins, outline = mim(cell, x, pin_y, width, terminals)
+        else:
+            continue
+        upper_pins += pins
+        boxes.append((name, outline))
+        cursor = outline[2] + (CAP_GAP if kind == "mim" else PASSIVE_GAP)
+
+    # Stubs and tracks
+    spans = {}
+    for x, y, net in lower_pins + upper_pins:
+        yt = track_y[net]
+        box(cell, MET1, x - STUB / 2, min(y, yt), x + STUB / 2, max(y, yt))
+        via1(cell, x, yt)
+        spans.setdefault(net, []).append(x)
+    for net in nets:
+        xs = spans.get(net)
+        if xs is None:
+            raise ValueError(f"detector port {net} has no device pin")
+        yt = track_y[net]
+        box(cell, MET2, min(xs) - TRACK / 2, yt - TRACK / 2, max(xs) + TRACK / 2, yt + TRACK / 2)
+        if net in DETECTOR_PORTS:
+            label(cell, MET2, net, min(xs), yt)
+
+    cell.flatten()
+    return boxes
+
+
+def build(folder):
+    """Writes each block to its own GDS file, with the block as the top cell."""
+    folder.mkdir(parents=True, exist_ok=True)
+    drawn = {}
+    for name, draw in (("trim_array", trim_array), ("detector", detector)):
+        library = gdstk.Library("vigil_core", unit=1e-6, precision=1e-9)
+        cell = library.new_cell(name)
+        drawn[name] = (cell, draw(cell))
+        library.write_gds(str(folder / f"{name}.gds"))
+    return drawn
 
 
 # Layers in the plot, bottom first, with their colours
 PLOT_LAYERS = [(NWELL, "#d8d0a8", "n-well"), (DIFF, "#3c9a3c", "diffusion"), (TAP, "#7cc47c", "tap"),
                (POLY, "#d03030", "poly"), (LI, "#5a6fd6", "li"), (MET1, "#9a4fc0", "met1"),
-               (MET2, "#30b0c0", "met2")]
+               (MET2, "#30b0c0", "met2"), (MET3, "#c09030", "met3"), (CAPM, "#e07020", "capm"),
+               (MET4, "#607080", "met4")]
 SHORT_NAMES = {"dummy": "D", "base": "B"}
+CORE_GAP = 5.0
+CLOSE_UP = 30.0
 
 
-def plot(cell, columns, path):
-    """Whole array with each column's group above it, and the left end up close."""
+def plot(drawn, path):
+    """The trim array with each column's group above it and the detector beside it, as the two sit
+    in the core, and the detector's left end up close."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
     from matplotlib.patches import Patch
 
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    figure, (whole, close) = plt.subplots(2, 1, figsize=(11, 7.5), dpi=100,
-                                          gridspec_kw={"height_ratios": [1, 2.2]})
-    for axes in (whole, close):
+    trim, columns = drawn["trim_array"]
+    block, devices = drawn["detector"]
+    (tx0, ty0), (tx1, ty1) = trim.bounding_box()
+    (dx0, dy0), (dx1, dy1) = block.bounding_box()
+    shift = tx1 + CORE_GAP - dx0
+
+    figure, (core, close) = plt.subplots(2, 1, figsize=(12, 7.5), dpi=110,
+                                         gridspec_kw={"height_ratios": [1, 1.4]})
+    for axes, offset in ((core, shift), (close, 0.0)):
         for layer, colour, _ in PLOT_LAYERS:
-            shapes = [p.points for p in cell.polygons if (p.layer, p.datatype) == layer]
+            shapes = [p.points + (offset, 0) for p in block.polygons if (p.layer, p.datatype) == layer]
+            if axes is core:
+                shapes += [p.points for p in trim.polygons if (p.layer, p.datatype) == layer]
             axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
                                                alpha=0.6 if layer == NWELL else 0.45))
+        narrow = 2.5 if axes is core else 1.5
+        for name, (x0, y0, x1, y1) in devices:
+            if axes is core or x1 < dx0 + CLOSE_UP:
+                axes.text((x0 + x1) / 2 + offset, (y0 + y1) / 2, name, fontsize=5 if axes is core else 8,
+                          ha="center", va="center", rotation=90 if x1 - x0 < narrow else 0)
         axes.set_aspect("equal")
         axes.set_xlabel("um")
     for xc, name in columns:
-        whole.text(xc + PMOS_W / 2, y1 + 0.3, SHORT_NAMES.get(name, name.removeprefix("bit")),
-                   fontsize=7, ha="center", va="bottom")
-    whole.set_xlim(x0, x1)
-    whole.set_ylim(y0, y1 + 1.4)
-    whole.set_title(f"trim_array, {x1 - x0:.1f} by {y1 - y0:.1f} um (D dummy, B base, 0 to 4 trim bit)",
-                    fontsize=10)
+        core.text(xc + PMOS_W / 2, ty1 + 0.3, SHORT_NAMES.get(name, name.removeprefix("bit")),
+                  fontsize=5, ha="center", va="bottom")
+    core.set_xlim(tx0 - 1, dx1 + shift + 1)
+    core.set_ylim(min(ty0, dy0) - 1, max(ty1 + 1.5, dy1) + 1)
+    core.set_title(f"trim_array {tx1 - tx0:.1f} by {ty1 - ty0:.1f} um (D dummy, B base, 0 to 4 trim bit), "
+                   f"detector {dx1 - dx0:.1f} by {dy1 - dy0:.1f} um", fontsize=9)
 
-    for text in cell.labels:
-        close.annotate(text.text, text.origin, fontsize=8, ha="left", va="center")
-    close.set_xlim(x0, columns[3][0] + 1.5)
-    close.set_ylim(y0, y1)
-    close.set_title("left end: guard rings, dummy and first three units", fontsize=10)
+    for text in block.labels:
+        if text.origin[0] < dx0 + CLOSE_UP:
+            close.annotate(text.text, text.origin, fontsize=7, ha="right", va="center")
+    close.set_xlim(dx0 - 1, dx0 + CLOSE_UP)
+    close.set_ylim(dy0, max(y1 for _, (x0, _, _, y1) in devices if x0 < dx0 + CLOSE_UP) + 1.5)
+    close.set_title("detector, left end: substrate row, channel with its port labels, n-well row", fontsize=9)
     close.legend(handles=[Patch(color=colour, alpha=0.6, label=name) for _, colour, name in PLOT_LAYERS],
                  loc="center left", bbox_to_anchor=(1.01, 0.5), fontsize=8, frameon=False)
     figure.tight_layout()
@@ -407,15 +820,17 @@ def plot(cell, columns, path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", type=Path, default=ROOT / "build/layout/trim_array.gds")
-    parser.add_argument("--plot", type=Path, help="also write a PNG of the drawn array")
+    parser.add_argument("--out", type=Path, default=ROOT / "build/layout", help="folder for the GDS files")
+    parser.add_argument("--plot", type=Path, help="also write a PNG of the drawn core")
     arguments = parser.parse_args()
-    cell, columns = build(arguments.out)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{arguments.out}: trim_array {x1 - x0:.2f} by {y1 - y0:.2f} um")
+    drawn = build(arguments.out)
+    for name, (cell, _) in drawn.items():
+        (x0, y0), (x1, y1) = cell.bounding_box()
+        print(f"{arguments.out / name}.gds: {name} {x1 - x0:.2f} by {y1 - y0:.2f} um")
+    columns = drawn["trim_array"][1]
     print("columns: " + " ".join(SHORT_NAMES.get(name, name.removeprefix("bit")) for _, name in columns))
     if arguments.plot:
-        plot(cell, columns, arguments.plot)
+        plot(drawn, arguments.plot)
 
 
 if __name__ == "__main__":
