@@ -44,6 +44,10 @@ Xdrop GATE LEVEL DROP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.
 * therefore never sees the pinch, and a fast power-up that lifts LEVEL cannot pinch the
 * pull-down early or draw current through the drop.
 Xenable DROP TRIP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* GATE: 3.9 fF to VSS. Without it TRIP's edges coupled through the enable and drop devices into
+* GATE, and a trip close to the onset set the pinch chattering (a 0.2 ms relaxation at ff and
+* 70 C with the hysteresis control cut). It adds about 5 us to the release at ss and 0 C.
+Xcgate GATE VSS sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 
 * level, LEVEL two PMOS diodes below VBAT
 * Diodes 0.84/2 over a 0.42/8 sink put the onset near 2.00 V at tt and 27 C and 120 to

@@ -382,6 +382,7 @@ DETECTOR = [
     ("cshift", "mim", 2.0, 2.0, ("SHIFT", "VBAT")),
     ("cdetb", "mim", 2.0, 2.0, ("VBAT", "SENSE")),
     ("ctrip", "mim", 2.0, 2.0, ("TRIP", "VSS")),
+    ("cgate", "mim", 1.4, 1.4, ("GATE", "VSS")),
 ]
 DETECTOR_PORTS = ["VBAT", "VSS", "TRIP", "TA", "TB", "HA", "HB"]
 
