@@ -37,13 +37,15 @@ Xload VBAT GATE GATE VSS sky130_fd_pr__nfet_05v0_nvt w=0.84 l=4 ad=0.244 as=0.24
 * Mirror of the upper level diode, a few pA: takes GATE to VBAT in the window, which keeps the
 * onset sharp.
 Xsource GATE SHIFT VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Drop 0.42/2: outweighs load and mirror once LEVEL passes its threshold. A short gate keeps
-* LEVEL's capacitance to VSS small, so that LEVEL follows a falling VBAT.
-Xdrop GATE LEVEL DROP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * TRIP enables the drop, so the pinch stays released while RST is asserted. The rising trip
 * therefore never sees the pinch, and a fast power-up that lifts LEVEL cannot pinch the
-* pull-down early or draw current through the drop.
-Xenable DROP TRIP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* pull-down early or draw current through the drop. The enable sits on GATE: below the drop,
+* TRIP's falling edge pulled the node between them under VSS, which turned the drop on hard
+* and pinched the pull-down again at every trip near the onset.
+Xenable GATE TRIP DROP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Drop 0.42/2: outweighs load and mirror once LEVEL passes its threshold. A short gate keeps
+* LEVEL's capacitance to VSS small, so that LEVEL follows a falling VBAT.
+Xdrop DROP LEVEL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * GATE: 3.9 fF to VSS. Without it TRIP's edges coupled through the enable and drop devices into
 * GATE, and a trip close to the onset set the pinch chattering (a 0.2 ms relaxation at ff and
 * 70 C with the hysteresis control cut). It adds about 5 us to the release at ss and 0 C.
