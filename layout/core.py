@@ -376,7 +376,7 @@ DETECTOR = [
     ("shift1", "pmos", 0.84, 2.0, ("SHIFT", "SHIFT", "VBAT", "VBAT")),
     ("shift2", "pmos", 0.84, 2.0, ("LEVEL", "LEVEL", "SHIFT", "VBAT")),
     ("outp", "pmos", 0.42, 8.0, ("TRIP", "SENSE", "VBAT", "VBAT")),
-    ("rtop", "resistor", 0.35, 258.0, ("VBAT", "TOP")),
+    ("rtop", "resistor", 0.35, 35.0, ("VBAT", "TOP")),
     ("cta", "mim", 8.7, 8.7, ("VBAT", "TA")),
     ("clevel", "mim", 1.4, 1.4, ("LEVEL", "VBAT")),
     ("cshift", "mim", 2.0, 2.0, ("SHIFT", "VBAT")),
@@ -388,7 +388,7 @@ DETECTOR_PORTS = ["VBAT", "VSS", "TRIP", "TA", "TB", "HA", "HB"]
 
 # Layers of the natives and passives
 LVTN = (125, 44)
-RPM = (86, 20)
+URPM = (79, 20)
 POLYRES = (66, 13)
 VIA2 = (69, 44)
 MET3 = (70, 20)
@@ -418,10 +418,10 @@ CAPM_TO_METAL3 = 1.4
 CAPM_OVER_VIA3 = 0.2
 VIA3_PITCH = 0.4
 CAP_GAP = 1.5
-RESISTOR_SEGMENTS = 12
+RESISTOR_SEGMENTS = 4
 RESISTOR_SPACE = 0.48
 RESISTOR_CONTACT = (0.19, 2.0)
-RPM_OVER_POLY = 0.2
+URPM_OVER_POLY = 0.2
 PSDM_OVER_POLY = 0.11
 NPC_OVER_POLY = 0.095
 MCON_PITCH = 0.36
@@ -592,7 +592,7 @@ def resistor_pins(width):
 
 
 def resistor(cell, x, y, width, length, nets):
-    """res_high_po folded into vertical segments, both heads at the bottom with their lowest mcon
+    """res_xhigh_po folded into vertical segments, both heads at the bottom with their lowest mcon
     at y."""
     pitch = width + RESISTOR_SPACE
     count = RESISTOR_SEGMENTS
@@ -629,9 +629,9 @@ def resistor(cell, x, y, width, length, nets):
 
     # Implants over the whole fold
     x0, y0, x1, y1 = centres[0] - half, head - POLY_OVER_CONTACT, centres[-1] + half, top
-    for layer, margin in ((RPM, RPM_OVER_POLY), (PSDM, PSDM_OVER_POLY), (NPC, NPC_OVER_POLY)):
+    for layer, margin in ((URPM, URPM_OVER_POLY), (PSDM, PSDM_OVER_POLY), (NPC, NPC_OVER_POLY)):
         box(cell, layer, x0 - margin, y0 - margin, x1 + margin, y1 + margin)
-    return pins, (x0 - RPM_OVER_POLY, y0 - RPM_OVER_POLY, x1 + RPM_OVER_POLY, y1 + RPM_OVER_POLY)
+    return pins, (x0 - URPM_OVER_POLY, y0 - URPM_OVER_POLY, x1 + URPM_OVER_POLY, y1 + URPM_OVER_POLY)
 
 
 def via_stack(cell, x, y, metal4=False):
@@ -714,7 +714,7 @@ def detector(cell):
     for name, kind, width, length, terminals in DETECTOR:
         if kind == "resistor":
             offsets = [(offset, tracks[net]) for offset, net in zip(resistor_pins(width), terminals)]
-            x = slide(cursor + RPM_OVER_POLY + width / 2, offsets, taken)
+            x = slide(cursor + URPM_OVER_POLY + width / 2, offsets, taken)
             pins, outline = resistor(cell, x, pin_y, width, length, terminals)
         elif kind == "mim":
             offsets = [(offset, tracks[net]) for offset, net in zip(mim_pins(width), terminals[::-1])]
