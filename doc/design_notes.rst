@@ -1,17 +1,21 @@
 Design notes
 ============
 
-VIGIL compares two currents on one high-impedance node, DET. A pull-up chain from VBAT
-(a native head diode, the trimmed PMOS unit cells and a native cascode) starts to conduct once
-VBAT passes about two PMOS thresholds, and its current then rises by about one e-fold every
-115 mV. A native pull-down with its gate at VSS sinks a nearly constant current. The rising
-threshold is where the two meet. While RST is high the hysteresis pair adds a second native leg
-to the pull-down, so the falling threshold sits below the rising one. Two long-channel inverters
-turn DET into TRIP, a 14 MOhm and 90 fF filter gives FILT, and the output driver turns FILT into
-RST and HYS.
+VIGIL compares two currents on one high-impedance node, DET. A pull-up chain from VBAT (a
+0.26 MOhm resistor, a native head diode, the trimmed PMOS unit cells and a native cascode) starts
+to conduct once VBAT passes about two PMOS thresholds, and its current then rises by about one
+e-fold every 150 mV. A native floor with its gate at VSS, in series with a native pinch device,
+sinks a nearly constant current in the window. The rising threshold is where the two meet.
+While RST is high the hysteresis pair adds a second native leg to the pull-down, so the falling
+threshold sits below the rising one. Once the detector has released and VBAT is above the pinch
+onset, the pinch device's gate falls to VSS and the pull-down drops to the leakage of two natives
+in series. Two inverters turn DET into TRIP, a 14 MOhm and 90 fF filter gives FILT, and the
+output driver turns FILT into RST and HYS.
 
 Every figure below names the script or bench that produced it. Figures from ``signoff sim`` are
-schematic simulations of the whole macro at the named corner.
+schematic simulations of the whole macro at the named corner. Figures from ``signoff run`` are
+from the ``.ci/run`` of commit 8d97a33, whose circuits are the ones described here, with the
+detector and trim array extracted from their layouts.
 
 Replacing the p-JFET
 --------------------
@@ -54,7 +58,7 @@ temperature coefficient against the detector's own pull-up (at most 0.5 mV/K).
      - 49 pA / 0.6 pA / 2.1 nA
      - rises with VBAT
      - conducts only once DET is above one PMOS threshold
-   * - native over a native pinch device whose gate falls once VBAT is good (built)
+   * - native over a native pinch device whose gate falls once VBAT is good (first cut)
      - 12 nA / 0.89 nA / 89 nA
      - 23 / 21 / 14
      - the only one that falls with VBAT, but short of 40
@@ -62,17 +66,170 @@ temperature coefficient against the detector's own pull-up (at most 0.5 mV/K).
 A PMOS placed where the JFET sat (source near 0 V, gate at VBAT) never turns on, and a PMOS in
 any other place of the DC path either needs DET about 1 V above VSS or turns on with DET. Without
 a normally-on p-type device the pull-down can only fall with VBAT if some node falls as VBAT
-rises. We built that node from a level shifter (three PMOS diodes from VBAT to LEVEL over a
-0.42/20 native sink) that turns on two 5 V NMOS above about 3 V and pulls the gate of a series
-native (the pinch device) to VSS. In the window two native followers with their gates at VSS hold
-that gate 0.1 to 0.25 V up. The helper paths each carry one native floor current (37 pA at tt,
-380 pA at ff and 70 C).
+rises. The first cut built that node from three PMOS diodes over a native sink, with the pinch
+device's gate held 0.1 to 0.25 V up by two native followers. It pinched only near 3 V at tt, so
+the pull-down still carried 7 to 15 nA between the rising threshold and 3 V, it starved the floor
+at ss and 0 C, where the followers left the gate lowest, and its level node kept its charge after
+a fast fall for hundreds of microseconds.
 
-No candidate reaches the 40 times of the plan, so the specification's rule of no bias current in
-the good region stays open. At 3.3 V and tt the whole macro draws 1.45 nA
-(``signoff sim signoff/vigil.toml iq``), but the pinch engages only near 3 V at tt, and between
-the rising threshold and 3 V the pull-down still carries 7 to 15 nA
-(``signoff sim signoff/vigil.toml iq_sweep``).
+The pinch that is built now works as follows.
+
+* LEVEL sits two PMOS diodes (0.84/2) below VBAT over a 0.42/8 native sink. Once it passes a
+  5 V NMOS threshold, the drop device pulls GATE to VSS. That puts the onset near 2.0 V at tt and
+  27 C, 120 to 170 mV above the falling threshold at every corner from 0 to 70 C. Both PMOS are
+  of the same type as the pull-up's, so the onset moves with the trip over process and
+  temperature.
+* TRIP enables the drop device. While RST is asserted the pinch is released whatever LEVEL does,
+  so the rising trip never sees the pinch and a fast power-up that lifts LEVEL cannot pinch the
+  pull-down early.
+* In the window a native load (gate on its source) and a mirror of the upper diode hold GATE
+  near VBAT, so the pinch device is fully on and the floor gets its whole current. This alone
+  brought assertion at ss_cold from 49.7 us to 31.8 us in our runs.
+* LEVEL and SHIFT have their capacitors to VBAT rather than VSS. On a fast fall both follow VBAT
+  down and the drop device lets go at once, which was the cause of the slow deep-drop assertion
+  of the first cut (LEVEL stayed near 0.97 V for milliseconds with 8 fF to VSS).
+* The enable device sits on GATE, above the drop device, and GATE has 3.9 fF to VSS. With the
+  enable below, TRIP's falling edge pulled the node between the two under VSS, which turned the
+  drop device on hard, and a falling trip close to the onset made the pinch chatter.
+
+In the good state the pull-down is the leakage of the floor and the pinch device in series
+(0.4 nA at tt, 5 nA at ff and 70 C), and the pinch's own paths draw the load's current (0.9 nA at
+tt, 7 nA at ff and 70 C) and a few pA in the level chain. The attempts that led there, with the
+failure of each, are in the table of design failures below.
+
+Threshold budget
+----------------
+
+The rising threshold after trim must stay within 2.00 V plus or minus 60 mV at every corner, over
+0 to 70 C and under mismatch. The trim is taken once, at 27 C, so four terms decide whether a die
+lands inside: where the untrimmed trip sits at 27 C (corner and mismatch), whether the trim can
+reach it, the residual of the trim step, and how far the trimmed trip moves with temperature. We
+wrote the budget of the first cut down before resizing anything.
+
+.. list-table:: Threshold budget of the first cut (1 V/s rising trip)
+   :header-rows: 1
+
+   * - Term
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Untrimmed trip at 27 C, nominal code 9
+     - 2.000 V
+     - 2.099 V
+     - 1.906 V
+   * - Trim reach from code 9 (tt step table)
+     - 117 mV down, 119 mV up
+     -
+     -
+   * - Trim residual, half the largest used step
+     - 10 mV
+     - 10 mV
+     - 10 mV
+   * - Drift after trim, 0 to 70 C
+     - 75 mV
+     - 83 mV
+     - 54 mV
+
+Mismatch was measured later, on the reworked pull-up with the first cut's pull-down
+(``signoff sim signoff/vigil.toml threshold --corner tt --samples 10``, variant with the
+pull-up resistor): the untrimmed trip at 27 C has a sigma of 28.9 mV over ten samples
+(1.954 to 2.052 V). Most of it comes from the pull-down natives. Their threshold mismatch
+(6 mV um over the root of the area, 4.2 mV for the 2/1 floor and 3.5 mV for the 3/1 leg) moves
+the pull-down current by a factor, and the trip follows by s/(n UT), about 4.3 times the
+threshold error. The PMOS cells add about 9 mV (twelve mV um on sixteen cells of two devices).
+
+Against the 60 mV limit the first cut spent up to 83 mV on drift alone, so the mismatch row could
+not close whatever the trim did. The ends of the corner spread (99 mV above and 94 mV below
+2.00 V) plus two sigma of mismatch (58 mV) also exceed the reach of 117 and 119 mV. The drift was
+therefore the first target, and the spread the second.
+
+Temperature drift
+-----------------
+
+The trip is where the pull-up, which rises about one e-fold per 150 mV of VBAT, meets the
+pull-down. Both currents grow steeply with temperature, and in the first cut the pull-up grew
+faster, so the trip fell by about 1 mV/K at the nominal code. More pull-up fingers make the
+coefficient more negative (by s/T per e-fold of strength, about 0.5 mV/K), which is why the
+slow dies, which trim to high codes, drifted most.
+
+The source design cancels the native threshold's drift against the pinch-off voltage's (its
+section "Threshold voltage calculation"). Our equivalent is a voltage in the pull-up path that
+grows with the current at the trip. A resistor of about 0.26 MOhm between VBAT and the head adds
+I R, and the trip current grows about fifteen times from 0 to 70 C, so the term rises with
+temperature where the PMOS thresholds fall. The same term is larger on fast dies (more current),
+which trip lowest, so it also narrows the corner spread. The current grows exponentially while
+the PMOS term is linear, so too large a resistor bends the curve upward at the hot end.
+The resistor is a res_xhigh_po segment, whose temperature coefficient ngspice drops, so on
+silicon the correction is about 10 % smaller at 70 C. The values below are the resistances
+measured with their heads (a one-resistor ``.op`` at tt and 27 C).
+
+.. list-table:: Drift after trim, 0 to 70 C (``signoff sim signoff/vigil.toml drift``)
+   :header-rows: 1
+
+   * - Pull-up top
+     - tt
+     - ss_cold
+     - ff_hot
+   * - First cut, no resistor, 2/4 head
+     - 75 mV
+     - 83 mV
+     - 54 mV
+   * - 0.56 MOhm, 2/4 head
+     - 26 mV
+     - out of trim range
+     - 86 mV
+   * - 0.36 MOhm, 2/2 head
+     - 16 mV
+     - 50 mV
+     - 43 mV
+   * - 0.31 MOhm, 2/2 head, 150 fF from TA to VBAT
+     - 23 mV
+     - 56 mV
+     - 27 mV
+   * - 0.26 MOhm with the reworked pinch, extracted core (built, ``signoff run``)
+     - 35.3 mV
+     - 77.1 mV
+     - 24.4 mV
+
+The resistor came down to 0.26 MOhm because of the hysteresis at ff and 70 C. The
+stretch row of 20 mV is still missed. What is left is mostly the code dependence: the slow die
+trims to code 23 and the fast one to code 1, and their coefficients differ by that alone by about
+0.6 mV/K.
+
+Assertion
+---------
+
+The specification's step goes from 100 mV above to 100 mV below the falling threshold in 1 us,
+and RST must assert within 50 us. At ss and 0 C the floor sinks less than 1 nA, so the time is
+spent almost entirely in moving DET. Opening the waveform of the first cut at ss_cold showed why
+DET moves so far. In the good state near the threshold DET sits at about VBAT minus one 5 V NMOS
+threshold (the switches' gates are on VBAT, and the cascode is fully on, so TB rides on DET), and
+the sense inverter, whose PMOS takes its source from TA, switches near (TA - Vtp + Vtn)/2, about
+0.5 V. DET had to fall about 0.35 V at 7 mV/us.
+
+Drawing the trim array then made it worse. Its n-well puts 34 fF from TA to VSS, and after the
+step that charge drained through the pull-up cells into DET, against the floor (t_assert 56.6 us
+on the schematic, 72.5 us with the extracted array). These changes brought it back:
+
+.. list-table:: t_assert at ss_cold (``signoff sim signoff/vigil.toml dynamics --corner ss_cold``)
+   :header-rows: 1
+
+   * - Change
+     - t_assert
+   * - extracted trim array, first-cut detector
+     - 72.5 us
+   * - 150 fF from TA to VBAT, so that TA follows VBAT instead of feeding DET
+     - 63.6 us
+   * - sense inverter with a 1/0.5 PMOS and two stacked NMOS, for a switching point nearer DET's
+       good-state level
+     - 58.9 us
+   * - pinch device fully on in the window (the reworked pinch)
+     - 34.6 us
+
+A sense PMOS with its source on VBAT cut the time to 23.9 us but drew 816 nA at 3.3 V, because
+DET sits only about 1 V below VBAT in the good state. Switching the hysteresis leg from SENSE
+instead of HYS gave 31.4 us, but its local snap at the rising trip drew 1.27 uA at ff_hot against
+the peak-current limit of 1 uA, so the leg stays on HYS.
 
 Sizes
 -----
@@ -82,37 +239,86 @@ from ``make tables`` (``python3 -m vigil.tables``). The native at Vgs = 0 carrie
 width at L = 1 um at tt and 27 C, 1.4 nA at ss and 0 C and 91 nA at ff and 70 C, a spread of 65
 times that sets the balance between assertion at ss and current at ff. The 5 V NMOS at L = 1 um
 sits in an odd model bin with a 138 mV/decade subthreshold slope, so subthreshold devices use
-other lengths.
+other lengths. The native's spread between ss and ff also depends on its length: ln(ff/ss) of
+the current at Vgs = 0 is 1.71 at L = 0.9 um, 1.59 at 1 um and 1.27 at 2 um (a one-deck ``.op``
+at 27 C). The pull-down's process shift partly cancels the pull-up's, so the floor and the leg
+stay at L = 1 um. A floor and leg of 4/2 cut their mismatch in half but widened the corner
+spread of the untrimmed trip to 240 mV.
 
-The trim array adds unit cells (a PMOS diode over a PMOS with its gate at VSS, and a 5 V NMOS
-switch on the TB side) to the seven base cells in the detector. Two subthreshold drops per cell
-give about 115 mV of trip per e-fold of strength, where one drop gave 52 mV and only 120 mV of
-total range. With seven base cells the first step is s ln(8/7), 17 mV at tt and 27 C. The
-nominal code is the log middle of the range, code 9. ``make steps-check`` runs the whole step
-table at tt and 27 C and prints every step and the reach on each side of code 9.
+The pull-up resistor is one 35 um segment of res_xhigh_po at 0.35 um, 0.26 MOhm with its heads.
 
-The glitch filter is nineteen 100 um segments of res_xhigh_po (14 MOhm) and a 5.9 um square MIM
-capacitor. The driver's input gates and the FILT clamp add about 0.12 pF, so the time constant is
-3.4 us at res and cap high at 0 and 70 C. ngspice drops res_xhigh_po's temperature coefficient: a one-resistor deck at
-0, 27 and 70 C gave no change, where a plain resistor with the model card's tc1 of
--2.47e-3/K and tc2 of 2.7e-6 moved by +6.9% and -10.1%. The filter was sized so that both cases
-stay in 3 to 4 us with the coefficient applied by hand.
+The trim array holds seven base cells and the 31 fingers, each cell a PMOS diode over a PMOS with
+its gate at VSS, and a 5 V NMOS switch on the TB side. Two subthreshold drops per cell and the
+head give about 150 mV of trip per e-fold of strength, where one drop gave 52 mV and only 120 mV
+of total range. The nominal code is the log middle of the range, code 9. ``make steps`` writes the
+step table of the typical die at 27 C (``vigil/steps.csv``): the largest step is 21.2 mV, from
+code 0 to 1, and the reach from code 9 is 119 mV down and 126 mV up. The pull-up resistor raised
+the sensitivity, so the first step is now above the 20 mV we designed for and within the
+specification's 25 mV. PMOS cells of 0.5 um instead of 0.57 um widened the corner spread to 214 mV.
+
+The glitch filter is one 1900 um body of res_xhigh_po (14 MOhm) and a 5.9 um square MIM
+capacitor. The driver's input gates and the FILT clamp add about 0.12 pF, so the time constant
+is 3.4 us at res and cap high at 0 and 70 C. ngspice drops res_xhigh_po's temperature
+coefficient: a one-resistor deck at 0, 27 and 70 C gave no change, where a plain resistor with
+the model card's tc1 of -2.47e-3/K and tc2 of 2.7e-6 moved by +6.9% and -10.1%. The filter was
+sized so that both cases stay in 3 to 4 us with the coefficient applied by hand.
 
 The output driver holds RST up on a fast ramp with 13 pF of MIM from VBAT to RST (11.5 pF at cap
-low, nine times RST's load and parasitics). Its pull-down is current-limited by 15 MOhm, so the
-coupling capacitor recharges at release at VBAT/15 MOhm. A keeper (4/0.5 NMOS) holds RST at VSS
-once RST has fallen below about 50 mV. The keeper's latch draws its supply from FEED, which
-follows VBAT through 5 MOhm, so that on a collapse the keeper still holds RST at VSS and the
-coupling capacitor ends the collapse empty.
+low, nine times RST's load and parasitics). Its pull-down is current-limited by eight 0.42/20
+NMOS in series with their gates on VBAT (0.13 to 0.15 uA at 2 V), so the coupling capacitor
+recharges slowly at release. A keeper (4/0.5 NMOS) holds RST at VSS once RST has fallen below
+about 50 mV. The keeper's latch draws its supply from FEED, which follows VBAT through 5.2 MOhm
+of res_high_po, so that on a collapse the keeper still holds RST at VSS and the coupling
+capacitor ends the collapse empty.
 
 With VBAT steady, the supply current while RST rises is only the load's share of the charging
 current (about 1.15 pF times dRST/dt), because the coupling capacitor returns to VBAT what its
 RST plate takes. The assertion pull-up is therefore a 120/0.5 PMOS behind 0.57 MOhm, which caps
 that share near 0.35 uA at 1.84 V and still runs in weak inversion at 0.9 V (about 0.6 uA at ss
-and 0 C), with a 0.42/2 PMOS beside it for a constant 2 uA near 1.8 V. DRIVE falls through
-4 MOhm, so the big PMOS's gate charge is drawn slowly and HYS clears the keeper well before the
-pull-up turns on. A native from FILT to VBAT (gate on FILT) dumps FILT's charge into VBAT after a
-fast drop, where the filter would otherwise leave FILT stranded above VBAT.
+and 0 C), with a 0.42/2 PMOS beside it for a constant 2 uA near 1.8 V. DRIVE falls through ten
+native 0.42/25 in series with their gates on VBAT, so the big PMOS's gate charge is drawn slowly
+and HYS clears the keeper well before the pull-up turns on. A native from FILT to VBAT (gate on
+FILT) dumps FILT's charge into VBAT after a fast drop, where the filter would otherwise leave FILT
+stranded above VBAT.
+
+Layout
+------
+
+``layout/core.py`` draws the trim array and the detector with gdstk into ``build/layout``
+(``make layout``), and each drawn block has its own sign-off configuration of kind analog
+(``signoff/trim_array.toml``, ``signoff/detector.toml``) with Magic and KLayout DRC, netgen LVS
+and one row on the block alone. The macro's benches simulate both blocks from their extracted
+netlists (capacitance only).
+
+The trim array is one row of 40 columns, the 38 unit cells and a dummy at each end, in a single
+n-well on TA. The column order is symmetric about the centre, so the groups of bits 1 to 4 share
+the array's centroid exactly. Bit 0 (one cell) and the base (seven cells) have odd counts and
+take the two centre columns, which leaves them 0.5 and 0.07 columns off. A VSS substrate ring
+surrounds the array with a bar between the switches and the n-well, and the n-well has its own
+tap ring on TA.
+
+The detector places its natives and NMOS in one row inside a VSS ring, with the floor and the
+pinch device side by side and the two stacked sense NMOS under the sense PMOS. Its PMOS sit in
+one n-well on VBAT. The resistor is four res_xhigh_po segments. Magic counts each bend's corner
+as half a square, so the segments are drawn long enough that the extracted length is 35 um.
+
+.. image:: core_layout.png
+
+.. list-table:: Drawn blocks (``signoff run signoff/trim_array.toml`` and ``signoff/detector.toml``)
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+     - Extracted wiring
+   * - trim array
+     - 52.94 by 10.67 um
+     - 565 um2
+     - 128 fF, of which 47 fF on TA (34 fF n-well to VSS)
+   * - detector
+     - 63.93 by 22.58 um
+     - 1444 um2
+     - 4.7 fF on DET, 18 fF on TA, 18 fF on SENSE
 
 Simulation settings
 -------------------
@@ -128,6 +334,81 @@ res_xhigh_po's body is an expression of its own voltage, and a Newton step that 
 overflow it ("out of range for ^"). ngspice rejects the step and goes on. The command benches
 accept such a run only if its transient reached its stop time, and print the number of events as
 ``newton_overflows``. This was seen in 5 of 20 mismatch samples of the threshold bench at tt.
+
+res_xhigh_po's body resistance is ``rbody * (1.1228 - 0.1228 * sqrt(1 + (1.304 * abs(V) * Efac)**2))``,
+which turns negative above about 900 V across one 100 um segment. A chain of such segments
+therefore has a self-consistent false state with its inner joints at plus and minus 1e9 V, and
+ngspice can land there without an error. We saw it on a 1 V/s falling ramp at ff and 27 C (RST at
+-0.84 V, FILT at 21 V, the supply taking 2.3 mA back, so RST never asserted) and on a rising ramp
+at ss and 27 C (RST 1.9 V above VBAT, 0.95 mA back). Two things were done. Every command bench now
+saves the top level's inner nets and every net on a res_xhigh_po body, and refuses a waveform with
+a node more than 0.75 V outside the rails (above the highest VBAT so far) or with the supply
+taking back more charge than 20 pF could have released as VBAT fell, above a 100 nA floor
+(``vigil.measure.physical``, tested in ``tests/test_waveform.py``). And the driver's long chains,
+whose values are not critical, were replaced: the current limits by stacks of long MOS with their
+gates on VBAT, and the pull-up and FEED resistors by res_high_po, whose model is linear. With the
+old 15 MOhm chain, forcing two joints to 5 kV at t = 0 gave a lasting runaway; with the new driver
+the same forcing dies out. The filter was a chain of nineteen 100 um segments too.
+It settled into the false state once, on a mismatch sample at tt and 0 C (FILT at -1.5 V), and
+the bench refused the run. The filter is now one body, which has no inner joint that can run
+away. A later run found the same state on the 35 um res_xhigh_po segment above the head (TOP at
+-100 V on one mismatch sample at ff_hot and 0 C), and the bench refused it. On a short segment the
+voltage coefficient turns the resistance non-positive near 100 V, so a single body is no cure
+there. 258 um of res_high_po in its place measured that sample at 2.037 V, but a slow-die sample
+(ss_cold sample 9) then ran its 27 C trim ramp for more than 5 minutes instead of 25 s, so the
+resistor went back to res_xhigh_po and the refused sample stays on the pending list. On the earlier driver one body had raised the peak current at ff_hot to 1.02 uA, and on
+this circuit it leaves the peak at 0.81 uA (``signoff sim signoff/vigil.toml dynamics --corner
+ff_hot``).
+
+Crossings
+---------
+
+``make crossings`` runs the shortest bench of each block once, outside CI, at the crossings that
+the specification's ranges allow: threshold for the detector, trim array and hysteresis pair, and
+function for the filter and driver. The first three go through ``signoff sim`` with the
+detector and trim array extracted, and the two passive crossings through ``benches/crossings.py``
+on the schematic with the kit's header. The run below was made on the circuit before the enable
+device moved onto GATE, which changes the trips by microvolts.
+
+.. list-table:: Crossings (``make -j 5 crossings CROSSING_CORES=1``)
+   :header-rows: 1
+
+   * - Crossing
+     - Command
+     - Rising threshold
+     - Hysteresis
+     - RST edges
+     - Status
+   * - ss at 70 C, 2.2 V
+     - ``make crossing-ss_70c``
+     - 1.9647 V
+     - 169.0 mV
+     - 3
+     - met
+   * - ff at 0 C, 3.6 V
+     - ``make crossing-ff_0c``
+     - 2.0107 V
+     - 147.0 mV
+     - 3
+     - met
+   * - ff at 70 C and 2.2 V (threshold at 0, 27 and 70 C)
+     - ``make crossing-ff_70c_2v2``
+     - 2.0059 to 2.0303 V
+     - 147.0 to 232.8 mV
+     - 3
+     - met
+   * - ss with res and cap low, 0 C, 2.2 V
+     - ``make crossing-ss_passives_low``
+     - 2.0410 V
+     - 122.9 mV
+     - 3
+     - met
+   * - ff with res and cap high, 70 C, 3.6 V
+     - ``make crossing-ff_passives_high``
+     - 2.0618 V
+     - 253.2 mV
+     - 3
+     - missed by 1.8 mV and 3.2 mV, on the pending list
 
 Design failures
 ---------------
@@ -191,14 +472,127 @@ Design failures
    * - The falling transition hung half-way, and RST jumped above VBAT at release.
      - ngspice's default abstol against pA to nA currents.
      - Tighter tolerances in every bench (see above).
+   * - Post-trim drift of 75 mV at tt and 83 mV at ss_cold, which alone spent the threshold
+       budget.
+     - The two PMOS thresholds fall faster with temperature than the pull-up's current ratio
+       rises, more so at high codes.
+     - A resistor above the head, whose drop grows with the trip current (see the drift table).
+   * - 305 mV of hysteresis at ff and 70 C.
+     - The pull-up resistor adds its drop at the leg's current, which grows steeply when hot.
+     - Resistor down to 0.26 MOhm and the leg from 3/1 to 2.8/1 (about 233 mV at ff and 70 C).
+   * - t_assert at ss_cold rose from 56.6 to 72.5 us once the trim array was drawn.
+     - The array's n-well puts 34 fF on TA, whose charge drained through the pull-up into DET.
+     - 150 fF from TA to VBAT.
+   * - A sense PMOS sourced from VBAT drew 816 nA at 3.3 V.
+     - DET sits only about 1 V below VBAT in the good state.
+     - Back to TA, with a wider PMOS and stacked NMOS instead.
+   * - 1.27 uA of peak current at ff_hot with the hysteresis leg switched by SENSE.
+     - The local loop snapped DET, SENSE and TRIP over in under half a microsecond.
+     - The leg stays on HYS (0.69 uA).
+   * - A floor and leg of 4/2 moved the fast die's trip by 143 mV and the slow one's by 72 mV.
+     - The native's corner spread shrinks with length, so it cancels less of the PMOS spread.
+     - Floor and leg stay at L = 1 um.
+   * - Pinch gate fed by a mirror of the level chain, LEVEL's capacitor on VBAT: no assertion
+       within 400 us after a fall to 0.9 V at ss_cold.
+     - The fall coupled GATE to -0.3 V, and the mirror collapsed at 0.9 V.
+     - A native load on GATE that does not depend on a node tracking VBAT, and a bias that holds
+       SHIFT down to 0.9 V.
+   * - Mirror of the upper diode with SHIFT's capacitor on VSS: no assertion after 3.6 V to
+       0.9 V or 2.2 V to 1.74 V at ss_cold.
+     - SHIFT held by its capacitor recharged LEVEL through the lower diode.
+     - Both LEVEL and SHIFT capacitors on VBAT.
+   * - With the pinch device fully on, the slow die needed code 31 at 27 C.
+     - The floor was no longer starved at ss, which raised the slow die's trip by 18 mV.
+     - Floor and leg resized together (2/1 and 2.8/1) to recentre the corners.
+   * - With the hysteresis control cut (the planted fault), the threshold bench at ff_hot and
+       70 C ran for more than 13 minutes of CPU.
+     - A relaxation oscillation with a 0.2 ms period. The falling trip sat inside the pinch onset,
+       and TRIP's falling edge pulled the node under the enable below VSS, so the drop device
+       pinched the pull-down again.
+     - 3.9 fF from GATE to VSS and the enable moved onto GATE. The points at ss_cold then ran in
+       12 to 53 s, but tt and ff_hot at 70 C still chatter for minutes without hysteresis, so
+       that fault stays open (see Rows left open).
+   * - One mismatch run at ff_hot and 0 C refused, with TOP at -100 V.
+     - The 35 um res_xhigh_po above the head settled into its false state.
+     - Open. 258 um of res_high_po cured that sample, but slowed another to minutes.
+   * - RST at -0.84 V on a falling ramp and 1.9 V above VBAT on a rising one, with no error.
+     - res_xhigh_po chains in the driver settled into their false state.
+     - Benches refuse such waveforms, and the driver's chains are MOS stacks and res_high_po.
 
-Open problems
--------------
+Rows left open
+--------------
 
-The open rows and targets stand in ``signoff/pending`` with their figures. Two of them are worth a
-word here. After a fast fall from the good state, DET, TA and the pinch gate keep their charge
-and are restored at pA, so assertion after a deep drop takes hundreds of microseconds at tt and
-ss. And on a few 1 V/s falling ramps ngspice settles RST at -0.9 V at the moment it should
-assert, with a few uA flowing, a state that no device current can hold up for long. The same
-decks run twice give identical waveforms, so it is repeatable, but we have not yet settled
-whether it is the circuit or the solver.
+Three rows stay open after three recorded attempts each. The figures of the built circuit are
+from ``signoff run signoff/vigil.toml`` with the detector and trim array extracted.
+
+.. list-table:: t_assert_deep, RST after a 1 V/us fall from 3.6 V to 0.9 V (at most 50 us)
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ff_hot
+   * - First cut, LEVEL with 8 fF to VSS
+     - 93.5 us
+     - 703 us
+     - 19.1 us
+   * - Reworked pinch (LEVEL and SHIFT on VBAT, drop enabled by TRIP), first-cut sense
+     - 44.2 us
+     - 225 us
+     - 15.2 us
+   * - Same with the 150 fF on TA and the stacked sense, leg switched by SENSE
+     - 27.6 us
+     - 96.8 us
+     - 14.5 us
+   * - Built: leg switched by HYS (the SENSE-switched leg broke the peak-current row)
+     - 68.2 us
+     - 239.8 us
+     - 19.3 us
+
+The pinch now releases within 8 us of the crossing at every corner. What is left is the sense and
+output inverters at 0.9 V. TA collapses to about 0.8 V, so the sense PMOS cannot lift SENSE past
+the threshold of the 5 V output NMOS at ss and 0 C, and the filter and driver add about 30 us at
+that supply. A native beside the output NMOS brought the deep drop at ss_cold to 65 us but added a
+0.4 uA crowbar at the rising trip, 1.28 uA of peak current at ff_hot. The next attempt should give
+the output stage a pull-down that works at 0.9 V and is off while SENSE sits mid-way at the
+rising trip.
+
+The mismatch row (ten samples at each corner, 0 and 70 C) went as follows.
+
+* First cut: two samples beyond the trim's reach at ff_hot, and four measured samples outside
+  1.94 to 2.06 V (1.932 to 2.065 V), mostly from 54 to 83 mV of post-trim drift.
+* Pull-up resistor of 0.31 MOhm on the first-cut pull-down: the drift fell to 23 to 56 mV, and one
+  ff_hot sample (1.871 V before trim) was still beyond the reach. The untrimmed sigma was 28.9 mV
+  at tt.
+* Built circuit, before the last three changes (one-body filter, GATE capacitor, enable on GATE):
+  one die beyond the reach (ff_hot sample 7, 1.859 V before trim, where code 0 gives 1.985 V), one
+  measured sample at 1.937 V (ss_cold sample 8 at 70 C, through the slow corner's 77 mV of
+  drift), and one run refused as non-physical (tt sample 1 at 0 C, the filter's chain in its false
+  state). The untrimmed sigma was 16 to 19 mV.
+* Built circuit: every die trims, and the 59 measured samples lie in 1.951 to 2.048 V, inside the
+  limits by 11 mV or more. One run is refused as non-physical (ff_hot sample 10 at 0 C, TOP at
+  -100 V, the pull-up resistor's false state), so the row has no figure there and stays open.
+  The untrimmed sigma is 12.6 mV at each corner in this run (a different draw from the run
+  before, because the extracted detector changed).
+
+The corner spread at code 9 is 2.089 V (ss_cold) to 1.895 V (ff_hot), and two sigma of mismatch
+adds 25 to 35 mV on each side, against a reach of 119 mV down and 126 mV up, so the tails of the
+mismatch can still fall beyond the reach. With binary fingers on
+a base the reach is the largest step times ln(1 + 31x)/ln(1 + x), so at a 20 mV step it cannot
+pass about 250 mV. Closing the row for good needs the pull-up resistor without its false state, and, for margin, a smaller spread (the pull-down's process shift cancels
+only part of the two PMOS thresholds'), less mismatch in the pull-down natives (four times their
+area at the same length halves it), and a slow corner whose drift does not grow with its code.
+
+The planted fault that cuts the hysteresis pair's control (its control tied to VBAT) is not in
+the sign-off. Without hysteresis the detector chatters at its trip on the 1 V/s ramp, and at 70 C
+ngspice followed the chatter for more than 6 minutes per run at tt and ff_hot, where the other
+points took 12 to 69 s. On the first-cut detector the same patch was caught at all nine points
+(hysteresis 4 to 31 mV) in 1702 s. A local snap at the trip (the hysteresis leg switched from
+SENSE) would end the chatter, but it broke the peak-current row, as described under Assertion.
+
+At the crossings, ff with res and cap high at 70 C gave 2.0618 V and 253.2 mV, just outside the
+rising-threshold and hysteresis limits, because the pull-up resistor at res high adds more drop
+at the hot, fast end. That case stands on the pending list.
+
+The model row stays open until the model and its bench are built.
+

@@ -26,7 +26,7 @@ Plan review
      - TRIP and FILT are low in reset and every internal node has a capacitor to the rail it starts
        at. The tracking window ends at the die's static rising threshold.
      - ``dynamics`` (track_us, track_ms) and the early-release case in ``tests/test_measure.py``.
-       Met at all three corners: track_us 7.1 to 8.7 %, track_ms at most 0.11 % (``signoff sim signoff/vigil.toml dynamics``); the pytest case passes.
+       Met at all three corners: track_us 6.7 to 8.4 %, track_ms at most 0.11 % (``signoff run signoff/vigil.toml``, extracted core); the pytest case passes.
    * - R2
      - high
      - Binary fingers on a base give a logarithmic trim. From the middle code the reach was lopsided
@@ -34,33 +34,33 @@ Plan review
      - The tester code is the log middle of the range, each side's reach covers that side of the
        spread plus two steps, and the largest step is designed to 20 mV.
      - ``make steps`` prints every step and the reach on each side at 27 C, typical.
-       Open. The largest step is 19.6 mV at tt and the reach from code 9 is 117 mV down and 119 mV up, but the fast die at 27 C needs 94 mV up, so the two spare steps are missing there, and one mismatch sample at ff_hot is beyond the reach.
+       Open. The largest step is 21.2 mV at tt and the reach from code 9 is 119 mV down and 126 mV up. The fast die at 27 C needs 105 mV up, so the two spare steps are missing there, and in the final run no sample (one in the run before) at ff_hot is beyond the reach.
    * - R3
      - high
      - A pull-down sized at typical is 6 to 12 times weaker at ss and 0 C, so DET takes 90 to 310 us
        to fall against the 50 us assertion limit.
      - The pull-down is sized at ss and 0 C for the DET swing in 25 us, with DET under 20 fF.
-     - ``python3 -m vigil.study`` at three corners and ``dynamics`` (t_assert). Open. t_assert is 12.1 us at tt, 56.6 us at ss_cold and 7.7 us at ff_hot; the study's pinch candidate sinks 0.89 nA at ss and 0 C.
+     - ``python3 -m vigil.study`` at three corners and ``dynamics`` (t_assert). Met: t_assert is 12.1 us at tt, 39.4 us at ss_cold and 7.7 us at ff_hot (``signoff run signoff/vigil.toml``, extracted core), with the pinch device fully on in the window.
    * - R4
      - high
      - A pull-down that only pinches off by the detector's own state cannot meet the supply current
        and the assertion time together.
      - The pull-down must pinch with VBAT by 40 times, or the best candidate is built and the missed
        rows and the bias-current rule stay open with their figures.
-     - ``python3 -m vigil.study``, ``iq``, ``iq_sweep`` and ``dynamics`` (t_assert). Open. No connection pinches 40 times (the built one 14 to 23 times). iq_3v3_typ (1.45 nA) and iq_3v6_hot (14.6 nA) are met, while the pull-down still carries up to 14.9 nA between 2.1 and 2.7 V at tt and t_assert misses at ss_cold.
+     - ``python3 -m vigil.study``, ``iq``, ``iq_sweep`` and ``dynamics`` (t_assert). Met in the rows, open as a rule. The reworked pinch is off from the onset near 2.0 V, so iq_good_sweep is 4.57 nA at tt, iq_3v3_typ 2.59 nA, iq_3v6_hot 24.3 nA at worst and t_assert met; the pinch gate's load still draws 0.9 nA at tt in the good state (pending, no_bias_current).
    * - R5
      - high
      - The 9 to 11 pF coupling capacitor recharges by about 20 pC at release, which a plain last stage
        draws as 27 to 36 uA. Sized at nominal, the coupling tracks only 88.9% at cap low.
      - Coupling sized at cap low with RST's parasitics, a current-limited release edge, and a filter
        capacitor of at most 0.25 pF.
-     - ``dynamics`` (ipeak, track_us). Met: ipeak 0.39, 0.25 and 0.94 uA at tt, ss_cold and ff_hot, with the assertion edge slew-limited; track_us met.
+     - ``dynamics`` (ipeak, track_us). Met: ipeak 0.42, 0.27 and 0.82 uA at tt, ss_cold and ff_hot (``signoff run signoff/vigil.toml``, extracted core); track_us met.
    * - R6
      - medium
      - Trimming and judging at the same fast ramp cancels the detector's lag, so a die trimmed to
        2.000 V releases about 25 mV lower at 1 V/s.
      - Trim and threshold are both taken at 1 V/s from a settled point below the window.
-     - ``threshold`` (vth_rise). Met on the schematic at the nominal corners; see ``signoff/pending`` for the mismatch samples.
+     - ``threshold`` (vth_rise). Met at the nominal corners (1.965 to 2.042 V); the mismatch samples are open, see ``signoff/pending``.
    * - R7
      - medium
      - A model that trims its own predicted trip agrees with the transistors within half a step
@@ -72,13 +72,13 @@ Plan review
      - The threshold's temperature drift had no mechanism, and the budget line needed under
        0.58 mV/K, not 0.6.
      - A pre-trim coefficient of at most 0.5 mV/K at every corner is a target of the first sweep.
-     - ``python3 -m vigil.study`` and ``threshold`` at 0, 27 and 70 C. Open. The pre-trim coefficient reaches 0.81 mV/K; after trim the rising threshold holds 1.94 to 2.06 V at every corner and temperature, and the drift stretch row (54 to 83 mV) is missed.
+     - ``python3 -m vigil.study`` and ``threshold`` at 0, 27 and 70 C. Open. The pull-up resistor brought the post-trim drift to 35, 77 and 24 mV at tt, ss_cold and ff_hot, and the coefficient at the slow die's code is still about -1.1 mV/K; the drift stretch row is missed.
    * - R9
      - medium
      - About 200 runs of up to 2 CPU minutes would take 50 minutes on 8 cores.
      - About 150 runs averaging 45 s or less, the longest under 2 minutes.
      - Every command bench prints ``ngspice_cpu_s``, and ``.ci/run`` prints its wall time.
-       A threshold bench run takes 45 to 63 s of CPU for its two ngspice runs, the dynamics bench 127 to 145 s for five. A whole ``.ci/run`` on a clean clone took 802 s of wall time on 8 cores (its last line prints the figure).
+       A whole ``.ci/run`` on a clean clone of this commit took 417 s of wall time on 8 cores (its last line prints the figure). It made 228 ngspice runs, and the longest took 25 s (the restart ramps of the stress bench).
 
 Second reading of the plan
 --------------------------
@@ -96,15 +96,15 @@ Second reading of the plan
        and a pull-up sized for 1.8 V cannot lift it within milliseconds.
      - The keeper holds RST at VSS through the drop, and the output pull-up is a 120/0.5 PMOS
        behind 0.57 MOhm, sized at 0.9 V and slew-limited above.
-     - Project row t_assert_deep (``stress``). Still open: 93.5 us at tt and 703 us at ss_cold,
-       because the detector's own nodes keep their good-state charge.
+     - Project row t_assert_deep (``stress``). Still open: 68.2 us at tt and 239.8 us at ss_cold.
+       The pinch now releases, and the sense and output stages at 0.9 V are the limit.
    * - 2
      - After a short interruption the coupling capacitor keeps a negative charge on RST, so RST
        lags the next fast ramp.
      - The keeper's latch runs from FEED, which holds up for a few us, so the keeper holds RST at
        VSS while VBAT falls and the capacitor ends the collapse empty.
-     - Project row track_restart (``stress``, 10 us, 100 us and 1 ms at 0 V). Fixed: 8.1, 7.3 and
-       9.0 % at tt, ss_cold and ff_hot.
+     - Project row track_restart (``stress``, 10 us, 100 us and 1 ms at 0 V). Fixed: 7.5, 6.8 and
+       8.5 % at tt, ss_cold and ff_hot.
    * - 3
      - A fast rise in the good state couples 11 uA into RST against a 350 nA pull-down.
      - A 4/0.5 keeper turns on once RST has fallen below about 50 mV.
@@ -113,7 +113,8 @@ Second reading of the plan
      - The pinch criterion and the supply-current rows allow bias current over most of the good
        region.
      - A sweep of the settled current from just above the rising threshold to 3.6 V.
-     - Project row iq_good_sweep (``iq_sweep``). Still open: 14.9 nA at 2.7 V, tt.
+     - Project rows iq_good_sweep and iq_good_sweep_hot (``iq_sweep``). Fixed: 4.57 nA at tt and
+       27.0 nA at ff_hot and 70 C.
 
 Review of the reworked pinch
 ----------------------------
@@ -140,7 +141,11 @@ sink currents within 15 %.
        and more after the fall has coupled the gate below VSS. A brown-out to 100 mV below the
        falling threshold then takes 60 to 88 us.
      - At least 0.2 nA of gate pull-up at ss and 0 C, and at most 0.4 fF from the gate to VBAT.
-     - PINCH_P1_STATUS
+     - GATE is lifted by a native load with its gate on its source (0.12 nA at ss and 0 C at any
+       VBAT), with the mirror only for the window. After a fall the pinch released within 8 us at
+       ss_cold in the study decks, before GATE got its 3.9 fF to VSS, which adds about 5 us.
+       ``dynamics`` (t_assert) 39.4 us at ss_cold, met. ``stress`` (t_assert_deep) open, see
+       repair 4.
    * - P2
      - medium
      - The two-diode onset lies at 2.19 V at tt with a 0.42/20 drop device, where the floor still
@@ -148,16 +153,76 @@ sink currents within 15 %.
        of the assertion row.
      - Size the drop device for an onset near 2.04 V at tt, above the falling threshold at every
        corner (lowest at ss and 70 C).
-     - PINCH_P2_STATUS
+     - Two 0.84/2 diodes and a 0.42/2 drop put the onset near 2.00 V at tt and 27 C and 90 to
+       170 mV above the falling threshold over the corners and 0 to 70 C. The drop is enabled
+       only once TRIP is high, so an onset at the rising trip no longer matters. ``iq_sweep``
+       4.57 nA at tt (iq_good_sweep), met.
    * - P3
      - medium
      - In the good state at 3.6 V, DET and TB sit near 2.8 V. After a fall to 1.8 V nothing
        removes that 70 fC, which takes 37 to 140 us at the floor's current.
      - A release path from DET into VBAT that conducts once DET is above VBAT.
-     - PINCH_P3_STATUS
+     - No separate release path was built. The floor removes DET's charge once the pinch lets go,
+       and the deep drop is now limited by the sense and output stages at 0.9 V. ``stress``
+       (t_assert_deep), open.
    * - P4
      - low
      - With the gate at VBAT the pinch no longer starves the floor, so the rising trip moves by
        12 mV at tt, 31 mV at ss and 0 C and 20 mV at ff and 70 C, and the falling trip more.
      - Regenerate the step table, recentre the trim and check its reach.
-     - PINCH_P4_STATUS
+     - Fixed. The step table was regenerated (``make steps``), and the floor and leg were resized
+       together to recentre the corners. ``threshold`` 1.965 to 2.042 V over the corners and 0 to 70 C.
+
+Repairs after the first cut
+---------------------------
+
+A rerun of the first cut on a clean clone, with its waveforms opened, found six faults. Each line
+names the change and the run that now covers it. Figures marked extracted come from
+``signoff run signoff/vigil.toml`` in the ``.ci/run`` of commit 8d97a33, whose circuits this commit
+keeps, with the detector and trim array extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Repair
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - 1
+     - A falling trip lost at ff_hot and 27 C. RST settled at -0.84 V and the supply took 2.3 mA
+       back, because a res_xhigh_po chain of the driver sat in its false state with joints at
+       1e9 V, and the bench measured the waveform.
+     - Every command bench refuses a waveform with a node outside the rails or the supply taking
+       back more charge than the macro's capacitance released. The driver's chains became MOS
+       stacks and res_high_po. The hysteresis row now runs at 0, 27 and 70 C.
+     - ``tests/test_waveform.py`` and every bench run. Met: the hysteresis row holds 123.8 to 232.6 mV at every corner and at 0, 27 and 70 C, with the falling trip found at each point (extracted core). One mismatch run with the old filter chain was refused as non-physical (tt, 0 C, sample 1), and the filter is one body since.
+   * - 2
+     - Mismatch row. Besides two samples beyond the trim's reach, four measured samples fell
+       outside 1.94 to 2.06 V, mostly through 54 to 83 mV of post-trim drift.
+     - The threshold budget was written first (design notes). The pull-up resistor brought the
+       drift to 35, 77 and 24 mV at tt, ss_cold and ff_hot. The trim reach was not widened.
+     - ``threshold`` with ten samples at each corner. Open after three attempts, see the design notes (Rows left open): every die trims and 59 of 60 runs lie in 1.951 to 2.048 V, and one run is refused as non-physical (ff_hot sample 10 at 0 C, the pull-up resistor's node TOP at -100 V).
+   * - 3
+     - Assertion at ss_cold took 56.6 us (72.5 us once the trim array was drawn).
+     - 150 fF from TA to VBAT, a stacked sense inverter, and the pinch device fully on in the
+       window.
+     - ``dynamics``. Met: 39.4 us at ss_cold, 12.1 us at tt and 7.7 us at ff_hot with the detector and trim array extracted. The 35 us aim on the schematic was reached (34.6 us with the detector still schematic).
+   * - 4
+     - After a fall from 3.6 V to 0.9 V, LEVEL held the pinch for milliseconds (703 us at
+       ss_cold).
+     - LEVEL and SHIFT have their capacitors to VBAT and the drop device is enabled by TRIP, so
+       the pinch releases within 8 us at ss_cold.
+     - ``stress`` (t_assert_deep). Open after three attempts: 68.2 us at tt, 239.8 us at ss_cold and 19.3 us at ff_hot. The pinch now releases, and the sense and output stages at 0.9 V are the limit (design notes, Rows left open).
+   * - 5
+     - 14.9 nA over the good region at tt, because the pinch engaged only near 3 V.
+     - A two-diode onset near 2.0 V from the same PMOS as the pull-up, enabled once the detector
+       has released.
+     - ``iq_sweep`` at tt (iq_good_sweep) and at ff_hot (the project row iq_good_sweep_hot).
+       Met: 4.57 nA at tt and 27.0 nA at ff_hot and 70 C (extracted core).
+   * - 6
+     - Thin margins on vth_rise, track_us and the hysteresis of mismatch samples.
+     - Margins were designed where the physics allows. The hysteresis spread between ss and 0 C
+       and ff and 70 C is about 1.9 to 1, which leaves no 20 % margin on both ends of 100 to
+       250 mV.
+     - Margins on the extracted core: vth_rise 18 mV (30 %) at worst, t_assert 10.6 us (21 %), track_us 1.6 % of 10 % (16 %), ipeak 0.18 uA (18 %), hysteresis 23.8 mV (24 %) above 100 mV and 17.4 mV (7 %) below 250 mV. The 20 % is met on vth_rise and t_assert. Tracking at 1 V/us is set by the coupling ratio at cap low against the release charge, which counts in the peak current, and the hysteresis spread of about 1.9 to 1 between ss and 0 C and ff and 70 C leaves no 20 % on both of its limits.
