@@ -78,7 +78,7 @@ Plan review
      - About 200 runs of up to 2 CPU minutes would take 50 minutes on 8 cores.
      - About 150 runs averaging 45 s or less, the longest under 2 minutes.
      - Every command bench prints ``ngspice_cpu_s``, and ``.ci/run`` prints its wall time.
-       A whole ``.ci/run`` on a clean clone of this commit took 417 s of wall time on 8 cores (its last line prints the figure). It made 228 ngspice runs, and the longest took 25 s (the restart ramps of the stress bench).
+       The ``.ci/run`` of commit c47b61f on a clean clone took 577 s of wall time on 8 cores (its last line prints the figure), and that of commit 8d97a33, with the same circuits, 417 s. Each made 228 ngspice runs (32 of them for the step table), and the longest took 44 s (the restart ramps of the stress bench).
 
 Second reading of the plan
 --------------------------
