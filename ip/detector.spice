@@ -6,9 +6,10 @@
 * hysteresis leg returns to VSS on its own, so HB is only brought out for probing.
 
 * pull-up head, a resistor and a native diode from VBAT to TA
-* The trip current through 0.2 MOhm adds a drop that grows with temperature and on
-* fast dies, against the fall of the two PMOS thresholds. 0.5 MOhm bent the hot end
-* up (86 mV of drift at ff and 70 C) and 0.25 MOhm put 242 mV of hysteresis there.
+* The trip current through 0.26 MOhm (35 um, with its heads) adds a drop that grows
+* with temperature and on fast dies, against the fall of the two PMOS thresholds.
+* 0.56 MOhm bent the hot end up (86 mV of drift at ff and 70 C) and 0.31 MOhm put
+* 242 mV of hysteresis there.
 Xrtop VBAT TOP VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
 * 2/2: short enough to centre the trip with the resistor in place
 Xhead TOP TOP TA VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

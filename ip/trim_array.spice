@@ -4,8 +4,8 @@
 * VSS) with a 5 V NMOS switch to TB whose gate is the trim pin. Two subthreshold
 * drops in every finger double the trip shift per e-fold of strength. The switch
 * sits on the TB side, so an off switch sees Vgs <= 0 in reset, when TB is low.
-* Minimum width keeps each cell small next to its switch. L = 0.57 um puts the nominal code at
-* 2.00 V at tt and 27 C (0.555 gave 2.002 V with the wider leg, 0.53 gave 1.957 V). The 0.42/0.5
+* Minimum width keeps each cell small next to its switch. At L = 0.57 um the nominal code trips
+* at 1.986 V at tt and 27 C, where 0.5 um widened the corner spread to 214 mV. The 0.42/0.5
 * switch is the smallest device that passes the cell's nA.
 .subckt trim_unit VBAT VSS TA TB EN
 Xdiode middle middle TA TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.57 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -16,7 +16,7 @@ Xswitch drain EN TB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.
 .subckt trim_array VBAT VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TA TB
 
 * base, seven cells that are always on
-* Seven cells make u/b = 1/7, so the first trim step is s ln(8/7), about 20 mV.
+* Seven cells make u/b = 1/7, so the first trim step is s ln(8/7), 21.2 mV at tt and 27 C.
 Xbase0 VBAT VSS TA TB VBAT trim_unit
 Xbase1 VBAT VSS TA TB VBAT trim_unit
 Xbase2 VBAT VSS TA TB VBAT trim_unit
