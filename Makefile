@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := function threshold dynamics iq
 
-.PHONY: all typical tables study steps steps-check test pytest signoff clean
+.PHONY: all typical tables study steps steps-check figures test pytest signoff clean
 
 all: typical
 
@@ -24,6 +24,9 @@ steps:
 # The same run into build/, which sign-off compares with the committed table
 steps-check:
 	$(PYTHON) benches/steps.py --out build/steps/tt/steps.csv
+
+figures:
+	$(PYTHON) doc/figures.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
