@@ -12,7 +12,6 @@ PMOS_W = 0.42
 PMOS_L = 0.57
 NMOS_W = 0.42
 NMOS_L = 0.5
-BASE_CELLS = 7
 TRIM_BITS = 5
 
 # Layers (GDS layer, datatype)
@@ -180,8 +179,21 @@ def gate(cell, x, yc, width, length, left=ENDCAP, right=ENDCAP):
 # Trim array
 
 def groups():
-    """Unit counts of the base and of each trim bit, with the net on its switch gates."""
-    return [("base", BASE_CELLS, "VBAT")] + [(f"bit{k}", 2 ** k, f"TRIM{k}") for k in range(TRIM_BITS)]
+    """Unit counts of the base and of each trim bit, with the net on its switch gates.
+
+    The counts are read from the schematic, so the drawing follows it unit for unit and LVS
+    compares the wiring. A group of the wrong size in the schematic is therefore drawn as such,
+    and it is the threshold model, with the design's weights, that disagrees with the transistors."""
+    text = (ROOT / "ip" / "trim_array.spice").read_text()
+    body = text[text.index(".subckt trim_array"):text.index(".ends trim_array")]
+    gates = [line.split()[5] for line in body.splitlines()
+             if line.startswith("X") and line.split()[-1] == "trim_unit"]
+    nets = ["VBAT"] + [f"TRIM{k}" for k in range(TRIM_BITS)]
+    unknown = set(gates) - set(nets)
+    if unknown:
+        raise SystemExit(f"ip/trim_array.spice: unit cells with their switch gate on {sorted(unknown)}")
+    return [("base", gates.count("VBAT"), "VBAT")] + [(f"bit{k}", gates.count(f"TRIM{k}"), f"TRIM{k}")
+                                                       for k in range(TRIM_BITS)]
 
 
 def common_centroid():
