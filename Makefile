@@ -70,3 +70,21 @@ $(KIT_CROSSINGS): crossing-%:
 	@mkdir -p build/crossings
 	$(PYTHON) benches/crossings.py $(CROSSING_BENCHES) $(CROSSING) \
 		--out build/crossings/$* > build/crossings/$*.log 2>&1; status=$$?; cat build/crossings/$*.log; exit $$status
+
+# Threshold spread from the model: the model bench at each corner gives the parameters, then a few
+# thousand model dies before and after the production trim. The transistors' own mismatch samples
+# are read from the last sign-off run, so run make signoff first.
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_DIES ?= 3000
+TRANSISTOR_SAMPLES ?= build/signoff/vigil/spec/threshold
+.PHONY: model-spread $(addprefix model-,$(MODEL_CORNERS))
+
+$(addprefix model-,$(MODEL_CORNERS)): model-%:
+	@mkdir -p build/model
+	signoff sim signoff/vigil.toml model --corner $* --samples 0 -j 1 --out build/model/$* \
+		> build/model/$*.log 2>&1; status=$$?; tail -3 build/model/$*.log; exit $$status
+
+model-spread: $(addprefix model-,$(MODEL_CORNERS))
+	$(PYTHON) -m vigil.spread $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/spec/model/$(corner)/parameters.json) \
+		--samples $(MODEL_DIES) --seed 1 --transistors $(TRANSISTOR_SAMPLES) --plot doc/threshold_spread.png \
+		> build/model/spread.txt; status=$$?; cat build/model/spread.txt; exit $$status

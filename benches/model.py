@@ -106,16 +106,16 @@ vha ha 0 0.7 ac 1"""
                         f"dc vha {DETECTOR_V_DET[0]} {DETECTOR_V_DET[1]} {DETECTOR_V_DET[2]} "
                         f"vdrop {DETECTOR_DROP[0]} {DETECTOR_DROP[1]} {DETECTOR_DROP[2]}",
                         f"wrdata detector_{state}_{temp}.txt i(vha) i(vdrop) v(trip) {watched}", "end"]
-        # DET's capacitance at the middle of the window, from its admittance at 1 kHz
+        # DET's capacitance at the middle of the window, from its admittance at 1 MHz, above the pinch loop
         control += ["alter vbat dc = 2.0", "alter vhys dc = 2.0", "alter vdrop dc = 0.4", "alter vha dc = 0.7",
-                    "ac lin 1 1e3 1e3", "let admittance = -i(vha)", "print imag(admittance)"]
+                    "ac lin 1 1e6 1e6", "let admittance = -i(vha)", "print imag(admittance)"]
         for state in ("rising", "falling"):
             (self.folder / f"detector_{state}_{temp}.txt").unlink(missing_ok=True)
         log = self.run(f"detector_{temp}", self.deck(temp, body, "\n".join(control)))
         match = re.search(r"^imag\(admittance\)\s*=\s*(\S+)", log, re.M)
         if not match:
             raise SimulationError(f"no admittance of DET in {self.folder}/detector_{temp}.log")
-        capacitance = float(match[1]) / (2 * math.pi * 1e3)
+        capacitance = float(match[1]) / (2 * math.pi * 1e6)
 
         shape = (vbat.size, drop.size, v_det.size)
         tables = {}
@@ -201,15 +201,16 @@ vtrip source 0 pwl(0 0 100u 0 101u 2.0)"""
     def noise(self, temp, code, vbat):
         """Output noise at DET and its input referral to VBAT, at the model's trip point, RST asserted."""
         bits = " ".join(("vbat" if code >> bit & 1 else "0") for bit in range(5))
+        label = f"{temp:g}"
         body = f"""xdet vbat 0 trip ta tb ha hb detector
 xarray vbat 0 {bits} ta tb trim_array
 xhys vbat 0 vbat ha hb hysteresis
 vbat vbat 0 {vbat:.6f} ac 1"""
         control = ("noise v(ha) vbat dec 10 1 1e6\n"
                    "setplot noise1\n"
-                   f"wrdata noise_{temp}.txt inoise_spectrum")
-        self.run(f"noise_{temp}", self.deck(temp, body, control))
-        path = self.folder / f"noise_{temp}.txt"
+                   f"wrdata noise_{label}.txt inoise_spectrum")
+        self.run(f"noise_{label}", self.deck(temp, body, control))
+        path = self.folder / f"noise_{label}.txt"
         if not path.is_file():
             raise SimulationError(f"{path} was not written")
         data = np.loadtxt(path, ndmin=2)
@@ -293,16 +294,18 @@ def main():
     print(f"model_sigma = {1000 * sigma:.2f}")
     for name, term in terms.items():
         print(f"model_sigma_{name} = {1000 * abs(term):.2f}")
-    print(f"model_lag_1v_s = {1e6 * vigil.lag(code, die.temp, 1.0):.3f}")
-    print(f"model_lag_1v_ms = {1e3 * vigil.lag(code, die.temp, 1e3):.3f}")
+    print(f"model_lag_uv = {1e6 * vigil.lag(code, die.temp, 1.0):.3f}")
+    print(f"model_lag_ms_ramp_mv = {1e3 * vigil.lag(code, die.temp, 1e3):.3f}")
     try:
         events, noise = vigil.chatter(predicted - falling, RATE)
         print(f"noise_estimate_uv = {1e6 * noise:.2f}")
         print(f"chatter_estimate = {events:.3g}")
+        print(f"note: threshold noise and chatter are estimates from .noise at the model's trip point, "
+              f"integrated from 1 Hz to the filter's bandwidth; ngspice's devices are silent in transient")
     except model.ModelError as error:
         print(f"note: no noise estimate: {error}")
     print(f"block_runs = {bench.count}")
-    print(f"note: model at code {code} ({nominal} cells), blocks from {die.netlist.name}")
+    print(f"note: model and transistors at code {code} ({nominal} cells), {die.temp:g} C")
     die.report_time()
 
 

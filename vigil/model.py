@@ -163,21 +163,25 @@ class Blocks:
         return np.where(rising.any(axis=-1), point, np.nan)
 
     def span(self, state, vbat):
-        """The v_ta range over which the sense inverter switches inside the sweeps."""
-        v_ta = float(vbat) - self.output[state].axes[1][::-1]
-        v_ta = v_ta[(v_ta >= self.finger.axes[0][0]) & (v_ta <= self.finger.axes[0][-1])]
-        v_sw = self.switch(state, vbat, v_ta)
-        valid = np.isfinite(v_sw) & (v_sw >= self.finger.axes[1][0]) & (v_sw <= self.finger.axes[1][-1])
-        if not valid.any():
-            raise ModelError(f"TRIP does not switch inside the swept DET at VBAT = {float(vbat):.3f} V")
-        first = int(np.argmax(valid))
-        last = first + int(np.argmin(valid[first:])) - 1 if not valid[first:].all() else v_ta.size - 1
-        return float(v_ta[first]), float(v_ta[last])
+        """For each VBAT, the v_ta range over which the sense inverter switches inside the sweeps."""
+        vbat = np.asarray(vbat, dtype=float)
+        v_ta = vbat[:, None] - self.output[state].axes[1][::-1][None, :]
+        v_sw = self.switch(state, vbat[:, None], v_ta)
+        valid = (np.isfinite(v_sw) & (v_ta >= self.finger.axes[0][0]) & (v_ta <= self.finger.axes[0][-1])
+                 & (v_sw >= self.finger.axes[1][0]) & (v_sw <= self.finger.axes[1][-1]))
+        if not np.all(valid.any(axis=1)):
+            raise ModelError(f"TRIP does not switch inside the swept DET at VBAT = "
+                             f"{float(vbat[~valid.any(axis=1)][0]):.3f} V")
+        first = np.argmax(valid, axis=1)
+        last = valid.shape[1] - 1 - np.argmax(valid[:, ::-1], axis=1)
+        rows = np.arange(vbat.size)
+        return v_ta[rows, first], v_ta[rows, last]
 
 
 @dataclass
 class Shift:
-    """Threshold shifts of one die's devices, in V (mismatch). Cells are ordered as in enabled()."""
+    """Threshold shifts of the devices, in V (mismatch), for one die or, as arrays, for many.
+    Cells are ordered as in enabled()."""
 
     cells: np.ndarray = field(default_factory=lambda: np.zeros(CELLS))
     head: float = 0.0
@@ -265,53 +269,74 @@ class Model:
 
         A temperature between the simulated ones is interpolated linearly on the trip.
         """
+        return float(self.static_trips([code], temp, state, shift)[0])
+
+    def static_trips(self, codes, temp, state="rising", shift=None):
+        """static_trip of many dies at once, one code each. The fields of shift are arrays with one
+        row per die, or scalars for all."""
         temp = float(temp)
         known = sorted(self.blocks)
         if temp in self.blocks:
-            return self._trip(self.blocks[temp], code, state, shift or Shift())
+            return self._trips(self.blocks[temp], codes, state, shift or Shift())
         if not known[0] < temp < known[-1]:
             raise ModelError(f"temperature {temp:g} C is outside the simulated {known[0]:g} to {known[-1]:g} C")
         upper = next(t for t in known if t > temp)
         lower = max(t for t in known if t < temp)
-        low = self._trip(self.blocks[lower], code, state, shift or Shift())
-        high = self._trip(self.blocks[upper], code, state, shift or Shift())
+        low = self._trips(self.blocks[lower], codes, state, shift or Shift())
+        high = self._trips(self.blocks[upper], codes, state, shift or Shift())
         return low + (high - low) * (temp - lower) / (upper - lower)
 
-    def _trip(self, blocks, code, state, shift):
+    def _trips(self, blocks, codes, state, shift):
         if state not in ("rising", "falling"):
             raise ModelError(f"state must be rising or falling, not {state!r}")
-        cells = np.asarray(shift.cells, dtype=float)[enabled(code)]
+        codes = list(codes)
+        count = len(codes)
+        mask = np.array([enabled(code) for code in codes])
+        cells = np.where(mask, np.broadcast_to(np.asarray(shift.cells, dtype=float), (count, CELLS)), 0.0)
+        head, floor, leg, sense = (np.broadcast_to(np.asarray(value, dtype=float), (count,))
+                                   for value in (shift.head, shift.floor, shift.leg, shift.sense))
+        where = f"({state}, code {codes[0]}{' and others' if count > 1 else ''}, {blocks.temp:g} C)"
 
         def pulldown(vbat, v_det):
             total = blocks.pulldown[state](vbat, v_det)
             if state == "falling":
-                return total * math.exp(-blocks.slope["floor"] * shift.floor)
-            floor = blocks.pulldown["falling"](vbat, v_det)
-            return (floor * math.exp(-blocks.slope["floor"] * shift.floor)
-                    + (total - floor) * math.exp(-blocks.slope["leg"] * shift.leg))
+                return total * np.exp(-blocks.slope["floor"] * floor)
+            base = blocks.pulldown["falling"](vbat, v_det)
+            return (base * np.exp(-blocks.slope["floor"] * floor)
+                    + (total - base) * np.exp(-blocks.slope["leg"] * leg))
 
         def surplus(v_ta, vbat):
-            v_sw = blocks.switch(state, vbat, v_ta - shift.sense)
-            up = sum(blocks.finger(v_ta - cell, v_sw) for cell in cells)
+            v_sw = blocks.switch(state, vbat, v_ta - sense)
+            up = np.sum(blocks.finger(v_ta[:, None] - cells, v_sw[:, None]) * mask, axis=1)
             return up - pulldown(vbat, v_sw), v_sw, up
 
         # The shifted cells and sense inverter must stay inside the sweeps
-        margin = max(np.max(np.abs(cells)), abs(shift.sense))
+        margin = np.maximum(np.max(np.abs(cells), axis=1), np.abs(sense))
 
-        # Fixed point in VBAT: the blocks depend on it only through bodies and switch gates
-        vbat = 2.0
+        # Fixed point in VBAT: the blocks depend on it only through bodies and switch gates. The
+        # sweeps hold TA within a drop range below VBAT, so a die whose cells cannot meet the
+        # pull-down in that range first moves its VBAT towards the side where they can.
+        vbat = np.full(count, 2.0)
+        vbats, drops = blocks.head.axes
         for _ in range(4):
-            low, high = blocks.span(state, vbat)
-            v_ta = _bisect(lambda v: surplus(v, vbat)[0], low + margin, high - margin,
-                           f"cells meet the pull-down ({state}, code {code}, {blocks.temp:g} C)")
+            for _ in range(8):
+                low, high = blocks.span(state, vbat)
+                low, high = low + margin, high - margin
+                below = surplus(low, vbat)[0] > 0
+                above = surplus(high, vbat)[0] < 0
+                if not (below.any() or above.any()):
+                    break
+                vbat = np.clip(vbat - 0.1 * below + 0.1 * above, vbats[0], vbats[-1])
+            v_ta = _bisect(lambda v: surplus(v, vbat)[0], low, high,
+                           f"cells meet the pull-down {where}")
             _, v_sw, up = surplus(v_ta, vbat)
-            current = up + blocks.sense(state, vbat, v_ta - shift.sense, v_sw)
-            vbats, drops = blocks.head.axes
-            low, high = max(vbats[0], v_ta + drops[0]), min(vbats[-1], v_ta + drops[-1])
+            current = up + blocks.sense(state, vbat, v_ta - sense, v_sw)
+            low = np.maximum(vbats[0], v_ta + drops[0])
+            high = np.minimum(vbats[-1], v_ta + drops[-1])
             shifted = _bisect(lambda v: blocks.head(v, v - v_ta) - current, low, high,
-                              f"head carries the trip current ({state}, code {code}, {blocks.temp:g} C)")
-            vbat = shifted + shift.head
-        return float(vbat)
+                              f"head carries the trip current {where}")
+            vbat = shifted + head
+        return vbat
 
     def lag(self, code, temp, rate, state="rising"):
         """How far VBAT moves past the static trip on a ramp of rate V/s before RST responds.
@@ -320,14 +345,19 @@ class Model:
         pull-down and the cells at DET, and the filter and driver add their delay.
         """
         blocks = self._nearest(temp)
-        vbat = self._trip(blocks, code, state, Shift())
+        vbat = self._trips(blocks, [code], state, Shift())
         n = units(code)
-        v_ta = _bisect(lambda v: n * blocks.finger(v, blocks.switch(state, vbat, v)) -
-                       blocks.pulldown[state](vbat, blocks.switch(state, vbat, v)), *blocks.span(state, vbat), "lag")
+
+        def surplus(v_ta):
+            v_sw = blocks.switch(state, vbat, v_ta)
+            return n * blocks.finger(v_ta, v_sw) - blocks.pulldown[state](vbat, v_sw)
+
+        v_ta = _bisect(surplus, *blocks.span(state, vbat), "lag")
         v_sw = blocks.switch(state, vbat, v_ta)
         step = 5e-3
         conductance = ((blocks.pulldown[state](vbat, v_sw + step) - blocks.pulldown[state](vbat, v_sw - step))
                        - n * (blocks.finger(v_ta, v_sw + step) - blocks.finger(v_ta, v_sw - step))) / (2 * step)
+        conductance = float(conductance[0])
         if conductance <= 0:
             raise ModelError(f"DET has no restoring conductance at the trip ({conductance:.3g} S)")
         return abs(rate) * (blocks.capacitance / conductance + blocks.chain_delay)
@@ -367,13 +397,14 @@ class Model:
                  for name in gains}
         return math.sqrt(sum(term ** 2 for term in terms.values())), terms
 
-    def draw(self, generator):
-        """One die's threshold shifts, drawn from the kit's mismatch."""
-        return Shift(cells=generator.normal(0.0, self.mismatch["cell"], CELLS),
-                     head=generator.normal(0.0, self.mismatch["head"]),
-                     floor=generator.normal(0.0, self.mismatch["floor"]),
-                     leg=generator.normal(0.0, self.mismatch["leg"]),
-                     sense=generator.normal(0.0, self.mismatch["sense"]))
+    def draw(self, generator, count=None):
+        """Threshold shifts of one die, or of count dies, drawn from the kit's mismatch."""
+        size = None if count is None else (count,)
+        return Shift(cells=generator.normal(0.0, self.mismatch["cell"], (CELLS,) if count is None else (count, CELLS)),
+                     head=generator.normal(0.0, self.mismatch["head"], size),
+                     floor=generator.normal(0.0, self.mismatch["floor"], size),
+                     leg=generator.normal(0.0, self.mismatch["leg"], size),
+                     sense=generator.normal(0.0, self.mismatch["sense"], size))
 
     # Noise
 
@@ -409,16 +440,19 @@ class Model:
 
 
 def _bisect(function, low, high, what, tolerance=1e-6):
+    """Roots of an increasing or decreasing function between low and high, element by element."""
+    low, high = np.array(low, dtype=float), np.array(high, dtype=float)
     f_low, f_high = function(low), function(high)
-    if not np.isfinite(f_low) or not np.isfinite(f_high) or f_low * f_high > 0:
-        raise ModelError(f"no solution where the {what}: no sign change from {low:g} to {high:g} V")
-    while high - low > tolerance:
+    if not (np.all(np.isfinite(f_low)) and np.all(np.isfinite(f_high)) and np.all(f_low * f_high <= 0)):
+        bad = int(np.argmax(~(np.isfinite(f_low) & np.isfinite(f_high) & (f_low * f_high <= 0))))
+        raise ModelError(f"no solution where the {what}: no sign change from "
+                         f"{np.ravel(low)[bad]:g} to {np.ravel(high)[bad]:g} V")
+    while np.max(high - low) > tolerance:
         middle = (low + high) / 2
         f_middle = function(middle)
-        if (f_middle > 0) == (f_low > 0):
-            low, f_low = middle, f_middle
-        else:
-            high = middle
+        same = (f_middle > 0) == (f_low > 0)
+        low, f_low = np.where(same, middle, low), np.where(same, f_middle, f_low)
+        high = np.where(same, high, middle)
     return (low + high) / 2
 
 

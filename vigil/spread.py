@@ -11,29 +11,32 @@ from vigil import model, trim
 
 LIMITS = (1.94, 2.06)
 TEMPERATURES = (0, 27, 70)
-
-
-def die(vigil, generator, table):
-    """One die: its untrimmed trip at 27 C, the code the trim routine gives it, and its trips after."""
-    shift = vigil.draw(generator)
-    nominal = trim.nominal(table)
-    untrimmed = vigil.trip(nominal, 27, shift=shift)
-    try:
-        code = trim.choose(untrimmed, table)
-    except trim.TrimError:
-        return untrimmed, None, None
-    return untrimmed, code, [vigil.trip(code, temp, shift=shift) for temp in TEMPERATURES]
+RATE = 1.0
 
 
 def spread(vigil, count, seed, table):
-    generator = np.random.default_rng(seed)
-    untrimmed, codes, trimmed = [], [], []
-    for _ in range(count):
-        before, code, after = die(vigil, generator, table)
-        untrimmed.append(before)
-        codes.append(-1 if code is None else code)
-        trimmed.append([np.nan] * len(TEMPERATURES) if after is None else after)
-    return np.array(untrimmed), np.array(codes), np.array(trimmed)
+    """Untrimmed 27 C trip, trim code (-1 where the trim reach does not serve the die) and trips at
+    0, 27 and 70 C after trim, of count dies drawn from the kit's mismatch."""
+    shift = vigil.draw(np.random.default_rng(seed), count)
+    nominal = trim.nominal(table)
+    untrimmed = vigil.static_trips([nominal] * count, 27, shift=shift) + vigil.lag(nominal, 27, RATE)
+
+    codes = np.full(count, -1)
+    for number, measured in enumerate(untrimmed):
+        try:
+            codes[number] = trim.choose(measured, table)
+        except trim.TrimError:
+            pass
+
+    served = codes >= 0
+    kept = model.Shift(cells=shift.cells[served], head=shift.head[served], floor=shift.floor[served],
+                       leg=shift.leg[served], sense=shift.sense[served])
+    lags = {code: {temp: vigil.lag(code, temp, RATE) for temp in TEMPERATURES} for code in set(codes[served])}
+    trimmed = np.full((count, len(TEMPERATURES)), np.nan)
+    for column, temp in enumerate(TEMPERATURES):
+        static = vigil.static_trips(codes[served].tolist(), temp, shift=kept)
+        trimmed[served, column] = static + [lags[code][temp] for code in codes[served]]
+    return untrimmed, codes, trimmed
 
 
 def transistor_samples(folder, corner):
@@ -72,14 +75,14 @@ def plot(results, samples, path):
 
     figure, (before, after) = plt.subplots(1, 2, figsize=(6.4, 4.0), dpi=100, sharey=False)
     colours = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:green"}
-    bins = np.linspace(1.80, 2.20, 81)
+    bins = np.linspace(1.80, 2.20, 161)
     for corner, (untrimmed, codes, trimmed) in results.items():
         colour = colours.get(corner)
         before.hist(untrimmed, bins=bins, histtype="step", color=colour, label=f"{corner} model")
         if corner in samples:
             before.plot(samples[corner], np.zeros_like(samples[corner]) - 3, "|", color=colour, markersize=10)
         served = codes >= 0
-        after.hist(trimmed[served].ravel(), bins=np.linspace(1.90, 2.10, 81), histtype="step", color=colour,
+        after.hist(trimmed[served].ravel(), bins=np.linspace(1.90, 2.10, 161), histtype="step", color=colour,
                    label=corner)
     for axis in (before, after):
         axis.set_ylabel("dies")
