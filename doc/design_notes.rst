@@ -360,6 +360,122 @@ resistor went back to res_xhigh_po and the refused sample stays on the pending l
 this circuit it leaves the peak at 0.81 uA (``signoff sim signoff/vigil.toml dynamics --corner
 ff_hot``).
 
+Threshold model
+---------------
+
+``vigil/model.py`` predicts the rising trip from the blocks, without simulating the macro. At the
+trip, DET sits at the switching point of the sense inverter, whose source is TA, and the enabled
+unit cells carry exactly the pull-down's current into DET. The head (the pull-up resistor and the
+native diode) carries the cells' current plus what the sense inverter takes from TA:
+
+.. code-block:: text
+
+   sum over enabled cells of finger(v_ta - d_cell, v_sw) = pulldown(v_sw)
+   head(vbat - d_head, vbat - v_ta) = cells' current + sense(v_ta - d_sense, v_sw)
+   v_sw = switching point of the sense inverter at (vbat, v_ta)
+
+The model solves the first line for TA by bisection and the second for VBAT, and repeats the two
+a few times because the pull-down, the sense inverter and the switch gates depend weakly on VBAT.
+The d terms are threshold shifts, zero on the nominal die. The trim code enters only through the
+set of enabled cells, which the model takes from the design (seven base cells and groups of 1, 2,
+4, 8 and 16), so a trim array drawn with other weights disagrees with it. The falling trip is the
+same balance without the hysteresis leg. On a ramp the trip lags by the ramp rate times DET's time
+constant (C_DET over the net conductance at DET) plus the delay from TRIP to RST.
+
+Every parameter comes from block simulations that the model bench (``benches/model.py``) runs at
+the corner being judged, on the sign-off's own netlists, at 0, 27 and 70 C:
+
+* the detector and hysteresis pair with TA held a drop below VBAT and DET held, swept over VBAT,
+  the drop and DET, for the pull-down, the sense inverter's current and the TRIP output, with the
+  leg on (rising) and off (falling);
+* the detector alone with DET held at TA, which turns the sense inverter off, for the head's
+  current against VBAT and the drop;
+* the trim array at code 0, TA and TB held, divided by its seven base cells, for one cell;
+* DET's capacitance from its admittance at 1 MHz, above the loop through the pinch gate;
+* a 2/1 and a 2.8/1 native alone at zero gate voltage, for the gm/I of the floor and the leg;
+* the filter and driver with a 1 us step on TRIP, for the delay to RST's release;
+* a .noise analysis of the detector, trim array and hysteresis pair at the model's own trip
+  point, referred to VBAT.
+
+Currents that vary exponentially are interpolated on their logarithm. The sense current is taken
+as the head's current less what reached the held TA, both at the same grid points, because an
+interpolation across VBAT of the two large currents would swamp their small difference.
+
+Mismatch comes from the kit's matching constants (sigma of threshold = A / sqrt(W L), with A =
+12 mV um for the 5 V PMOS and 6 mV um for the native). A cell's two PMOS each move TA one for one
+at a fixed current, so a cell draws 34.6 mV (0.42/0.57, the root of two times 24.5 mV). The head
+moves VBAT one for one (3.0 mV). The floor and the leg scale their currents by exp(-gm/I x
+shift), and the sense PMOS moves its switching point as a shift of TA would (17 mV). The
+trim switches, the pinch device, the leg switch and the resistors are not drawn. The model gives
+the trip's sigma by linear propagation, and ``make model-spread`` draws a few thousand dies,
+trims each with the production routine and the step table, and evaluates them at 0, 27 and 70 C.
+
+.. list-table:: Model against transistors after the 27 C trim (model bench of ``signoff run signoff/vigil.toml``, CIRUN, detector and trim array extracted)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Trim code chosen by the transistors
+     - 8
+     - 23
+     - 1
+   * - Rising trip at the corner's temperature, model
+     - 1.9936 V
+     - 2.0362 V
+     - 2.0222 V
+   * - Rising trip, transistors
+     - 1.9952 V
+     - 2.0418 V
+     - 2.0302 V
+   * - Agreement
+     - 1.56 mV
+     - 5.64 mV
+     - 7.97 mV
+   * - Hysteresis, model and transistors
+     - 135.5 and 149.0 mV
+     - 102.7 and 123.8 mV
+     - 211.3 and 232.6 mV
+   * - Drift over 0 to 70 C at that code, model and transistors
+     - 36.7 and 35.3 mV
+     - 72.0 and 77.1 mV
+     - 17.3 and 24.4 mV
+   * - Untrimmed sigma at 27 C, linear model
+     - 18.3 mV
+     - 13.4 mV
+     - 19.4 mV
+   * - Lag on a 1 V/s ramp
+     - 0.10 mV
+     - 0.13 mV
+     - 0.09 mV
+   * - Threshold noise, 1 Hz to the filter's bandwidth (estimate)
+     - 72 uV rms
+     - 97 uV rms
+     - 94 uV rms
+
+The model predicts the falling trip 12 to 16 mV too high, so it gives 14 to 21 mV less hysteresis
+than the transistors. The falling trip is set with the pinch released again and TRIP high, and
+the held-node sweeps do not reproduce the pinch gate's state there exactly. The transistors'
+ten mismatch samples at each corner have an untrimmed sigma of 12.6 mV at 27 C
+(``signoff run``, vth_rise_mismatch). A ten-sample sigma has a 95 % range of about 0.7 to 1.8
+times its value, so the model's 13 to 19 mV agrees with it. The largest terms are the cells
+(7.6 to 14.7 mV), the leg (7.6 to 8.0 mV) and the floor (6.8 to 7.3 mV).
+
+The lag on 1 V/ms is 88 to 134 mV, nearly all of it the driver's slow, current-limited release
+(72 to 152 us from TRIP to RST). The transistors show the same, since RST crosses half of VBAT at
+2.095 V on the tt 1 V/ms ramp against a 1.995 V static trip. With at least 100 mV of hysteresis
+and under 0.1 mV of noise, Rice's formula gives no chatter on a 1 V/s ramp (the exponent is below
+-10^5). The noise figures are estimates from .noise, because ngspice's devices are silent in
+transient, and they may read low, because the kit gives a fully-on 5 V NMOS (the trim switches)
+a negative thermal noise.
+
+The planted fault ``tests/faults/trim_weight.patch`` gives the bit 3 group four fingers instead of
+eight. The layout script counts the groups from the schematic, so the drawing follows. At tt the
+transistors then measure 2.028 V at code 9 and trim to code 12, where fifteen cells conduct and
+the table assumes nineteen. They trip at 1.995 V there and the model at 1.961 V, 34.3 mV apart, so
+sign-off's model_agreement row catches it (the faults check of ``signoff run``, CIRUN).
+
 Crossings
 ---------
 
@@ -522,7 +638,7 @@ Design failures
 Rows left open
 --------------
 
-Three rows stay open after three recorded attempts each. The figures of the built circuit are
+Two rows stay open after three recorded attempts each. The figures of the built circuit are
 from ``signoff run signoff/vigil.toml`` with the detector and trim array extracted.
 
 .. list-table:: t_assert_deep, RST after a 1 V/us fall from 3.6 V to 0.9 V (at most 50 us)
@@ -583,16 +699,20 @@ pass about 250 mV. Closing the row for good needs the pull-up resistor without i
 only part of the two PMOS thresholds'), less mismatch in the pull-down natives (four times their
 area at the same length halves it), and a slow corner whose drift does not grow with its code.
 
-The planted fault that cuts the hysteresis pair's control (its control tied to VBAT) is not in
-the sign-off. Without hysteresis the detector chatters at its trip on the 1 V/s ramp, and at 70 C
-ngspice followed the chatter for more than 6 minutes per run at tt and ff_hot, where the other
-points took 12 to 69 s. On the first-cut detector the same patch was caught at all nine points
-(hysteresis 4 to 31 mV) in 1702 s. A local snap at the trip (the hysteresis leg switched from
-SENSE) would end the chatter, but it broke the peak-current row, as described under Assertion.
+A planted fault that cuts the hysteresis pair's control (its control tied to VBAT) was tried
+first as the second circuit fault. Without hysteresis the detector chatters at its trip on the
+1 V/s ramp, and at 70 C ngspice followed the chatter for more than 6 minutes per run at tt and
+ff_hot, where the other points took 12 to 69 s. On the first-cut detector the same patch was
+caught at all nine points (hysteresis 4 to 31 mV) in 1702 s. A local snap at the trip (the
+hysteresis leg switched from SENSE) would end the chatter, but it broke the peak-current row, as
+described under Assertion. The second circuit fault is now ``tests/faults/pinch_gate.patch``,
+which ties the pinch device's gate to VBAT, as the p-JFET's gate was in the source design, in
+the schematic and in the drawing. The pull-down then never pinches off, and iq_3v3_typ reads
+22.9 nA at tt against 10 nA (``signoff sim signoff/vigil.toml iq`` on a patched copy, and the
+faults check of ``signoff run``, CIRUN).
 
 At the crossings, ff with res and cap high at 70 C gave 2.0618 V and 253.2 mV, just outside the
 rising-threshold and hysteresis limits, because the pull-up resistor at res high adds more drop
 at the hot, fast end. That case stands on the pending list.
 
-The model row stays open until the model and its bench are built.
 

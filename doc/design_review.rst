@@ -66,7 +66,10 @@ Plan review
      - A model that trims its own predicted trip agrees with the transistors within half a step
        however wrong it is.
      - The model is evaluated at the code that the transistor bench's own trim chose.
-     - The model and its bench are not built yet; the row stands on the pending list.
+     - ``model`` (model_agreement), and the planted fault ``tests/faults/trim_weight.patch``.
+       Met: 1.56 mV at tt, and 5.64 and 7.97 mV at ss_cold and ff_hot for the record; the fault
+       moves it to 34.3 mV and is caught (``signoff run signoff/vigil.toml``, CIRUN, extracted
+       core).
    * - R8
      - medium
      - The threshold's temperature drift had no mechanism, and the budget line needed under

@@ -1,0 +1,264 @@
+VIGIL power-on reset and undervoltage lockout
+=============================================
+
+VIGIL holds RST high while VBAT is too low for the microcontroller, releases it once VBAT passes
+a rising threshold trimmed to 2.00 V, and asserts it again when VBAT falls below the falling
+threshold. It has no reference, divider or bias branch. A PMOS pull-up chain and a native
+pull-down meet on one node, and once RST is released and VBAT is above about 2.1 V the pull-down
+is pinched off, so the macro draws only leakage in the good state (2.6 nA at 3.3 V, typical
+corner and 27 C). It runs from VBAT alone and needs no clock, enable or start-up circuit.
+
+The threshold is trimmed once, on the production tester at 27 C, through five static trim pins.
+The macro is built in the kit's 5 V (g5v0d10v5) and native devices with poly resistors and MIM
+capacitors.
+
+Every figure below names where it comes from: an extracted figure is from the sign-off run with
+the detector and trim array simulated from their extracted layouts (capacitance only) and the
+other blocks from their schematics with estimated wire loads, a schematic figure is from the
+schematics alone, and a model figure is from the threshold model with its parameters from block
+simulations at the same corner. The sign-off run is ``signoff run signoff/vigil.toml`` in the
+``.ci/run`` of CIRUN. Corners are tt (3.3 V, 27 C), ss_cold (slow, 2.2 V, 0 C, res and cap high)
+and ff_hot (fast, 3.6 V, 70 C, res and cap low).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - VBAT
+     - supply
+     - monitored battery supply and the macro's only supply, 0 to 3.6 V
+   * - VSS
+     - ground
+     - ground and substrate
+   * - TRIM[4:0]
+     - input
+     - trim code, static at VSS or VBAT, never left floating while VBAT is present
+   * - RST
+     - output
+     - reset, active high, swings between VSS and VBAT, for a load of up to 1 pF
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - VBAT
+     - 0 to 3.6 V, any ramp from 1 V/s to 1 V/us
+   * - Temperature
+     - 0 to 70 C
+   * - RST load
+     - 1 pF
+   * - Trim pins
+     - tied to VSS or VBAT, or driven from the VBAT domain
+
+Electrical characteristics
+--------------------------
+
+Thresholds are taken after the production trim at 27 C, on a 1 V/s ramp from a settled point
+below the window. Where a row gives three figures they are the least, the tt figure and the
+greatest over the three corners (and over 0, 27 and 70 C where the conditions say so).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 26 8 8 8 6 18
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Rising threshold
+     - after trim, 0, 27 and 70 C
+     - 1.965
+     - 1.995
+     - 2.042
+     - V
+     - extracted
+   * - Rising threshold under mismatch
+     - after trim, ten dies per corner, 0 and 70 C
+     - 1.951
+     -
+     - 2.048
+     - V
+     - extracted, 59 of 60 runs (one refused as non-physical)
+   * - Hysteresis
+     - after trim, 0, 27 and 70 C
+     - 123.8
+     - 149.0
+     - 232.6
+     - mV
+     - extracted
+   * - Post-trim drift
+     - 0 to 70 C
+     - 24.4
+     - 35.3
+     - 77.1
+     - mV
+     - extracted
+   * - Supply current, good state
+     - 3.3 V, tt, 27 C
+     -
+     - 2.59
+     -
+     - nA
+     - extracted
+   * - Supply current, good state
+     - 3.6 V, 70 C
+     - 5.26
+     - 11.4
+     - 24.3
+     - nA
+     - extracted
+   * - Supply current, good state
+     - largest from 2.1 to 3.6 V, tt at 27 C and ff_hot at 70 C
+     -
+     - 4.57
+     - 27.0
+     - nA
+     - extracted
+   * - Peak supply current
+     - 1 V/ms ramp up and down through the window
+     - 0.27
+     - 0.42
+     - 0.82
+     - uA
+     - extracted
+   * - RST assertion delay
+     - 1 us step from 100 mV above to 100 mV below the falling threshold
+     - 7.7
+     - 12.1
+     - 39.4
+     - us
+     - extracted
+   * - RST assertion delay
+     - 1 V/us fall from 3.6 V to 0.9 V, from the falling threshold
+     - 19.3
+     - 68.2
+     - 239.8
+     - us
+     - extracted, not met (the project's limit is 50 us)
+   * - RST error against VBAT
+     - 1 V/us power-up, 0.9 V to the rising threshold
+     - 6.7
+     - 7.5
+     - 8.4
+     - %
+     - extracted
+   * - RST error against VBAT
+     - 1 V/ms power-up, 0.9 V to the rising threshold
+     -
+     - 0.08
+     - 0.11
+     - %
+     - extracted
+   * - Trim step
+     - tt, 27 C, code 0 to 31
+     - 3.5
+     -
+     - 21.2
+     - mV
+     - schematic, step table
+   * - Trim reach from code 9
+     - tt, 27 C
+     - 119 down
+     -
+     - 126 up
+     - mV
+     - schematic, step table
+   * - Rising threshold lag
+     - 1 V/s ramp
+     - 0.09
+     - 0.10
+     - 0.13
+     - mV
+     - model
+   * - Rising threshold lag
+     - 1 V/ms ramp
+     - 88
+     - 105
+     - 134
+     - mV
+     - model
+   * - Threshold noise, referred to VBAT
+     - 1 Hz to the filter's bandwidth, at the trip
+     - 72
+     - 72
+     - 97
+     - uV rms
+     - model, an estimate from .noise
+   * - Model against transistors
+     - rising threshold after trim
+     - 1.56
+     - 1.56
+     - 7.97
+     - mV
+     - model and extracted
+
+RST releases about 100 mV above the static threshold on a 1 V/ms power-up, because the driver's
+last stage is current-limited to keep the release's supply current low (about 100 us from TRIP to
+RST). On a 1 V/us power-up RST follows VBAT to its final level and is released afterwards.
+
+.. image:: trip_temperature.png
+
+.. image:: supply_current.png
+
+.. image:: rst_ramps.png
+
+Threshold spread before trim
+----------------------------
+
+Before trim, at 27 C and the nominal code 9, the rising threshold is 2.090 V at ss_cold, 1.986 V at
+tt and 1.895 V at ff_hot (extracted). Mismatch adds a sigma of 12.6 mV at each corner over the ten
+dies of the sign-off's mismatch run (extracted). The model, drawing the kit's threshold mismatch
+for every device that sets the trip, gives 18.3 mV at tt, 13.4 mV at ss_cold and 19.4 mV at
+ff_hot. A sigma from ten dies has a 95 % range of about 0.7 to 1.8 times its value, so the two
+agree. The model's distribution of SPREADDIES dies per corner is below (``make model-spread``,
+SPREADRUN), with the transistor dies marked under it.
+
+.. image:: threshold_spread.png
+
+SPREADTABLE
+
+Trim procedure
+--------------
+
+The tester trims every die once, at 27 C:
+
+1. Drive TRIM[4:0] to the nominal code 9 (01001).
+2. Hold VBAT at 1.5 V for 5 ms, then ramp it at 1 V/s to 2.35 V.
+3. Record the VBAT at which RST falls through half of VBAT. This is the measured rising trip.
+4. Turn the measured trip into a code with the production trim routine, which reads the step
+   table ``vigil/steps.csv``: ``python3 -m vigil.trim 2.0281``.
+5. Program that code into the pins' drivers for the life of the part.
+
+The routine predicts the trip at every code as the measured trip plus the table's offset from
+code 9, and picks the code whose prediction lies nearest 2.000 V. A die beyond the table's reach
+by more than half an end step is refused (exit status 2), and so is a missing or garbled
+measurement. For example, a die that measures 2.0281 V at code 9 sits 42.2 mV above the table's
+1.9859 V, so it needs a code whose table entry is near 1.9578 V. Code 12 (1.9613 V) is nearest,
+and the routine prints 12.
+
+.. image:: trim_steps.png
+
+Area
+----
+
+The detector and trim array are drawn. The hysteresis pair, filter and driver are schematic, and
+their areas are estimates: the footprints of their devices (gate, resistor body or capacitor plate
+with room for contacts and spacing), scaled by the ratio that the drawn blocks show between
+their drawn area and the same sum (``python3 doc/area.py``).
+
+AREATABLE
+
+.. image:: core_layout.png

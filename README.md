@@ -34,33 +34,37 @@ detector and the trim array are drawn (`layout/core.py`), and the other blocks s
 
 ## Results
 
-Figures from `signoff run signoff/vigil.toml` in the `.ci/run` of commit 8d97a33 on a clean
-clone (later commits keep its circuits), at all three corners (tt at 3.3 V and 27 C, ss_cold at
+Figures from `signoff run signoff/vigil.toml` in the `.ci/run` of CIRUN on a clean clone,
+at all three corners (tt at 3.3 V and 27 C, ss_cold at
 2.2 V and 0 C, ff_hot at 3.6 V and 70 C), with each trimmed bench running its own 27 C trim
 first. The detector and trim array are simulated from their extracted layouts
 (capacitance only), and the hysteresis pair, filter and driver from their schematics with
-estimated wire loads. Every row still open stands in `signoff/pending` with its figure, and the
-whole sign-off report is `build/signoff/vigil/report.json`.
+estimated wire loads, which the table's last column calls extracted. The model's figure comes
+from the threshold model with its parameters from block simulations at the same corner, against
+the transistors' own trimmed threshold. Every row still open stands in `signoff/pending` with its figure, and the
+whole sign-off report is `build/signoff/vigil/report.json`. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), has the electrical characteristics, the threshold spread
+before trim, the trim procedure and the area, each figure with its source.
 
-| Row | Specification | tt | Worst of the three corners | Status |
-|---|---|---|---|---|
-| function_typ, function: RST edges over 0 V, vdd, 1.0 V, vdd at 1 V/ms | exactly 3 | 3 | 3 at every corner | met |
-| iq_3v3_typ: supply current at 3.3 V, 27 C | at most 10 nA | 2.59 nA | (typical only) | met, stretch 2 nA missed |
-| iq_3v6_hot: supply current at 3.6 V, 70 C | at most 60 nA | 11.4 nA | 24.3 nA (ff_hot) | met |
-| ipeak_ramp: peak current, 1 V/ms up and down | at most 1 uA | 0.42 uA | 0.82 uA (ff_hot) | met |
-| vth_rise: rising threshold after trim, 0, 27, 70 C | 1.94 to 2.06 V | 1.982 to 2.017 V | 1.965 to 2.042 V | met |
-| vth_rise_mismatch: 10 samples at 0 and 70 C | 1.94 to 2.06 V | | 59 of 60 runs in 1.951 to 2.048 V, one refused as non-physical (ff_hot) | open |
-| hysteresis: after trim, 0, 27, 70 C | 100 to 250 mV | 133 to 194 mV | 124 to 233 mV | met |
-| t_assert: assertion after the 1 us step | at most 50 us | 12.1 us | 39.4 us (ss_cold) | met |
-| track_us: RST error, 1 V/us | at most 10 % | 7.5 % | 8.4 % (ff_hot) | met |
-| track_ms: RST error, 1 V/ms | at most 10 % | 0.08 % | 0.11 % (ss_cold) | met |
-| model_agreement | at most 15 mV | | | model not built |
-| drift_stretch: post-trim drift, 0 to 70 C | at most 20 mV | 35.3 mV | 77.1 mV (ss_cold) | stretch, missed |
-| t_assert_deep (project): assertion after 3.6 V to 0.9 V at 1 V/us | at most 50 us | 68.2 us | 239.8 us (ss_cold) | open |
-| track_restart (project): tracking after 10 us to 1 ms at 0 V | at most 10 % | 7.5 % | 8.5 % (ff_hot) | met |
-| rst_bump (project): RST after a 1 V/us rise to 3.6 V | at most 10 % | 0.60 % | 0.60 % (tt) | met |
-| iq_good_sweep (project): settled current from 2.1 V to 3.6 V | at most 10 nA | 4.57 nA | (typical only) | met |
-| iq_good_sweep_hot (project): the same at ff_hot, 70 C | at most 60 nA | | 27.0 nA (ff_hot) | met |
+| Row | Specification | tt | Worst of the three corners | Status | From |
+|---|---|---|---|---|---|
+| function_typ, function: RST edges over 0 V, vdd, 1.0 V, vdd at 1 V/ms | exactly 3 | 3 | 3 at every corner | met | extracted |
+| iq_3v3_typ: supply current at 3.3 V, 27 C | at most 10 nA | 2.59 nA | (typical only) | met, stretch 2 nA missed | extracted |
+| iq_3v6_hot: supply current at 3.6 V, 70 C | at most 60 nA | 11.4 nA | 24.3 nA (ff_hot) | met | extracted |
+| ipeak_ramp: peak current, 1 V/ms up and down | at most 1 uA | 0.42 uA | 0.82 uA (ff_hot) | met | extracted |
+| vth_rise: rising threshold after trim, 0, 27, 70 C | 1.94 to 2.06 V | 1.982 to 2.017 V | 1.965 to 2.042 V | met | extracted |
+| vth_rise_mismatch: 10 samples at 0 and 70 C | 1.94 to 2.06 V | | 59 of 60 runs in 1.951 to 2.048 V, one refused as non-physical (ff_hot) | open | extracted |
+| hysteresis: after trim, 0, 27, 70 C | 100 to 250 mV | 133 to 194 mV | 124 to 233 mV | met | extracted |
+| t_assert: assertion after the 1 us step | at most 50 us | 12.1 us | 39.4 us (ss_cold) | met | extracted |
+| track_us: RST error, 1 V/us | at most 10 % | 7.5 % | 8.4 % (ff_hot) | met | extracted |
+| track_ms: RST error, 1 V/ms | at most 10 % | 0.08 % | 0.11 % (ss_cold) | met | extracted |
+| model_agreement: post-trim rising threshold, model against transistors | at most 15 mV | 1.56 mV | 7.97 mV (ff_hot, for the record) | met | model and extracted |
+| drift_stretch: post-trim drift, 0 to 70 C | at most 20 mV | 35.3 mV | 77.1 mV (ss_cold) | stretch, missed | extracted |
+| t_assert_deep (project): assertion after 3.6 V to 0.9 V at 1 V/us | at most 50 us | 68.2 us | 239.8 us (ss_cold) | open | extracted |
+| track_restart (project): tracking after 10 us to 1 ms at 0 V | at most 10 % | 7.5 % | 8.5 % (ff_hot) | met | extracted |
+| rst_bump (project): RST after a 1 V/us rise to 3.6 V | at most 10 % | 0.60 % | 0.60 % (tt) | met | extracted |
+| iq_good_sweep (project): settled current from 2.1 V to 3.6 V | at most 10 nA | 4.57 nA | (typical only) | met | extracted |
+| iq_good_sweep_hot (project): the same at ff_hot, 70 C | at most 60 nA | | 27.0 nA (ff_hot) | met | extracted |
 
 The drawn blocks pass Magic DRC, KLayout DRC and netgen LVS in their own configurations
 (`signoff/detector.toml`, `signoff/trim_array.toml`). The trim array covers 565 um2 and the
@@ -87,14 +91,17 @@ table and the layout into `build/` and runs `signoff run` on each configuration 
 rewrites the committed step table `vigil/steps.csv`, `make layout` draws the core into
 `build/layout/`, `make crossings` runs the shortest benches at the crossings of the specification's
 ranges (outside CI), `make study` reruns the detector study and its plot, and `make tables` writes
-the gm/ID and delay tables into `build/tables/`.
+the gm/ID and delay tables into `build/tables/`. `make model-spread` runs the model bench at the
+three corners and a few thousand model dies before and after trim (after a sign-off run, whose
+mismatch samples it compares), `make figures` redraws the datasheet's plots from the last
+sign-off run, and `python3 doc/area.py` prints the blocks' areas.
 
 | Path | Contents |
 |---|---|
 | `ip/` | one subcircuit per block, and the top level `vigil.spice` |
 | `layout/` | the gdstk script of the drawn core |
 | `benches/` | testbench decks and command benches |
-| `vigil/` | production trim routine, measurements, sizing tables, detector study, step table |
+| `vigil/` | production trim routine, threshold model, measurements, sizing tables, detector study, step table |
 | `signoff/` | sign-off configurations, the specification's table, the pending list |
 | `tests/` | pytest, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design notes, design review, plots |
+| `doc/` | datasheet, design notes, design review, plots and the scripts that draw them |
