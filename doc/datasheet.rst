@@ -223,12 +223,45 @@ tt and 1.895 V at ff_hot (extracted). Mismatch adds a sigma of 12.6 mV at each c
 dies of the sign-off's mismatch run (extracted). The model, drawing the kit's threshold mismatch
 for every device that sets the trip, gives 18.3 mV at tt, 13.4 mV at ss_cold and 19.4 mV at
 ff_hot. A sigma from ten dies has a 95 % range of about 0.7 to 1.8 times its value, so the two
-agree. The model's distribution of SPREADDIES dies per corner is below (``make model-spread``,
-SPREADRUN), with the transistor dies marked under it.
+agree. The model's distribution of 3000 dies per corner is below, with the transistor dies marked
+under it, and the trimmed trips of the same dies over 0, 27 and 70 C on the right.
 
 .. image:: threshold_spread.png
 
-SPREADTABLE
+.. list-table:: Model dies, 3000 at each corner (``make model-spread``, commit bf38fd0)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Untrimmed trip at 27 C, mean and sigma, model
+     - 1.9765 V, 19.3 mV
+     - 2.0824 V, 18.5 mV
+     - 1.8894 V, 19.1 mV
+   * - Untrimmed trip at 27 C, mean and sigma, ten transistor dies
+     - 1.9789 V, 12.6 mV
+     - 2.0822 V, 12.6 mV
+     - 1.8887 V, 12.7 mV
+   * - Dies that the trim reach serves
+     - 100 %
+     - 98.7 %
+     - 90.6 %
+   * - Trimmed trip, 0 to 70 C
+     - 1.949 to 2.080 V
+     - 1.924 to 2.082 V
+     - 1.943 to 2.099 V
+   * - Dies within 1.94 to 2.06 V at 0, 27 and 70 C
+     - 99.8 %
+     - 91.1 %
+     - 84.1 %
+
+The model's dies agree with the transistor dies on the mean within 2.4 mV at every corner. The
+trim reach of 119 mV down and 126 mV up from code 9 does not serve the fast corner's low tail,
+and the slow corner's drift of up to 88 mV over temperature moves some trimmed dies below
+1.94 V, so the model expects a yield loss at both extremes of process. The sign-off's own
+mismatch samples (ten dies per corner) all trimmed and stayed inside the limits, apart from one
+run refused as non-physical.
 
 Trim procedure
 --------------

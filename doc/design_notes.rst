@@ -691,6 +691,14 @@ The mismatch row (ten samples at each corner, 0 and 70 C) went as follows.
   The untrimmed sigma is 12.6 mV at each corner in this run (a different draw from the run
   before, because the extracted detector changed).
 
+The threshold model puts numbers on the tails (``make model-spread``, 3000 dies at each corner,
+commit bf38fd0). Its dies agree with the ten transistor dies on the mean within 2.4 mV, with a
+sigma of 18.5 to 19.3 mV against their 12.6 mV. The trim reach serves every tt die, 98.7 % at
+ss_cold and 90.6 % at ff_hot, and after trim 99.8 %, 91.1 % and 84.1 % stay within 1.94 to
+2.06 V at 0, 27 and 70 C. The slow corner loses dies to its drift (up to 88 mV at high codes)
+and the fast corner to the reach, so the row stays out of reach with this trim array even once
+the refused run is cured.
+
 The corner spread at code 9 is 2.089 V (ss_cold) to 1.895 V (ff_hot), and two sigma of mismatch
 adds 25 to 35 mV on each side, against a reach of 119 mV down and 126 mV up, so the tails of the
 mismatch can still fall beyond the reach. With binary fingers on
