@@ -1,6 +1,7 @@
 """Layout of the VIGIL core, drawn with gdstk."""
 
 import argparse
+from functools import partial
 from pathlib import Path
 
 import gdstk
@@ -398,6 +399,13 @@ DETECTOR = [
 ]
 DETECTOR_PORTS = ["VBAT", "VSS", "TRIP", "TA", "TB", "HA", "HB"]
 
+# Hysteresis pair, whose VBAT and HB ports reach no device
+HYSTERESIS = [
+    ("on", "native", 0.42, 2.0, ("HA", "HYS", "LEG", "VSS")),
+    ("leg", "native", 2.8, 1.0, ("LEG", "VSS", "VSS", "VSS")),
+]
+HYSTERESIS_PORTS = ["VBAT", "VSS", "HYS", "HA", "HB"]
+
 # Layers of the natives and passives
 LVTN = (125, 44)
 URPM = (79, 20)
@@ -408,7 +416,7 @@ VIA3 = (70, 44)
 MET4 = (71, 20)
 CAPM = (89, 44)
 
-# Rules and spacings of the detector (um)
+# Rules and spacings of the detector and the hysteresis pair (um)
 STUB = CONTACT + 2 * MET1_OVER_MCON
 TRACK = VIA + 2 * METAL_OVER_VIA
 STUB_PITCH = TRACK + METAL_SPACE
@@ -459,11 +467,11 @@ def slide(x, offsets, blocked):
     raise RuntimeError(f"no free pin column within {SLIDES * SLIDE:.1f} um of x = {x:.2f}")
 
 
-def track_order():
+def track_order(devices, ports):
     """Nets in the order of their tracks from the substrate row upwards: nets mostly wired below
     come first, so that few stubs from the two sides have to pass each other."""
     below, above = {}, {}
-    for _, kind, _, _, terminals in DETECTOR:
+    for _, kind, _, _, terminals in devices:
         if kind in ("native", "nmos"):
             row, tie = below, "VSS"
         else:
@@ -471,7 +479,7 @@ def track_order():
         for net in terminals[:3]:
             if net != tie:
                 row[net] = row.get(net, 0) + 1
-    nets = list(dict.fromkeys(list(below) + list(above) + DETECTOR_PORTS))
+    nets = list(dict.fromkeys(list(below) + list(above) + ports))
     return sorted(nets, key=lambda net: above.get(net, 0) / max(1, above.get(net, 0) + below.get(net, 0)))
 
 
@@ -690,14 +698,14 @@ def mim(cell, x, y, side, nets):
     return [(bottom_x, y, bottom_net), (top_x, y, top_net)], outline
 
 
-def detector(cell):
+def channel_block(cell, devices, ports):
     """Substrate row at the bottom, n-wells and passives at the top, and between them one met2 track
     for each net, reached by met1 stubs from both sides."""
-    lower = [device for device in DETECTOR if device[1] in ("native", "nmos")]
+    lower = [device for device in devices if device[1] in ("native", "nmos")]
     wired = [device for device in lower if device[4][3] != "VSS"]
     if wired:
         raise ValueError(f"{wired[0][0]} has its body on {wired[0][4][3]}, but the substrate is VSS")
-    nets = track_order()
+    nets = track_order(devices, ports)
     tracks = {net: k for k, net in enumerate(nets)}
 
     # Lower row, drawn in place
@@ -706,7 +714,7 @@ def detector(cell):
 
     # Upper rows, drawn with their pins up and then flipped over the channel
     upper = gdstk.Cell("upper")
-    pmos = [device for device in DETECTOR if device[1] == "pmos"]
+    pmos = [device for device in devices if device[1] == "pmos"]
     well_pins, wells, well_boxes = well_rows(upper, pmos, tracks, below)
 
     # Channel, one track for each net
@@ -714,16 +722,18 @@ def detector(cell):
     channel_bottom = lower_ring[3] + RING_CLEARANCE
     track_y = {net: channel_bottom + TRACK / 2 + k * track_pitch for k, net in enumerate(nets)}
     channel_top = channel_bottom + len(nets) * track_pitch - METAL_SPACE + RING_CLEARANCE
-    flip = channel_top + max(well[3] for well in wells) - NWELL_OVER_DIFF
-    cell.add(gdstk.Reference(upper, (0, flip), x_reflection=True))
-    upper_pins = [(x, flip - y, net) for x, y, net in well_pins]
-    boxes += [(name, (x0, flip - y1, x1, flip - y0)) for name, (x0, y0, x1, y1) in well_boxes]
+    upper_pins = []
+    if wells:
+        flip = channel_top + max(well[3] for well in wells) - NWELL_OVER_DIFF
+        cell.add(gdstk.Reference(upper, (0, flip), x_reflection=True))
+        upper_pins = [(x, flip - y, net) for x, y, net in well_pins]
+        boxes += [(name, (x0, flip - y1, x1, flip - y0)) for name, (x0, y0, x1, y1) in well_boxes]
 
     # Passives beside the wells, pins at one height
     taken = list(below)
-    cursor = max(well[2] for well in wells) + PASSIVE_GAP
+    cursor = max((well[2] for well in wells), default=0.0) + PASSIVE_GAP
     pin_y = channel_top + MET3_PAD / 2 + RING_CLEARANCE
-    for name, kind, width, length, terminals in DETECTOR:
+    for name, kind, width, length, terminals in devices:
         if kind == "resistor":
             offsets = [(offset, tracks[net]) for offset, net in zip(resistor_pins(width), terminals)]
             x = slide(cursor + URPM_OVER_POLY + width / 2, offsets, taken)
@@ -745,13 +755,15 @@ def detector(cell):
         box(cell, MET1, x - STUB / 2, min(y, yt), x + STUB / 2, max(y, yt))
         via1(cell, x, yt)
         spans.setdefault(net, []).append(x)
+
+    # A port that reaches no device still gets a short piece of its track, so that its label lies on
+    # metal and LVS finds every port of the schematic.
+    left = min(x for x, _, _ in lower_pins + upper_pins)
     for net in nets:
-        xs = spans.get(net)
-        if xs is None:
-            raise ValueError(f"detector port {net} has no device pin")
+        xs = spans.get(net, [left, left + STUB_PITCH])
         yt = track_y[net]
         box(cell, MET2, min(xs) - TRACK / 2, yt - TRACK / 2, max(xs) + TRACK / 2, yt + TRACK / 2)
-        if net in DETECTOR_PORTS:
+        if net in ports:
             label(cell, MET2, net, min(xs), yt)
 
     cell.flatten()
@@ -762,7 +774,10 @@ def build(folder):
     """Writes each block to its own GDS file, with the block as the top cell."""
     folder.mkdir(parents=True, exist_ok=True)
     drawn = {}
-    for name, draw in (("trim_array", trim_array), ("detector", detector)):
+    blocks = [("trim_array", trim_array),
+              ("detector", partial(channel_block, devices=DETECTOR, ports=DETECTOR_PORTS)),
+              ("hysteresis", partial(channel_block, devices=HYSTERESIS, ports=HYSTERESIS_PORTS))]
+    for name, draw in blocks:
         library = gdstk.Library("vigil_core", unit=1e-6, precision=1e-9)
         cell = library.new_cell(name)
         drawn[name] = (cell, draw(cell))
@@ -781,8 +796,8 @@ CLOSE_UP = 30.0
 
 
 def plot(drawn, path):
-    """The trim array with each column's group above it and the detector beside it, as the two sit
-    in the core, and the detector's left end up close."""
+    """The trim array with each column's group above it, the detector and the hysteresis pair beside
+    it, as the three sit in the core, and the detector's left end up close."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -791,9 +806,12 @@ def plot(drawn, path):
 
     trim, columns = drawn["trim_array"]
     block, devices = drawn["detector"]
+    pair, pair_devices = drawn["hysteresis"]
     (tx0, ty0), (tx1, ty1) = trim.bounding_box()
     (dx0, dy0), (dx1, dy1) = block.bounding_box()
+    (hx0, hy0), (hx1, hy1) = pair.bounding_box()
     shift = tx1 + CORE_GAP - dx0
+    pair_shift = dx1 + shift + CORE_GAP - hx0
 
     figure, (core, close) = plt.subplots(2, 1, figsize=(12, 7.5), dpi=110,
                                          gridspec_kw={"height_ratios": [1, 1.4]})
@@ -802,6 +820,7 @@ def plot(drawn, path):
             shapes = [p.points + (offset, 0) for p in block.polygons if (p.layer, p.datatype) == layer]
             if axes is core:
                 shapes += [p.points for p in trim.polygons if (p.layer, p.datatype) == layer]
+                shapes += [p.points + (pair_shift, 0) for p in pair.polygons if (p.layer, p.datatype) == layer]
             axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
                                                alpha=0.6 if layer == NWELL else 0.45))
         narrow = 2.5 if axes is core else 1.5
@@ -811,13 +830,17 @@ def plot(drawn, path):
                           ha="center", va="center", rotation=90 if x1 - x0 < narrow else 0)
         axes.set_aspect("equal")
         axes.set_xlabel("um")
+    for name, (x0, y0, x1, y1) in pair_devices:
+        core.text((x0 + x1) / 2 + pair_shift, (y0 + y1) / 2, name, fontsize=5, ha="center", va="center",
+                  rotation=90 if x1 - x0 < 2.5 else 0)
     for xc, name in columns:
         core.text(xc + PMOS_W / 2, ty1 + 0.3, SHORT_NAMES.get(name, name.removeprefix("bit")),
                   fontsize=5, ha="center", va="bottom")
-    core.set_xlim(tx0 - 1, dx1 + shift + 1)
-    core.set_ylim(min(ty0, dy0) - 1, max(ty1 + 1.5, dy1) + 1)
+    core.set_xlim(tx0 - 1, hx1 + pair_shift + 1)
+    core.set_ylim(min(ty0, dy0, hy0) - 1, max(ty1 + 1.5, dy1, hy1) + 1)
     core.set_title(f"trim_array {tx1 - tx0:.1f} by {ty1 - ty0:.1f} um (D dummy, B base, 0 to 4 trim bit), "
-                   f"detector {dx1 - dx0:.1f} by {dy1 - dy0:.1f} um", fontsize=9)
+                   f"detector {dx1 - dx0:.1f} by {dy1 - dy0:.1f} um, "
+                   f"hysteresis {hx1 - hx0:.1f} by {hy1 - hy0:.1f} um", fontsize=9)
 
     for text in block.labels:
         if text.origin[0] < dx0 + CLOSE_UP:
