@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["detector", "trim_array", "hysteresis", "glitch_filter", "output_driver"]
-DRAWN = ["detector", "trim_array"]
+DRAWN = ["detector", "trim_array", "hysteresis"]
 
 DEVICE = re.compile(r"^X\S*\s.*?\b(sky130_fd_pr__\w+)\b(.*)$", re.I)
 SIZE = re.compile(r"\b([wl])=([\d.]+)")

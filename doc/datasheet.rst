@@ -13,8 +13,8 @@ The macro is built in the kit's 5 V (g5v0d10v5) and native devices with poly res
 capacitors.
 
 Every figure below names where it comes from: an extracted figure is from the sign-off run with
-the detector and trim array simulated from their extracted layouts (capacitance only) and the
-other blocks from their schematics with estimated wire loads, a schematic figure is from the
+the detector, trim array and hysteresis pair simulated from their extracted layouts (capacitance
+only) and the filter and driver from their schematics with estimated wire loads, a schematic figure is from the
 schematics alone, and a model figure is from the threshold model with its parameters from block
 simulations at the same corner. The sign-off run is ``signoff run signoff/vigil.toml`` in the
 ``.ci/run`` of CIRUN. Corners are tt (3.3 V, 27 C), ss_cold (slow, 2.2 V, 0 C, res and cap high)
@@ -287,11 +287,38 @@ and the routine prints 12.
 Area
 ----
 
-The detector and trim array are drawn. The hysteresis pair, filter and driver are schematic, and
-their areas are estimates: the footprints of their devices (gate, resistor body or capacitor plate
-with room for contacts and spacing), scaled by the ratio that the drawn blocks show between
-their drawn area and the same sum (``python3 doc/area.py``).
+The detector, trim array and hysteresis pair are drawn, and their areas are the drawn ones. The
+filter and driver are schematic, and their areas are estimates: the footprints of their devices
+(gate, resistor body or capacitor plate with room for contacts and spacing), scaled by the ratio
+that the drawn blocks show between their drawn area and the same sum (``python3 doc/area.py``).
 
-AREATABLE
+.. list-table:: Area (``python3 doc/area.py``)
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - From
+   * - detector
+     - 1444 um2 (63.93 by 22.58 um)
+     - drawn
+   * - trim array
+     - 565 um2 (52.94 by 10.67 um)
+     - drawn
+   * - hysteresis pair
+     - 56 um2 (6.91 by 8.10 um)
+     - drawn
+   * - glitch filter
+     - 5,350 um2
+     - estimate, 2,619 um2 of device footprints times 2.04
+   * - output driver
+     - 43,917 um2
+     - estimate, 21,502 um2 of device footprints times 2.04
+   * - total
+     - 51,331 um2
+     - the drawn blocks and the estimates, without the wiring between blocks
+
+The driver's 12.8 pF of coupling capacitance from VBAT to RST and its resistor chains take most
+of the area. They
+hold RST within 10 % of VBAT on a 1 V/us power-up, when no transistor can yet conduct.
 
 .. image:: core_layout.png

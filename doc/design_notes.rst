@@ -284,11 +284,12 @@ stranded above VBAT.
 Layout
 ------
 
-``layout/core.py`` draws the trim array and the detector with gdstk into ``build/layout``
-(``make layout``), and each drawn block has its own sign-off configuration of kind analog
-(``signoff/trim_array.toml``, ``signoff/detector.toml``) with Magic and KLayout DRC, netgen LVS
-and one row on the block alone. The macro's benches simulate both blocks from their extracted
-netlists (capacitance only).
+``layout/core.py`` draws the trim array, the detector and the hysteresis pair with gdstk into
+``build/layout`` (``make layout``), and each drawn block has its own sign-off configuration of
+kind analog (``signoff/trim_array.toml``, ``signoff/detector.toml``, ``signoff/hysteresis.toml``)
+with Magic and KLayout DRC, netgen LVS and one row on the block alone. The macro's benches
+simulate the three blocks from their extracted netlists (capacitance only). The trim array's
+groups are counted from its schematic, so the drawing follows the netlist unit for unit.
 
 The trim array is one row of 40 columns, the 38 unit cells and a dummy at each end, in a single
 n-well on TA. The column order is symmetric about the centre, so the groups of bits 1 to 4 share
@@ -302,9 +303,17 @@ pinch device side by side and the two stacked sense NMOS under the sense PMOS. I
 one n-well on VBAT. The resistor is four res_xhigh_po segments. Magic counts each bend's corner
 as half a square, so the segments are drawn long enough that the extracted length is 35 um.
 
+The hysteresis pair is drawn with the detector's machinery: its two natives in one substrate row
+inside a VSS ring, with a met2 track for each net. VBAT and HB reach no device in the pair, so
+each gets a short piece of met2 with its label, which LVS matches as an unconnected port. Its row
+holds the leg's current out of HA at 0.7 V with HYS on, 19.2 nA at tt, 2.45 nA at ss_cold and
+160.9 nA at ff_hot, between 0.82 and 480 nA. With the pair extracted, the tt threshold bench gives
+the same trips at 27 C to the last printed digit (vrise 1.99520 V, vfall 1.84619 V), because its
+wiring adds about 2 fF.
+
 .. image:: core_layout.png
 
-.. list-table:: Drawn blocks (``signoff run signoff/trim_array.toml`` and ``signoff/detector.toml``)
+.. list-table:: Drawn blocks (``signoff run`` of ``signoff/trim_array.toml``, ``signoff/detector.toml`` and ``signoff/hysteresis.toml``)
    :header-rows: 1
 
    * - Block
@@ -319,6 +328,10 @@ as half a square, so the segments are drawn long enough that the extracted lengt
      - 63.93 by 22.58 um
      - 1444 um2
      - 4.7 fF on DET, 18 fF on TA, 18 fF on SENSE
+   * - hysteresis pair
+     - 6.91 by 8.10 um
+     - 56 um2
+     - 2.1 fF
 
 Simulation settings
 -------------------

@@ -11,7 +11,8 @@ turned off and the macro draws only leakage (2.6 nA at 3.3 V and typical).
 Everything is in 5 V (g5v0d10v5) or native (nfet_05v0_nvt) devices, with res_xhigh_po and
 res_high_po resistors and cap_mim_m3_1 capacitors. There is no clock and no logic, so there is no
 RTL bench or place-and-route flow. The five trim pins drive finger switches directly. The
-detector and the trim array are drawn (`layout/core.py`), and the other blocks stay schematic.
+detector, the trim array and the hysteresis pair are drawn (`layout/core.py`), and the filter and
+driver stay schematic.
 
 ```
                     VBAT (0 to 3.6 V)
@@ -37,8 +38,8 @@ detector and the trim array are drawn (`layout/core.py`), and the other blocks s
 Figures from `signoff run signoff/vigil.toml` in the `.ci/run` of CIRUN on a clean clone,
 at all three corners (tt at 3.3 V and 27 C, ss_cold at
 2.2 V and 0 C, ff_hot at 3.6 V and 70 C), with each trimmed bench running its own 27 C trim
-first. The detector and trim array are simulated from their extracted layouts
-(capacitance only), and the hysteresis pair, filter and driver from their schematics with
+first. The detector, trim array and hysteresis pair are simulated from their extracted layouts
+(capacitance only), and the filter and driver from their schematics with
 estimated wire loads, which the table's last column calls extracted. The model's figure comes
 from the threshold model with its parameters from block simulations at the same corner, against
 the transistors' own trimmed threshold. Every row still open stands in `signoff/pending` with its figure, and the
@@ -67,8 +68,10 @@ before trim, the trim procedure and the area, each figure with its source.
 | iq_good_sweep_hot (project): the same at ff_hot, 70 C | at most 60 nA | | 27.0 nA (ff_hot) | met | extracted |
 
 The drawn blocks pass Magic DRC, KLayout DRC and netgen LVS in their own configurations
-(`signoff/detector.toml`, `signoff/trim_array.toml`). The trim array covers 565 um2 and the
-detector 1444 um2. The design, the threshold budget, the crossings and the failures met on the
+(`signoff/detector.toml`, `signoff/trim_array.toml`, `signoff/hysteresis.toml`). The trim array
+covers 565 um2, the detector 1444 um2 and the hysteresis pair 56 um2. The filter and driver are
+estimated at about 49,000 um2 together (the datasheet's area table), most of it the driver's
+coupling capacitors and resistors. The design, the threshold budget, the crossings and the failures met on the
 way are in `doc/design_notes.rst`, and the reviews with the run that covers each finding in
 `doc/design_review.rst`.
 
