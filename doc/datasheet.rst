@@ -4,19 +4,20 @@ VIGIL power-on reset and undervoltage lockout
 VIGIL holds RST high while VBAT is too low for the microcontroller, releases it once VBAT passes
 a rising threshold trimmed to 2.00 V, and asserts it again when VBAT falls below the falling
 threshold. It has no reference, divider or bias branch. A PMOS pull-up chain and a native
-pull-down meet on one node, and once RST is released and VBAT is above about 2.1 V the pull-down
-is pinched off, so the macro draws only leakage in the good state (2.6 nA at 3.3 V, typical
-corner and 27 C). It runs from VBAT alone and needs no clock, enable or start-up circuit.
+pull-down meet on one node, and once RST is released and VBAT is above the pinch onset (near
+2.0 V) the pull-down is pinched off, so the macro draws only leakage in the good state (2.6 nA at
+3.3 V, typical corner and 27 C). It runs from VBAT alone and needs no clock, enable or start-up
+circuit.
 
 The threshold is trimmed once, on the production tester at 27 C, through five static trim pins.
 The macro is built in the kit's 5 V (g5v0d10v5) and native devices with poly resistors and MIM
 capacitors.
 
-Every figure below names where it comes from: an extracted figure is from the sign-off run with
+Every figure below names where it comes from. An extracted figure is from the sign-off run, with
 the detector, trim array and hysteresis pair simulated from their extracted layouts (capacitance
-only) and the filter and driver from their schematics with estimated wire loads, a schematic figure is from the
-schematics alone, and a model figure is from the threshold model with its parameters from block
-simulations at the same corner. The sign-off run is ``signoff run signoff/vigil.toml`` in the
+only) and the filter and driver from their schematics with estimated wire loads. A schematic
+figure is from the schematics alone, and a model figure is from the threshold model with its
+parameters from block simulations at the same corner. The sign-off run is ``signoff run signoff/vigil.toml`` in the
 ``.ci/run`` of CIRUN. Corners are tt (3.3 V, 27 C), ss_cold (slow, 2.2 V, 0 C, res and cap high)
 and ff_hot (fast, 3.6 V, 70 C, res and cap low).
 
@@ -91,12 +92,12 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
      -
      - 2.048
      - V
-     - extracted, 59 of 60 runs (one refused as non-physical)
+     - extracted, 60 runs
    * - Hysteresis
      - after trim, 0, 27 and 70 C
      - 123.8
      - 149.0
-     - 232.6
+     - 232.5
      - mV
      - extracted
    * - Post-trim drift
@@ -136,16 +137,16 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
      - extracted
    * - RST assertion delay
      - 1 us step from 100 mV above to 100 mV below the falling threshold
-     - 7.7
+     - 7.8
      - 12.1
-     - 39.4
+     - 39.6
      - us
      - extracted
    * - RST assertion delay
      - 1 V/us fall from 3.6 V to 0.9 V, from the falling threshold
      - 19.3
-     - 68.2
-     - 239.8
+     - 68.3
+     - 240.7
      - us
      - extracted, not met (the project's limit is 50 us)
    * - RST error against VBAT
@@ -260,8 +261,8 @@ The model's dies agree with the transistor dies on the mean within 2.4 mV at eve
 trim reach of 119 mV down and 126 mV up from code 9 does not serve the fast corner's low tail,
 and the slow corner's drift of up to 88 mV over temperature moves some trimmed dies below
 1.94 V, so the model expects a yield loss at both extremes of process. The sign-off's own
-mismatch samples (ten dies per corner) all trimmed and stayed inside the limits, apart from one
-run refused as non-physical.
+mismatch samples (ten dies per corner) all trimmed and stayed inside the limits, from 1.951 to
+2.048 V.
 
 Trim procedure
 --------------
@@ -318,7 +319,7 @@ that the drawn blocks show between their drawn area and the same sum (``python3 
      - the drawn blocks and the estimates, without the wiring between blocks
 
 The driver's 12.8 pF of coupling capacitance from VBAT to RST and its resistor chains take most
-of the area. They
-hold RST within 10 % of VBAT on a 1 V/us power-up, when no transistor can yet conduct.
+of the area. They hold RST within 10 % of VBAT on a 1 V/us power-up, when no transistor can yet
+conduct.
 
 .. image:: core_layout.png

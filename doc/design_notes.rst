@@ -14,8 +14,8 @@ output driver turns FILT into RST and HYS.
 
 Every figure below names the script or bench that produced it. Figures from ``signoff sim`` are
 schematic simulations of the whole macro at the named corner. Figures from ``signoff run`` are
-from the ``.ci/run`` of commit 8d97a33, whose circuits are the ones described here, with the
-detector and trim array extracted from their layouts.
+from the ``.ci/run`` of CIRUN, with the detector, trim array and hysteresis pair extracted from
+their layouts, unless a section names an earlier run.
 
 Replacing the p-JFET
 --------------------
@@ -369,7 +369,8 @@ away. A later run found the same state on the 35 um res_xhigh_po segment above t
 voltage coefficient turns the resistance non-positive near 100 V, so a single body is no cure
 there. 258 um of res_high_po in its place measured that sample at 2.037 V, but a slow-die sample
 (ss_cold sample 9) then ran its 27 C trim ramp for more than 5 minutes instead of 25 s, so the
-resistor went back to res_xhigh_po and the refused sample stays on the pending list. On the earlier driver one body had raised the peak current at ff_hot to 1.02 uA, and on
+resistor went back to res_xhigh_po. With the hysteresis pair drawn, the same sample no longer
+lands in the false state (see Rows left open), but the hazard stays. On the earlier driver one body had raised the peak current at ff_hot to 1.02 uA, and on
 this circuit it leaves the peak at 0.81 uA (``signoff sim signoff/vigil.toml dynamics --corner
 ff_hot``).
 
@@ -449,7 +450,7 @@ trims each with the production routine and the step table, and evaluates them at
    * - Hysteresis, model and transistors
      - 135.5 and 149.0 mV
      - 102.7 and 123.8 mV
-     - 211.3 and 232.6 mV
+     - 211.3 and 232.5 mV
    * - Drift over 0 to 70 C at that code, model and transistors
      - 36.7 and 35.3 mV
      - 72.0 and 77.1 mV
@@ -643,7 +644,9 @@ Design failures
        that fault stays open (see Rows left open).
    * - One mismatch run at ff_hot and 0 C refused, with TOP at -100 V.
      - The 35 um res_xhigh_po above the head settled into its false state.
-     - Open. 258 um of res_high_po cured that sample, but slowed another to minutes.
+     - 258 um of res_high_po cured that sample, but slowed another to minutes, so it was not
+       kept. The run measures 2.017 V since the hysteresis pair is extracted, but the segment
+       can still reach its false state on another draw, and the bench then refuses the run.
    * - RST at -0.84 V on a falling ramp and 1.9 V above VBAT on a rising one, with no error.
      - res_xhigh_po chains in the driver settled into their false state.
      - Benches refuse such waveforms, and the driver's chains are MOS stacks and res_high_po.
@@ -651,8 +654,9 @@ Design failures
 Rows left open
 --------------
 
-Two rows stay open after three recorded attempts each. The figures of the built circuit are
-from ``signoff run signoff/vigil.toml`` with the detector and trim array extracted.
+One row stays open after three recorded attempts. The figures of the built circuit are
+from ``signoff run signoff/vigil.toml`` (CIRUN) with the detector, trim array and hysteresis
+pair extracted.
 
 .. list-table:: t_assert_deep, RST after a 1 V/us fall from 3.6 V to 0.9 V (at most 50 us)
    :header-rows: 1
@@ -674,8 +678,8 @@ from ``signoff run signoff/vigil.toml`` with the detector and trim array extract
      - 96.8 us
      - 14.5 us
    * - Built: leg switched by HYS (the SENSE-switched leg broke the peak-current row)
-     - 68.2 us
-     - 239.8 us
+     - 68.3 us
+     - 240.7 us
      - 19.3 us
 
 The pinch now releases within 8 us of the crossing at every corner. What is left is the sense and
@@ -686,7 +690,7 @@ that supply. A native beside the output NMOS brought the deep drop at ss_cold to
 the output stage a pull-down that works at 0.9 V and is off while SENSE sits mid-way at the
 rising trip.
 
-The mismatch row (ten samples at each corner, 0 and 70 C) went as follows.
+The mismatch row (ten samples at each corner, 0 and 70 C), now met, went as follows.
 
 * First cut: two samples beyond the trim's reach at ff_hot, and four measured samples outside
   1.94 to 2.06 V (1.932 to 2.065 V), mostly from 54 to 83 mV of post-trim drift.
@@ -698,19 +702,23 @@ The mismatch row (ten samples at each corner, 0 and 70 C) went as follows.
   measured sample at 1.937 V (ss_cold sample 8 at 70 C, through the slow corner's 77 mV of
   drift), and one run refused as non-physical (tt sample 1 at 0 C, the filter's chain in its false
   state). The untrimmed sigma was 16 to 19 mV.
-* Built circuit: every die trims, and the 59 measured samples lie in 1.951 to 2.048 V, inside the
-  limits by 11 mV or more. One run is refused as non-physical (ff_hot sample 10 at 0 C, TOP at
-  -100 V, the pull-up resistor's false state), so the row has no figure there and stays open.
-  The untrimmed sigma is 12.6 mV at each corner in this run (a different draw from the run
-  before, because the extracted detector changed).
+* Built circuit, hysteresis pair still schematic: every die trims, and 59 measured samples lie in
+  1.951 to 2.048 V. One run is refused as non-physical (ff_hot sample 10 at 0 C, TOP at -100 V,
+  the pull-up resistor's false state). The untrimmed sigma is 12.6 mV at each corner in this run
+  (a different draw from the run before, because the extracted detector changed).
+* Built circuit with the hysteresis pair drawn and extracted: every die trims and all 60 runs lie
+  in 1.951 to 2.048 V, inside the limits by 11 mV or more, so the row is met (CIRUN). ff_hot
+  sample 10 at 0 C now measures 2.017 V. Its 2 fF of wiring changed the solver's path on that
+  run, not the circuit's behaviour, so the false state of the 35 um segment can still appear on
+  another draw, and the bench will then refuse that run again.
 
-The threshold model puts numbers on the tails (``make model-spread``, 3000 dies at each corner,
-commit bf38fd0). Its dies agree with the ten transistor dies on the mean within 2.4 mV, with a
-sigma of 18.5 to 19.3 mV against their 12.6 mV. The trim reach serves every tt die, 98.7 % at
-ss_cold and 90.6 % at ff_hot, and after trim 99.8 %, 91.1 % and 84.1 % stay within 1.94 to
-2.06 V at 0, 27 and 70 C. The slow corner loses dies to its drift (up to 88 mV at high codes)
-and the fast corner to the reach, so the row stays out of reach with this trim array even once
-the refused run is cured.
+The row is met by its ten dies per corner, but the threshold model puts numbers on the tails
+(``make model-spread``, 3000 dies at each corner, commit bf38fd0). Its dies agree with the ten
+transistor dies on the mean within 2.4 mV, with a sigma of 18.5 to 19.3 mV against their
+12.6 mV. The trim reach serves every tt die, 98.7 % at ss_cold and 90.6 % at ff_hot, and after
+trim 99.8 %, 91.1 % and 84.1 % stay within 1.94 to 2.06 V at 0, 27 and 70 C. The slow corner
+loses dies to its drift (up to 88 mV at high codes) and the fast corner to the reach, so a larger
+draw would fail the row with this trim array.
 
 The corner spread at code 9 is 2.089 V (ss_cold) to 1.895 V (ff_hot), and two sigma of mismatch
 adds 25 to 35 mV on each side, against a reach of 119 mV down and 126 mV up, so the tails of the

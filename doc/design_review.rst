@@ -205,7 +205,7 @@ keeps, with the detector and trim array extracted.
        outside 1.94 to 2.06 V, mostly through 54 to 83 mV of post-trim drift.
      - The threshold budget was written first (design notes). The pull-up resistor brought the
        drift to 35, 77 and 24 mV at tt, ss_cold and ff_hot. The trim reach was not widened.
-     - ``threshold`` with ten samples at each corner. Open after three attempts, see the design notes (Rows left open): every die trims and 59 of 60 runs lie in 1.951 to 2.048 V, and one run is refused as non-physical (ff_hot sample 10 at 0 C, the pull-up resistor's node TOP at -100 V).
+     - ``threshold`` with ten samples at each corner. Met in CIRUN, with the hysteresis pair drawn too: every die trims and all 60 runs lie in 1.951 to 2.048 V. In the run before, one run was refused as non-physical (ff_hot sample 10 at 0 C, the pull-up resistor's node TOP at -100 V); the design notes (Rows left open) give the model's yield at each corner.
    * - 3
      - Assertion at ss_cold took 56.6 us (72.5 us once the trim array was drawn).
      - 150 fF from TA to VBAT, a stacked sense inverter, and the pinch device fully on in the

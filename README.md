@@ -54,14 +54,14 @@ before trim, the trim procedure and the area, each figure with its source.
 | iq_3v6_hot: supply current at 3.6 V, 70 C | at most 60 nA | 11.4 nA | 24.3 nA (ff_hot) | met | extracted |
 | ipeak_ramp: peak current, 1 V/ms up and down | at most 1 uA | 0.42 uA | 0.82 uA (ff_hot) | met | extracted |
 | vth_rise: rising threshold after trim, 0, 27, 70 C | 1.94 to 2.06 V | 1.982 to 2.017 V | 1.965 to 2.042 V | met | extracted |
-| vth_rise_mismatch: 10 samples at 0 and 70 C | 1.94 to 2.06 V | | 59 of 60 runs in 1.951 to 2.048 V, one refused as non-physical (ff_hot) | open | extracted |
+| vth_rise_mismatch: 10 samples at 0 and 70 C | 1.94 to 2.06 V | 1.971 to 2.037 V | 60 runs in 1.951 to 2.048 V | met | extracted |
 | hysteresis: after trim, 0, 27, 70 C | 100 to 250 mV | 133 to 194 mV | 124 to 233 mV | met | extracted |
-| t_assert: assertion after the 1 us step | at most 50 us | 12.1 us | 39.4 us (ss_cold) | met | extracted |
+| t_assert: assertion after the 1 us step | at most 50 us | 12.1 us | 39.6 us (ss_cold) | met | extracted |
 | track_us: RST error, 1 V/us | at most 10 % | 7.5 % | 8.4 % (ff_hot) | met | extracted |
 | track_ms: RST error, 1 V/ms | at most 10 % | 0.08 % | 0.11 % (ss_cold) | met | extracted |
 | model_agreement: post-trim rising threshold, model against transistors | at most 15 mV | 1.56 mV | 7.97 mV (ff_hot, for the record) | met | model and extracted |
 | drift_stretch: post-trim drift, 0 to 70 C | at most 20 mV | 35.3 mV | 77.1 mV (ss_cold) | stretch, missed | extracted |
-| t_assert_deep (project): assertion after 3.6 V to 0.9 V at 1 V/us | at most 50 us | 68.2 us | 239.8 us (ss_cold) | open | extracted |
+| t_assert_deep (project): assertion after 3.6 V to 0.9 V at 1 V/us | at most 50 us | 68.3 us | 240.7 us (ss_cold) | open | extracted |
 | track_restart (project): tracking after 10 us to 1 ms at 0 V | at most 10 % | 7.5 % | 8.5 % (ff_hot) | met | extracted |
 | rst_bump (project): RST after a 1 V/us rise to 3.6 V | at most 10 % | 0.60 % | 0.60 % (tt) | met | extracted |
 | iq_good_sweep (project): settled current from 2.1 V to 3.6 V | at most 10 nA | 4.57 nA | (typical only) | met | extracted |
