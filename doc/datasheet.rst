@@ -18,7 +18,7 @@ the detector, trim array and hysteresis pair simulated from their extracted layo
 only) and the filter and driver from their schematics with estimated wire loads. A schematic
 figure is from the schematics alone, and a model figure is from the threshold model with its
 parameters from block simulations at the same corner. The sign-off run is ``signoff run signoff/vigil.toml`` in the
-``.ci/run`` of CIRUN. Corners are tt (3.3 V, 27 C), ss_cold (slow, 2.2 V, 0 C, res and cap high)
+``.ci/run`` of commit bc53fdc. Corners are tt (3.3 V, 27 C), ss_cold (slow, 2.2 V, 0 C, res and cap high)
 and ff_hot (fast, 3.6 V, 70 C, res and cap low).
 
 Pins
@@ -195,7 +195,7 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
      - 1 Hz to the filter's bandwidth, at the trip
      - 72
      - 72
-     - 97
+     - 155
      - uV rms
      - model, an estimate from .noise
    * - Model against transistors
@@ -209,6 +209,10 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
 RST releases about 100 mV above the static threshold on a 1 V/ms power-up, because the driver's
 last stage is current-limited to keep the release's supply current low (about 100 us from TRIP to
 RST). On a 1 V/us power-up RST follows VBAT to its final level and is released afterwards.
+
+The three plots below are drawn by ``doc/figures.py`` (``make figures``) from the run folders of
+that sign-off run: the trimmed trip against temperature at the three corners, the settled supply
+current against VBAT, and RST against VBAT on the two power-up ramps at tt.
 
 .. image:: trip_temperature.png
 
@@ -283,6 +287,8 @@ measurement. For example, a die that measures 2.0281 V at code 9 sits 42.2 mV ab
 1.9859 V, so it needs a code whose table entry is near 1.9578 V. Code 12 (1.9613 V) is nearest,
 and the routine prints 12.
 
+The step table is ``vigil/steps.csv``, from the tt schematic at 27 C (``make steps``).
+
 .. image:: trim_steps.png
 
 Area
@@ -321,5 +327,7 @@ that the drawn blocks show between their drawn area and the same sum (``python3 
 The driver's 12.8 pF of coupling capacitance from VBAT to RST and its resistor chains take most
 of the area. They hold RST within 10 % of VBAT on a 1 V/us power-up, when no transistor can yet
 conduct.
+
+The drawn core below is written by ``python3 layout/core.py --plot doc/core_layout.png``.
 
 .. image:: core_layout.png

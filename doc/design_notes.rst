@@ -14,7 +14,7 @@ output driver turns FILT into RST and HYS.
 
 Every figure below names the script or bench that produced it. Figures from ``signoff sim`` are
 schematic simulations of the whole macro at the named corner. Figures from ``signoff run`` are
-from the ``.ci/run`` of CIRUN, with the detector, trim array and hysteresis pair extracted from
+from the ``.ci/run`` of commit bc53fdc, with the detector, trim array and hysteresis pair extracted from
 their layouts, unless a section names an earlier run.
 
 Replacing the p-JFET
@@ -424,7 +424,7 @@ trim switches, the pinch device, the leg switch and the resistors are not drawn.
 the trip's sigma by linear propagation, and ``make model-spread`` draws a few thousand dies,
 trims each with the production routine and the step table, and evaluates them at 0, 27 and 70 C.
 
-.. list-table:: Model against transistors after the 27 C trim (model bench of ``signoff run signoff/vigil.toml``, CIRUN, detector and trim array extracted)
+.. list-table:: Model against transistors after the 27 C trim (model bench of ``signoff run signoff/vigil.toml`` in the ``.ci/run`` of commit bc53fdc, detector, trim array and hysteresis pair extracted)
    :header-rows: 1
 
    * - Figure
@@ -466,7 +466,7 @@ trims each with the production routine and the step table, and evaluates them at
    * - Threshold noise, 1 Hz to the filter's bandwidth (estimate)
      - 72 uV rms
      - 97 uV rms
-     - 94 uV rms
+     - 155 uV rms
 
 The model predicts the falling trip 12 to 16 mV too high, so it gives 14 to 21 mV less hysteresis
 than the transistors. The falling trip is set with the pinch released again and TRIP high, and
@@ -479,16 +479,17 @@ times its value, so the model's 13 to 19 mV agrees with it. The largest terms ar
 The lag on 1 V/ms is 88 to 134 mV, nearly all of it the driver's slow, current-limited release
 (72 to 152 us from TRIP to RST). The transistors show the same, since RST crosses half of VBAT at
 2.095 V on the tt 1 V/ms ramp against a 1.995 V static trip. With at least 100 mV of hysteresis
-and under 0.1 mV of noise, Rice's formula gives no chatter on a 1 V/s ramp (the exponent is below
+and under 0.2 mV of noise, Rice's formula gives no chatter on a 1 V/s ramp (the exponent is below
 -10^5). The noise figures are estimates from .noise, because ngspice's devices are silent in
 transient, and they may read low, because the kit gives a fully-on 5 V NMOS (the trim switches)
-a negative thermal noise.
+a negative thermal noise. They also depend on where the operating point settles near the trip:
+the ff_hot figure was 94 uV with the hysteresis pair still schematic.
 
 The planted fault ``tests/faults/trim_weight.patch`` gives the bit 3 group four fingers instead of
 eight. The layout script counts the groups from the schematic, so the drawing follows. At tt the
 transistors then measure 2.028 V at code 9 and trim to code 12, where fifteen cells conduct and
 the table assumes nineteen. They trip at 1.995 V there and the model at 1.961 V, 34.3 mV apart, so
-sign-off's model_agreement row catches it (the faults check of ``signoff run``, CIRUN).
+sign-off's model_agreement row catches it (the faults check of ``signoff run`` in the ``.ci/run`` of commit bc53fdc).
 
 Crossings
 ---------
@@ -655,7 +656,7 @@ Rows left open
 --------------
 
 One row stays open after three recorded attempts. The figures of the built circuit are
-from ``signoff run signoff/vigil.toml`` (CIRUN) with the detector, trim array and hysteresis
+from ``signoff run signoff/vigil.toml`` (the ``.ci/run`` of commit bc53fdc) with the detector, trim array and hysteresis
 pair extracted.
 
 .. list-table:: t_assert_deep, RST after a 1 V/us fall from 3.6 V to 0.9 V (at most 50 us)
@@ -707,7 +708,7 @@ The mismatch row (ten samples at each corner, 0 and 70 C), now met, went as foll
   the pull-up resistor's false state). The untrimmed sigma is 12.6 mV at each corner in this run
   (a different draw from the run before, because the extracted detector changed).
 * Built circuit with the hysteresis pair drawn and extracted: every die trims and all 60 runs lie
-  in 1.951 to 2.048 V, inside the limits by 11 mV or more, so the row is met (CIRUN). ff_hot
+  in 1.951 to 2.048 V, inside the limits by 11 mV or more, so the row is met (the ``.ci/run`` of commit bc53fdc). ff_hot
   sample 10 at 0 C now measures 2.017 V. Its 2 fF of wiring changed the solver's path on that
   run, not the circuit's behaviour, so the false state of the 35 um segment can still appear on
   another draw, and the bench will then refuse that run again.
@@ -738,7 +739,7 @@ described under Assertion. The second circuit fault is now ``tests/faults/pinch_
 which ties the pinch device's gate to VBAT, as the p-JFET's gate was in the source design, in
 the schematic and in the drawing. The pull-down then never pinches off, and iq_3v3_typ reads
 22.9 nA at tt against 10 nA (``signoff sim signoff/vigil.toml iq`` on a patched copy, and the
-faults check of ``signoff run``, CIRUN).
+faults check of ``signoff run`` in the ``.ci/run`` of commit bc53fdc).
 
 At the crossings, ff with res and cap high at 70 C gave 2.0618 V and 253.2 mV, just outside the
 rising-threshold and hysteresis limits, because the pull-up resistor at res high adds more drop

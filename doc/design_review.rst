@@ -68,8 +68,8 @@ Plan review
      - The model is evaluated at the code that the transistor bench's own trim chose.
      - ``model`` (model_agreement), and the planted fault ``tests/faults/trim_weight.patch``.
        Met: 1.56 mV at tt, and 5.64 and 7.97 mV at ss_cold and ff_hot for the record; the fault
-       moves it to 34.3 mV and is caught (``signoff run signoff/vigil.toml``, CIRUN, extracted
-       core).
+       moves it to 34.3 mV and is caught (``signoff run signoff/vigil.toml`` in the ``.ci/run`` of
+       commit bc53fdc, extracted core).
    * - R8
      - medium
      - The threshold's temperature drift had no mechanism, and the budget line needed under
@@ -81,7 +81,7 @@ Plan review
      - About 200 runs of up to 2 CPU minutes would take 50 minutes on 8 cores.
      - About 150 runs averaging 45 s or less, the longest under 2 minutes.
      - Every command bench prints ``ngspice_cpu_s``, and ``.ci/run`` prints its wall time.
-       The ``.ci/run`` of commit c47b61f on a clean clone took 577 s of wall time on 8 cores (its last line prints the figure), and that of commit 8d97a33, with the same circuits, 417 s. Each made 228 ngspice runs (32 of them for the step table), and the longest took 44 s (the restart ramps of the stress bench).
+       The ``.ci/run`` of commit c47b61f on a clean clone took 577 s of wall time on 8 cores (its last line prints the figure), and that of commit 8d97a33, with the same circuits, 417 s. Each made 228 ngspice runs (32 of them for the step table), and the longest took 44 s (the restart ramps of the stress bench). With the model bench, the two circuit faults and the drawn hysteresis pair, the ``.ci/run`` of commit bc53fdc took 835 s and about 300 ngspice runs (262 in the command benches, counting the model's block sweeps and the faults, 32 for the step table and 9 for the drawn blocks' own rows).
 
 Second reading of the plan
 --------------------------
@@ -205,7 +205,7 @@ keeps, with the detector and trim array extracted.
        outside 1.94 to 2.06 V, mostly through 54 to 83 mV of post-trim drift.
      - The threshold budget was written first (design notes). The pull-up resistor brought the
        drift to 35, 77 and 24 mV at tt, ss_cold and ff_hot. The trim reach was not widened.
-     - ``threshold`` with ten samples at each corner. Met in CIRUN, with the hysteresis pair drawn too: every die trims and all 60 runs lie in 1.951 to 2.048 V. In the run before, one run was refused as non-physical (ff_hot sample 10 at 0 C, the pull-up resistor's node TOP at -100 V); the design notes (Rows left open) give the model's yield at each corner.
+     - ``threshold`` with ten samples at each corner. Met in the ``.ci/run`` of commit bc53fdc, with the hysteresis pair drawn too: every die trims and all 60 runs lie in 1.951 to 2.048 V. In the run before, one run was refused as non-physical (ff_hot sample 10 at 0 C, the pull-up resistor's node TOP at -100 V); the design notes (Rows left open) give the model's yield at each corner.
    * - 3
      - Assertion at ss_cold took 56.6 us (72.5 us once the trim array was drawn).
      - 150 fF from TA to VBAT, a stacked sense inverter, and the pinch device fully on in the

@@ -35,7 +35,7 @@ driver stay schematic.
 
 ## Results
 
-Figures from `signoff run signoff/vigil.toml` in the `.ci/run` of CIRUN on a clean clone,
+Figures from `signoff run signoff/vigil.toml` in the `.ci/run` of commit bc53fdc on a clean clone,
 at all three corners (tt at 3.3 V and 27 C, ss_cold at
 2.2 V and 0 C, ff_hot at 3.6 V and 70 C), with each trimmed bench running its own 27 C trim
 first. The detector, trim array and hysteresis pair are simulated from their extracted layouts
