@@ -17,9 +17,6 @@ TEMPERATURES = (0, 27, 70)
 FORMAT = "vigil-model-parameters"
 VERSION = 1
 
-# Boltzmann constant over the electron charge, in V/K
-K_OVER_Q = 8.617333262e-5
-
 
 class ParameterError(ValueError):
     pass
@@ -287,6 +284,10 @@ class Model:
         return low + (high - low) * (temp - lower) / (upper - lower)
 
     def _trips(self, blocks, codes, state, shift):
+        return self._solve(blocks, codes, state, shift)[0]
+
+    def _solve(self, blocks, codes, state, shift):
+        """VBAT, TA and DET at the trip of each die."""
         if state not in ("rising", "falling"):
             raise ModelError(f"state must be rising or falling, not {state!r}")
         codes = list(codes)
@@ -336,7 +337,7 @@ class Model:
             shifted = _bisect(lambda v: blocks.head(v, v - v_ta) - current, low, high,
                               f"head carries the trip current {where}")
             vbat = shifted + head
-        return vbat
+        return vbat, v_ta, v_sw
 
     def lag(self, code, temp, rate, state="rising"):
         """How far VBAT moves past the static trip on a ramp of rate V/s before RST responds.
@@ -345,15 +346,8 @@ class Model:
         pull-down and the cells at DET, and the filter and driver add their delay.
         """
         blocks = self._nearest(temp)
-        vbat = self._trips(blocks, [code], state, Shift())
+        vbat, v_ta, v_sw = self._solve(blocks, [code], state, Shift())
         n = units(code)
-
-        def surplus(v_ta):
-            v_sw = blocks.switch(state, vbat, v_ta)
-            return n * blocks.finger(v_ta, v_sw) - blocks.pulldown[state](vbat, v_sw)
-
-        v_ta = _bisect(surplus, *blocks.span(state, vbat), "lag")
-        v_sw = blocks.switch(state, vbat, v_ta)
         step = 5e-3
         conductance = ((blocks.pulldown[state](vbat, v_sw + step) - blocks.pulldown[state](vbat, v_sw - step))
                        - n * (blocks.finger(v_ta, v_sw + step) - blocks.finger(v_ta, v_sw - step))) / (2 * step)
@@ -373,11 +367,6 @@ class Model:
 
     # Mismatch
 
-    def sigmas(self, code):
-        """One sigma of every device group's threshold, as the model draws them."""
-        return {"cells": self.mismatch["cell"], "head": self.mismatch["head"], "floor": self.mismatch["floor"],
-                "leg": self.mismatch["leg"], "sense": self.mismatch["sense"]}
-
     def sensitivities(self, code, temp):
         """dV_trip / dV_th of each device group, by a 1 mV step of the model."""
         base = self.static_trip(code, temp)
@@ -391,10 +380,8 @@ class Model:
         """Trip sigma from the kit's threshold mismatch, propagated through the model. The cells'
         shifts average over the enabled cells, so their share falls as one over the root of their number."""
         gains = self.sensitivities(code, temp)
-        sigmas = self.sigmas(code)
-        cells = units(code)
-        terms = {name: gains[name] * sigmas[name] / (math.sqrt(cells) if name == "cells" else 1.0)
-                 for name in gains}
+        sigmas = dict(self.mismatch, cells=self.mismatch["cell"] / math.sqrt(units(code)))
+        terms = {name: gains[name] * sigmas[name] for name in gains}
         return math.sqrt(sum(term ** 2 for term in terms.values())), terms
 
     def draw(self, generator, count=None):
@@ -416,11 +403,15 @@ class Model:
         frequency, density = self.noise["frequency"], self.noise["density"]
         if np.any(density < 0):
             raise ModelError("the noise density is negative somewhere, so the analysis cannot be used")
-        high = high if high is not None else 1 / (2 * math.pi * self._nearest(self.noise["temp"]).chain_delay)
+        high = high if high is not None else self._bandwidth()
         inside = (frequency >= low) & (frequency <= high)
         if inside.sum() < 2:
             raise ModelError(f"the noise analysis has fewer than two points from {low:g} to {high:g} Hz")
         return math.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside]))
+
+    def _bandwidth(self):
+        """The filter and driver's bandwidth at the noise analysis's temperature, in Hz."""
+        return 1 / (2 * math.pi * self._nearest(self.noise["temp"]).chain_delay)
 
     def chatter(self, hysteresis, rate=1.0, low=1.0, high=None):
         """Expected extra RST edges on one ramp of rate V/s through the trip.
@@ -431,7 +422,7 @@ class Model:
         B / sqrt(3) * exp(-a^2 / (2 sigma^2)) per second, and the ramp lets that level grow as r t.
         """
         sigma = self.noise_rms(low, high)
-        high = high if high is not None else 1 / (2 * math.pi * self._nearest(self.noise["temp"]).chain_delay)
+        high = high if high is not None else self._bandwidth()
         exponent = -hysteresis ** 2 / (2 * sigma ** 2)
         if exponent < -700:
             return 0.0, sigma
