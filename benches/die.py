@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -160,18 +159,10 @@ wrdata wave.txt {' '.join(saves)}
         (folder / "deck.sp").write_text(deck)
         (folder / "wave.txt").unlink(missing_ok=True)
         begin = os.times()
-        environment = dict(os.environ)
-        if "SPICE_USERINIT_DIR" not in environment:
-            kit.spiceinit(folder)
-            environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment)
+        status, log, bad = kit.ngspice(folder, "deck.sp", "ngspice.log")
         end = os.times()
         self.cpu += (end.children_user - begin.children_user) + (end.children_system - begin.children_system)
         self.count += 1
-        log = done.stdout + done.stderr
-        (folder / "ngspice.log").write_text(log)
-        bad = [line for line in log.split("\n") if re.search(
-            r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", line)]
         # res_xhigh_po's body is an expression of its own voltage, and a Newton step that overshoots can
         # overflow it. ngspice then rejects the step and goes on, so such a run counts only if it reached
         # its stop time, and the events are counted in the log.
@@ -179,8 +170,8 @@ wrdata wave.txt {' '.join(saves)}
         if overflow and len(overflow) == len(bad) and self._finished(folder / "wave.txt", analysis):
             self.overflows += len(overflow)
             bad = []
-        if done.returncode != 0 or bad or not (folder / "wave.txt").exists():
-            raise SimulationError(f"ngspice failed in {folder}: {bad[:2] or done.returncode}")
+        if status != 0 or bad or not (folder / "wave.txt").exists():
+            raise SimulationError(f"ngspice failed in {folder}: {bad[:2] or status}")
         wave = measure.read_wrdata(folder / "wave.txt", list(PORTS) + vectors[len(PORTS):])
         nodes = {vector: wave[vector] for vector in vectors[len(PORTS):] if vector.startswith("v(")}
         try:

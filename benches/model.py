@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -52,21 +51,11 @@ class Bench:
         return f"* VIGIL model block\n{header}\n.include \"{self.die.netlist}\"\n{OPTIONS}{body}\n.control\n{control}\n.endc\n.end\n"
 
     def run(self, name, text):
-        folder = self.folder
-        (folder / f"{name}.sp").write_text(text)
-        environment = dict(os.environ)
-        if "SPICE_USERINIT_DIR" not in environment:
-            kit.spiceinit(folder)
-            environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                              env=environment)
+        (self.folder / f"{name}.sp").write_text(text)
+        status, log, bad = kit.ngspice(self.folder, f"{name}.sp", f"{name}.log")
         self.count += 1
-        log = done.stdout + done.stderr
-        (folder / f"{name}.log").write_text(log)
-        bad = [line for line in log.split("\n") if re.search(
-            r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector", line)]
-        if done.returncode != 0 or bad:
-            raise SimulationError(f"ngspice failed in {folder / name}.sp: {bad[:2] or done.returncode}")
+        if status != 0 or bad:
+            raise SimulationError(f"ngspice failed in {self.folder / name}.sp: {bad[:2] or status}")
         return log
 
     def table(self, name, columns):
@@ -265,14 +254,12 @@ def main():
         parameters["temperatures"][str(temp)] = {
             "detector": detector, "capacitance": capacitance, "head": bench.head(temp),
             "finger": bench.finger(temp), "slope": bench.slopes(temp), "chain_delay": bench.chain(temp)}
-    path = die.folder / "parameters.json"
-    model.write(parameters, path)
-    vigil = model.read(path)
+    vigil = model.Model(parameters)
 
     # Noise at the model's own trip point, at the corner's temperature and the trimmed code
     code = die.trimmed_code()
-    nominal_trip = vigil.static_trip(code, die.temp)
-    parameters["noise"] = bench.noise(die.temp, code, nominal_trip)
+    parameters["noise"] = bench.noise(die.temp, code, vigil.static_trip(code, die.temp))
+    path = die.folder / "parameters.json"
     model.write(parameters, path)
     vigil = model.read(path)
 
@@ -294,8 +281,10 @@ def main():
     print(f"model_sigma = {1000 * sigma:.2f}")
     for name, term in terms.items():
         print(f"model_sigma_{name} = {1000 * abs(term):.2f}")
-    print(f"model_lag_uv = {1e6 * vigil.lag(code, die.temp, 1.0):.3f}")
-    print(f"model_lag_ms_ramp_mv = {1e3 * vigil.lag(code, die.temp, 1e3):.3f}")
+    # The lag grows in proportion to the ramp rate
+    delay = vigil.lag(code, die.temp, 1.0)
+    print(f"model_lag_uv = {1e6 * delay:.3f}")
+    print(f"model_lag_ms_ramp_mv = {1e6 * delay:.3f}")
     try:
         events, noise = vigil.chatter(predicted - falling, RATE)
         print(f"noise_estimate_uv = {1e6 * noise:.2f}")

@@ -49,18 +49,31 @@ def spiceinit(folder):
     Path(folder, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
 
 
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector")
+
+
+def ngspice(folder, deck, log):
+    """Run the deck file in folder in batch, writing its log there; return the exit status, the
+    log and the log's error lines. A start-up file already named by the environment (sign-off's)
+    is kept, otherwise the folder gets one for a single thread."""
+    folder = Path(folder)
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        spiceinit(folder)
+        environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, env=environment)
+    text = done.stdout + done.stderr
+    (folder / log).write_text(text)
+    return done.returncode, text, [line for line in text.split("\n") if ERRORS.search(line)]
+
+
 def run(deck, folder, name="run"):
     """Run a deck text in folder; return the log. A failed run raises."""
     folder = Path(folder)
-    spiceinit(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder.resolve())})
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.split("\n")
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted", line)]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed on {path}: {bad[:3] or done.returncode}")
+    status, log, bad = ngspice(folder, path.name, f"{name}.log")
+    if status != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {path}: {bad[:3] or status}")
     return log
