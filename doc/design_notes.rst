@@ -651,6 +651,19 @@ Design failures
    * - RST at -0.84 V on a falling ramp and 1.9 V above VBAT on a rising one, with no error.
      - res_xhigh_po chains in the driver settled into their false state.
      - Benches refuse such waveforms, and the driver's chains are MOS stacks and res_high_po.
+   * - The model bench's head sweep read a negative current at small drops.
+     - DET was tied to TA to switch the sense inverter off, so the pull-down drew from TA.
+     - DET follows TA through a source of its own, which feeds the pull-down.
+   * - The model's sense current swung by tens of nA between VBAT grid points.
+     - It was the difference of two large currents, one of them interpolated across VBAT.
+     - The detector sweep holds TA a drop below VBAT on the head's own grid, so both currents
+       are taken at the same points.
+   * - DET's capacitance came out negative at ss_cold and 0 C.
+     - At 1 kHz the loop through TRIP, the enable and the pinch gate still answered.
+     - The admittance is taken at 1 MHz, above that loop.
+   * - 100 model dies took 167 s.
+     - Every trip was solved die by die, with a Python loop over the cells.
+     - The solver works on all dies at once, so 3000 dies take about 50 s.
 
 Rows left open
 --------------
