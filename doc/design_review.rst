@@ -229,3 +229,107 @@ keeps, with the detector and trim array extracted.
        and ff and 70 C is about 1.9 to 1, which leaves no 20 % margin on both ends of 100 to
        250 mV.
      - Margins on the extracted core: vth_rise 18 mV (30 %) at worst, t_assert 10.6 us (21 %), track_us 1.6 % of 10 % (16 %), ipeak 0.18 uA (18 %), hysteresis 23.8 mV (24 %) above 100 mV and 17.4 mV (7 %) below 250 mV. The 20 % is met on vth_rise and t_assert. Tracking at 1 V/us is set by the coupling ratio at cap low against the release charge, which counts in the peak current, and the hysteresis spread of about 1.9 to 1 between ss and 0 C and ff and 70 C leaves no 20 % on both of its limits.
+
+Review of the trim and drift plan
+---------------------------------
+
+The threshold's yield at the process extremes called for a new trim plan. It was built on the model
+bench at the three corners (commit 848f943, extracted core) and on a one-off deck of natives at zero
+gate voltage, with no transistor run of a new scheme. The plan had five parts.
+
+* A. The floor and the leg become parallel 0.42/2 native fingers (about 27 and 38), which cuts their
+  mismatch and, because a narrow native spreads more over process, narrows the trip's corner spread.
+* B. The pull-up resistor goes, with no resistor in its place, which removes its false state and
+  its drop that grows with each corner's own current.
+* C. A fixed ratio (the cells' length or the head's size) adds about +40 mV of drift over 0 to 70 C
+  at every corner.
+* D. The trim stays on the pull-up, on a base of eight cells.
+* E. As a fallback, pull-down fingers switched by the complement of the code through five inverters.
+
+The plan was then read by a reviewer who had no part in it, by hand arithmetic from the plan's own
+outputs, the model bench's tables and the kit's native model card, with no simulation. One rule
+underlies T1 and T2. A die trimmed to 2.000 V at 27 C drifts by the change of its threshold part
+V0, plus 0.233 (70 K over 300 K) times 2.000 V less V0(27 C), plus the difference of the two
+currents' temperature exponents. The current ratio at 27 C drops out, so any knob that acts through
+a ratio and is then recentred with the cell count leaves the trimmed drift unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - T1
+     - high
+     - Term C has no mechanism. A cell length or head size that raises the 27 C trip by s ln r and
+       is recentred with r times the cells removes the same drift it added. Without C the nominal
+       drift is -48, -66 and -31 mV at tt, ss_cold and ff_hot, and the slow corner's 3 sigma die
+       reaches 1.938 V at 70 C.
+     - A positive drift term needs a drop that grows faster than T (the pull-up resistor's I R at
+       the trip current), or a pull-down whose current grows more steeply with temperature.
+     - Plan C dropped. The pull-up resistor stays as an I R term (see T-B below). Drift open on
+       ``signoff/pending`` (drift_stretch, drift_corners).
+   * - T2
+     - high
+     - The plan's budget credited A with about 10 mV less trim-induced drift at ss_cold and ff_hot,
+       which by the rule above cancels. Corrected, the dies at minus 3 sigma, nominal and plus
+       3 sigma span 55 mV of drift (ss -75 mV to ff -20 mV), so no uniform term brings every one
+       within 30 mV.
+     - Remove the spread of V0 (the thresholds), not of the ratio.
+     - Open, on ``signoff/pending`` with the model's yield (model_yield).
+   * - T3
+     - high
+     - Matched at tt and 27 C, the 27 narrow fingers give 1.13 nA at ss and 0 C against 1.75 nA for
+       the 2/1 floor (-35 %), and add 27 to 45 % to DET's capacitance. t_assert at ss_cold would
+       reach 64 to 71 us against 50 us.
+     - Plan A is not built. A narrower spread from the pull-down costs exactly the current that
+       assertion needs.
+     - ``dynamics`` (t_assert) at ss_cold; the built floor stays 2/1.
+   * - T4
+     - medium
+     - At ff and 70 C the fingers carry 1.41 times the 2/1 floor's current, so the peak current on
+       the 1 V/ms ramp goes from 0.82 to about 0.97 uA, and to about 1.2 uA with a floor sized for
+       assertion.
+     - Size any floor against t_assert at ss and 0 C and ipeak_ramp at ff and 70 C together.
+     - ``dynamics`` (ipeak_ramp) at ff_hot; not built.
+   * - T5
+     - high
+     - With base 8, the fast corner's minus 3 sigma die (1.876 V at the nominal code) reaches only
+       1.984 V at code 0 and is refused by the trim. A spare code on each side needs the nominal
+       placed within about 5 mV, tighter than the model's agreement at ss_cold and ff_hot.
+     - Keep base 7, whose centring window is 12 to 16 mV wide on each side, with the largest step
+       20.8 mV at ff and 27 C.
+     - Base 7 kept. ``model`` (model_yield: dies served by the trim reach at each corner).
+   * - T6
+     - medium
+     - The plan's fast-corner estimate had an arithmetic slip (1.912 V, not 1.924 V), and the native
+       table splits the corner shift unevenly, so the spread after A would be 124 mV, not 112 mV.
+     - Redo the estimates on which D or E rests.
+     - Not built, so no run.
+   * - T7
+     - high
+     - Fallback E makes T3 worse. The slow die trims to code 22, which leaves 21 of 43 floor fingers
+       on, half of today's floor at ss and 0 C, while all 43 drains stay on DET. t_assert would be
+       about 86 us.
+     - E can serve only with a fixed floor sized for assertion and the trimmed fingers beside it.
+     - Not built.
+   * - T8
+     - low
+     - Adding leg fingers on the model's word would act on its known error (102.7 mV at ss_cold
+       against 123.8 mV on the transistors) and raise the window at ff_hot.
+     - Judge the window on transistors.
+     - ``threshold`` (hysteresis) at every corner.
+   * - T9
+     - low
+     - One tt step table serves every die. Between codes the model moves the trip 126.3 mV at ff_hot
+       against 120.9 mV at tt, so the trim leaves the fast corner's extreme die about 5 mV low.
+     - Count the table term in the excursion budget.
+     - ``model`` (model_yield uses the tt table on every corner's dies).
+
+Cases worked without a fault: the window at ss and 0 C without the resistor (about 124 mV on the
+transistors), the good-state current through a wider floor (set by the pinch device whatever the
+floor's width), the drop of a 0.42/0.5 switch at a finger's source (about 1 uV), and the binning of
+0.42/2 natives (inside bin 13, no jump at L = 2).
