@@ -4,6 +4,7 @@ import math
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +12,7 @@ import numpy as np
 from die import ROOT, Die, SimulationError, _subcircuits
 
 sys.path.insert(0, str(ROOT))
-from vigil import kit, measure, model  # noqa: E402
+from vigil import kit, measure, model, spread, trim  # noqa: E402
 
 OPTIONS = ".option method=gear abstol=1e-15 chgtol=1e-17 reltol=1e-4\n"
 
@@ -293,6 +294,17 @@ def main():
               f"integrated from 1 Hz to the filter's bandwidth; ngspice's devices are silent in transient")
     except model.ModelError as error:
         print(f"note: no noise estimate: {error}")
+
+    # Yield of model dies after the production trim
+    begin = time.process_time()
+    population = spread.trimmed(vigil, spread.draw(vigil), trim.read_table())
+    for line in spread.figures(population.verdict(), population):
+        print(line)
+    print(f"yield_cpu_s = {time.process_time() - begin:.1f}")
+    print(f"note: yield over {spread.DIES} model dies of seed {spread.SEED}, the same draw at every corner: "
+          f"served by the trim, then the rising trip in {spread.THRESHOLD[0]:.2f} to {spread.THRESHOLD[1]:.2f} V "
+          f"and the hysteresis in {1000 * spread.HYSTERESIS[0]:.0f} to {1000 * spread.HYSTERESIS[1]:.0f} mV "
+          f"at 0, 27 and 70 C")
     print(f"block_runs = {bench.count}")
     print(f"note: model and transistors at code {code} ({nominal} cells), {die.temp:g} C")
     die.report_time()
