@@ -88,3 +88,19 @@ model-spread: $(addprefix model-,$(MODEL_CORNERS))
 	$(PYTHON) -m vigil.spread $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/spec/model/$(corner)/parameters.json) \
 		--samples $(MODEL_DIES) --seed 1 --transistors $(TRANSISTOR_SAMPLES) --plot doc/threshold_spread.png \
 		> build/model/spread.txt; status=$$?; cat build/model/spread.txt; exit $$status
+
+# Wide mismatch draw, outside CI: the threshold bench on more dies per corner than the sign-off's
+# and on another seed, each trimmed at 27 C and measured at 0 and 70 C, then every die listed
+MISMATCH_SAMPLES ?= 30
+MISMATCH_SEED ?= 7
+MISMATCH_CORES ?= 2
+MISMATCH_CORNERS ?= tt,ss_cold,ff_hot
+.PHONY: mismatch-wide
+
+mismatch-wide:
+	@mkdir -p build
+	signoff sim signoff/vigil.toml threshold --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) \
+		--seed $(MISMATCH_SEED) --at temp=0,70 -j $(MISMATCH_CORES) --out build/mismatch-wide \
+		> build/mismatch-wide.log 2>&1; tail -3 build/mismatch-wide.log
+	$(PYTHON) -m vigil.wide build/mismatch-wide --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) \
+		--corners $(MISMATCH_CORNERS) > build/mismatch-wide.txt; status=$$?; cat build/mismatch-wide.txt; exit $$status

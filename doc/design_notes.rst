@@ -424,6 +424,16 @@ trim switches, the pinch device, the leg switch and the resistors are not drawn.
 the trip's sigma by linear propagation, and ``make model-spread`` draws a few thousand dies,
 trims each with the production routine and the step table, and evaluates them at 0, 27 and 70 C.
 
+The model bench also prints ``yield``, which the project row model_yield holds to at least 99.7 %
+at every corner. It draws 3000 dies from one fixed seed, the same at every corner, trims each from
+its untrimmed 27 C trip at the nominal code (lag included) with the production routine and the
+step table, and counts the dies that the trim serves and that then keep the rising trip within
+1.94 to 2.06 V and the hysteresis (rising minus falling trip of the same die) within 100 to 250 mV
+at 0, 27 and 70 C. The served share, the share inside each window and the extreme dies are printed
+beside it, and ``make model-spread`` judges its dies with the same code. Because the model's
+hysteresis reads 14 to 21 mV below the transistors' (see below), it loses dies at the 100 mV end
+that the transistors would keep, and it spares some at the 250 mV end.
+
 .. list-table:: Model against transistors after the 27 C trim (model bench of ``signoff run signoff/vigil.toml`` in the ``.ci/run`` of commit bc53fdc, detector, trim array and hysteresis pair extracted)
    :header-rows: 1
 
@@ -741,6 +751,14 @@ a base the reach is the largest step times ln(1 + 31x)/ln(1 + x), so at a 20 mV 
 pass about 250 mV. Closing the row for good needs the pull-up resistor without its false state, and, for margin, a smaller spread (the pull-down's process shift cancels
 only part of the two PMOS thresholds'), less mismatch in the pull-down natives (four times their
 area at the same length halves it), and a slow corner whose drift does not grow with its code.
+
+``make mismatch-wide`` runs the threshold bench outside CI on 30 dies per corner (the make variable
+``MISMATCH_SAMPLES``) from seed 7 instead of the sign-off's seed, each trimmed at 27 C and measured
+at 0 and 70 C. ``python3 -m vigil.wide`` then lists every die's trim code, untrimmed trip, trips and
+hysteresis, and the counts inside both windows, judged as the model's yield judges its dies. A die
+that the bench refused (a non-physical waveform or a failed run), that is missing, or that lies
+beyond the trim's reach is listed with its reason, and a refused or missing die makes the target
+fail. The draw is meant for the final circuit, so its figures are not given here yet.
 
 A planted fault that cuts the hysteresis pair's control (its control tied to VBAT) was tried
 first as the second circuit fault. Without hysteresis the detector chatters at its trip on the

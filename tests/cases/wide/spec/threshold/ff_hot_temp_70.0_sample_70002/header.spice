@@ -1,0 +1,2 @@
+* ff_hot temp=70.0 sample 70002
+.option seed=70002 method=gear

@@ -1,0 +1,2 @@
+* ss_cold temp=0.0 sample 70001
+.option seed=70001 method=gear

@@ -1,0 +1,2 @@
+* ss_cold temp=70.0 sample 70002
+.option seed=70002 method=gear

@@ -1,0 +1,2 @@
+* tt temp=0.0 sample 70001
+.option seed=70001 method=gear

@@ -1,0 +1,2 @@
+* tt temp=0.0 sample 70002
+.option seed=70002 method=gear

@@ -1,0 +1,2 @@
+* tt temp=70.0 sample 70001
+.option seed=70001 method=gear

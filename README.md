@@ -97,7 +97,9 @@ ranges (outside CI), `make study` reruns the detector study and its plot, and `m
 the gm/ID and delay tables into `build/tables/`. `make model-spread` runs the model bench at the
 three corners and a few thousand model dies before and after trim (after a sign-off run, whose
 mismatch samples it compares), `make figures` redraws the datasheet's plots from the last
-sign-off run, and `python3 doc/area.py` prints the blocks' areas.
+sign-off run, and `python3 doc/area.py` prints the blocks' areas. `make mismatch-wide` runs the threshold
+bench outside CI on 30 mismatch dies per corner at 0 and 70 C, on a seed other than the sign-off's,
+and lists every die's trim code, trips and hysteresis with those refused or beyond the trim's reach.
 
 | Path | Contents |
 |---|---|
