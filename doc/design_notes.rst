@@ -675,6 +675,48 @@ Design failures
      - Every trip was solved die by die, with a Python loop over the cells.
      - The solver works on all dies at once, so 3000 dies take about 50 s.
 
+Trim reach and drift at the process extremes
+--------------------------------------------
+
+Ten transistor dies per corner meet the mismatch row, but the model's dies show the tails. The
+model bench's yield (3000 dies at each corner, ``signoff sim signoff/vigil.toml model`` on commit
+c7e3d26) is 83.9 % at tt, 59.0 % at ss_cold and 79.3 % at ff_hot against the project's 99.7 %.
+The trim serves every tt die, 98.9 % at ss_cold and 90.7 % at ff_hot. After trim 99.8, 91.7 and
+84.3 % of the dies stay within 1.94 to 2.06 V at 0, 27 and 70 C, and 84.1, 63.5 and 84.7 % within
+100 to 250 mV of hysteresis. Three limits of the built scheme stand behind these numbers.
+
+The first is the reach. With binary groups summed on one side of the ratio, the trip is
+V0 - s ln(B + code u), so the steps shrink with the code, and the whole range is
+ln(1 + 31 x) / ln(1 + x) times the largest step, with x = u / B. At a largest step of 20 mV that ratio
+is about 13, so the range stops near 260 mV at s = 159 mV. The dies need about 333 mV: the corner
+spread of 194 mV at 27 C, three sigma of mismatch on each side, and a spare step at each end.
+
+The second is the drift. A die trimmed to 2.000 V at 27 C drifts over 0 to 70 C by the change of its
+threshold part V0, plus 0.233 (70 K over 300 K) times 2.000 V less its untrimmed V0, plus the
+difference of the temperature exponents of the two currents. The current ratio at 27 C drops out,
+so a knob that acts through a ratio and is recentred with the cell count leaves the trimmed drift
+where it was. Only a drop that grows faster than T adds a positive term, and the pull-up resistor's
+I R does that at each corner's own trip current: 28 mV over 0 to 70 C at ss_cold against 81 mV at
+ff_hot. With the resistor the model gives the nominal die at its own code -32, -72 and +14 mV of
+drift at tt, ss_cold and ff_hot. Without its I R the dies at minus three sigma, nominal and plus
+three sigma drift between -75 mV (ss_cold) and -20 mV (ff_hot). Either way the dies span 55 mV or
+more, so no correction that is the same at every corner brings every die within 30 mV.
+
+The third is the window. Its spread under mismatch comes from the floor and leg natives (about 11 to
+14 mV of sigma), while the nominal window already spans 124 to 233 mV over the corners and 0 to
+70 C. The model reads its falling trip 12 to 16 mV high, which adds to the losses at the 100 mV end.
+
+A plan that gave the floor and leg as parallel 0.42/2 native fingers, removed the pull-up resistor
+and kept the trim on the pull-up was read by a reviewer before any design work (Review of the trim
+and drift plan, in the design review). The reading showed that the narrow fingers' smaller spread
+comes from exactly the floor current that assertion needs at ss and 0 C (-35 %, with t_assert
+reaching 64 to 71 us), that the planned uniform drift term cancels once the die is recentred, and
+that the plan's reach missed the fast die at minus three sigma. The plan was therefore not built.
+The trim reach, the drift at each corner's code and the yield stay on ``signoff/pending``. Closing
+them needs a smaller spread of V0 itself (the two PMOS thresholds) and less mismatch in the floor
+and leg, each within the assertion time at ss and 0 C and the peak current at ff and 70 C, which the
+native's 65-fold current spread between those corners sets against each other.
+
 Rows left open
 --------------
 
