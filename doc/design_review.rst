@@ -270,7 +270,7 @@ a ratio and is then recentred with the cell count leaves the trimmed drift uncha
        reaches 1.938 V at 70 C.
      - A positive drift term needs a drop that grows faster than T (the pull-up resistor's I R at
        the trip current), or a pull-down whose current grows more steeply with temperature.
-     - Plan C dropped. The pull-up resistor stays as an I R term (see T-B below). Drift open on
+     - Plan C dropped, and the pull-up resistor kept as the I R term. Drift open on
        ``signoff/pending`` (drift_stretch, drift_corners).
    * - T2
      - high
@@ -333,3 +333,99 @@ Cases worked without a fault: the window at ss and 0 C without the resistor (abo
 transistors), the good-state current through a wider floor (set by the pinch device whatever the
 floor's width), the drop of a 0.42/0.5 switch at a finger's source (about 1 uV), and the binning of
 0.42/2 natives (inside bin 13, no jump at L = 2).
+
+Review of the second trim plan
+------------------------------
+
+A second plan kept the binary groups of bits 0 to 3 on a base of seven cells and answered the two
+high findings of the first. For the drift, the pull-up resistance grows with the code: five series
+segments (r, 2r, 4r, 8r, 16r, r about 22 kOhm) between VBAT and the head, each shunted by a 5 V PMOS
+switch on its own trim pin. On the model's dies, a resistance of 0.26 MOhm plus 22 kOhm for each
+enabled cell beyond eight brings the worst drift of the nominal and 3 sigma dies at the three corners
+from 92 to 31 mV, because the slow dies, which trim to many cells, get the positive I R term they
+lack. For the reach, bit 4 switches a second diode-and-pull pair of 2.25 times the width into every
+cell, so that the enabled strength runs from 7 to 22 and from 22.75 to 71.5 cells (a ratio of 10.2,
+about 370 mV). The reviewer worked the cases from the plan's model data and the kit's model card,
+with the production routine's own rules at the codes the hardware can set, and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 26 30
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - U1
+     - high
+     - The fast corner's minus 3 sigma die needs 5.6 cells, but code 0 holds 7. It trips at 1.961 V
+       there and is refused, and so is every ff_hot die below -1.68 sigma (4.7 %).
+     - Code 0 at 4.9 cells or fewer, with weaker unit cells. The boost must then reach about 3.8,
+       where a boundary step of 25 mV allows 3.72.
+     - Not built. ``model`` (model_yield, dies served at each corner).
+   * - U2
+     - high
+     - The switched chain cannot follow the linear fit above code 16, where bits 0 to 3 add 22 kOhm
+       per 3.25 cells. The served dies then drift up to 46 mV. Sizing bit 4's segment for the
+       average jump makes the tt table rise from code 15 to 16, which the trim routine refuses.
+     - Fit the chain at the 32 codes under a monotonic table (about 27 mV worst drift), then
+       recheck the peak current at the lower code-0 resistance.
+     - Not built.
+   * - U3
+     - high
+     - The 0.945 um boost pair falls in another model bin than the 0.42 um pair. Its corner shift is
+       scaled by 1.381 against 1.577, so the boost is 3.59 at ss and 2.95 at ff. At ff code 16 trips
+       15 mV above code 15, the slow dies land 8 to 12 mV low, and the binned kt1 adds -10 to
+       -12 mV of drift above code 16.
+     - Build any boost from copies of the same 0.42/0.57 pair.
+     - Not built.
+   * - U4
+     - medium
+     - The I R was added after the fact. The sense PMOS has its body on VBAT, so the drop raises its
+       threshold, and the hot I R of the slow 3 sigma die is 15 to 25 mV smaller than superposed.
+     - Put the resistance into the model bench's head and detector sweeps.
+     - Not built.
+   * - U5
+     - medium
+     - The window grows with the code at 70 C (+24 mV for the slow 3 sigma die at code 23, +15 mV
+       for the fast one, to about 248 mV before mismatch).
+     - Budget the window at the highest code that each corner uses, at 70 C.
+     - Not built.
+   * - U6
+     - medium
+     - A triode PMOS resistor reads 0.909 to 1.142 of its 27 C value over 0 to 70 C and goes as
+       1 / (VBAT - \|Vtp\|), which moves the fit. res_high_po changes it by only 1.8 mV.
+     - Prefer res_high_po, or refit from a one-device sweep.
+     - The fixed pull-up resistor (design notes, Temperature drift).
+   * - U7
+     - medium
+     - Minimum bypass switches have 22 to 33 kOhm, about r, so code 0 carries 0.11 to 0.17 MOhm
+       more than the fit.
+     - Switches of about a tenth of their segment.
+     - Not built.
+   * - U8
+     - medium
+     - The excursion at the codes reaches 40.6 mV before slope mismatch and before the mismatch of
+       the cells switched away from the measured code (up to 15 mV sigma for the fast nominal die).
+     - Judge the scheme by the model's yield with a draw for every cell.
+     - ``model`` (model_yield).
+   * - U9
+     - medium
+     - Bit 4 as a multiplier is not the binary-weighted finger array of the specification.
+     - None within the plan. The array stays binary-weighted.
+     - Not built.
+   * - U10
+     - low
+     - The largest step at ff and 70 C is 25.5 mV (17.5 mV at 27 C, where the trim acts).
+     - State steps at 27 C.
+     - Not built.
+   * - U11
+     - medium
+     - The fit rests on a trip current that is largely the sense inverter's crowbar, which the
+       deep-drop repair changes, and the boost widens TA's n-well against its 150 fF.
+     - Fit any code-dependent resistance after the sense repair.
+     - Not built.
+
+Neither plan was built. The trim array stays as it is, and the reach, the drift at each corner's code
+and the model's yield stay on ``signoff/pending`` with the figures of the built circuit.
