@@ -29,6 +29,38 @@ except measure.MeasureError:
     print(f"note: RST did not assert within {delay * 1e6:.0f} us of the crossing; t_assert_deep is a lower bound")
 print(f"t_assert_deep = {delay * 1e6:.3f}")
 
+# Dips to 0.9 V of 5, 20 and 60 us with 1 V/us edges, each with 2 ms of recovery
+vdd = die.vdd
+points, windows, bottoms = [(0, 0), (vdd * 1e-3, vdd), (vdd * 1e-3 + 3e-3, vdd)], [], []
+for hold in (5e-6, 20e-6, 60e-6):
+    start = points[-1][0]
+    bottoms.append(start + (vdd - 0.9) * 1e-6)
+    points += [(bottoms[-1], 0.9), (bottoms[-1] + hold, 0.9), (bottoms[-1] + hold + (vdd - 0.9) * 1e-6, vdd)]
+    points.append((points[-1][0] + 2e-3, vdd))
+    windows.append((start, points[-1][0]))
+stimulus = "pwl(" + " ".join(f"{t:.7g} {v:.6g}" for t, v in points) + ")"
+wave = die.run("dips", stimulus, f"tran 1u {points[-1][0]:.7g} 0 1u")
+for hold, (begin, end) in zip((5, 20, 60), windows):
+    inside = (wave["time"] >= begin) & (wave["time"] <= end) & (wave["vbat"] >= 0.9)
+    peak = np.max(wave["rst"][inside] / wave["vbat"][inside]) * 100
+    print(f"dip_{hold}us_rst_peak = {peak:.1f}")
+print(f"runts = {measure.runts(wave['time'], wave['vbat'], wave['rst'], windows, rising)}")
+
+# The 60 us dip must assert before VBAT returns
+begin, end = windows[-1]
+crossed = measure.crossings(wave["time"], wave["vbat"], falling, "fall")
+crossed = crossed[(crossed >= begin) & (crossed <= end)][0]
+back = bottoms[-1] + 60e-6
+try:
+    delay = measure.assert_delay(wave["time"], wave["vbat"], wave["rst"], crossed)
+except measure.MeasureError:
+    delay = None
+if delay is None or crossed + delay > back:
+    # Printed as the time to the return, a lower bound, so that the row fails with a figure.
+    delay = max(delay or 0.0, back - crossed)
+    print("note: the 60 us dip did not assert RST before VBAT returned; dip_assert is a lower bound")
+print(f"dip_assert = {delay * 1e6:.3f}")
+
 # Interruptions to 0 V of 10 us, 100 us and 1 ms, each followed by a 1 V/us return
 points, returns = [(0, 0), (3.3e-3, 3.3), (6.3e-3, 3.3)], []
 for off in (10e-6, 100e-6, 1e-3):

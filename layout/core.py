@@ -381,7 +381,10 @@ DETECTOR = [
     ("load", "native", 0.84, 4.0, ("VBAT", "GATE", "GATE", "VSS")),
     ("drop", "nmos", 0.42, 2.0, ("DROP", "LEVEL", "VSS", "VSS")),
     ("enable", "nmos", 0.42, 0.5, ("GATE", "TRIP", "DROP", "VSS")),
-    ("outn", "nmos", 0.42, 8.0, ("TRIP", "SENSE", "VSS", "VSS")),
+    ("outn", "nmos", 2.0, 0.5, ("TRIP", "SENSE", "VSS", "VSS")),
+    ("kick", "nmos", 0.42, 1.0, ("HA", "KICK", "VSS", "VSS")),
+    ("peak", "native", 0.42, 4.0, ("VBAT", "VBAT", "PEAK", "VSS")),
+    ("bleed", "native", 0.42, 4.0, ("KICK", "VSS", "VSS", "VSS")),
     ("sink", "native", 0.42, 8.0, ("LEVEL", "VSS", "VSS", "VSS")),
     ("bias", "native", 0.42, 20.0, ("SHIFT", "VSS", "VSS", "VSS")),
     ("sensep", "pmos", 1.0, 0.5, ("SENSE", "HA", "TA", "VBAT")),
@@ -389,6 +392,7 @@ DETECTOR = [
     ("shift1", "pmos", 0.84, 2.0, ("SHIFT", "SHIFT", "VBAT", "VBAT")),
     ("shift2", "pmos", 0.84, 2.0, ("LEVEL", "LEVEL", "SHIFT", "VBAT")),
     ("outp", "pmos", 0.42, 8.0, ("TRIP", "SENSE", "VBAT", "VBAT")),
+    ("fire", "pmos", 0.42, 0.5, ("KICK", "VBAT", "PEAK", "PEAK")),
     ("rtop", "resistor", 0.35, 35.0, ("VBAT", "TOP")),
     ("cta", "mim", 8.7, 8.7, ("VBAT", "TA")),
     ("clevel", "mim", 1.4, 1.4, ("LEVEL", "VBAT")),
@@ -396,6 +400,7 @@ DETECTOR = [
     ("cdetb", "mim", 2.0, 2.0, ("VBAT", "SENSE")),
     ("ctrip", "mim", 2.0, 2.0, ("TRIP", "VSS")),
     ("cgate", "mim", 1.4, 1.4, ("GATE", "VSS")),
+    ("cpeak", "mim", 3.0, 3.0, ("PEAK", "VSS")),
 ]
 DETECTOR_PORTS = ["VBAT", "VSS", "TRIP", "TA", "TB", "HA", "HB"]
 

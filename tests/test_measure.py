@@ -456,3 +456,87 @@ def test_average_window_must_lie_inside(window):
     t = np.linspace(0, 1, 11)
     with pytest.raises(MeasureError):
         measure.average(t, t, *window)
+
+
+# runts
+
+DIP_RISE = 2.0
+
+
+def dip_wave(rst_shape, dips=(1,)):
+    """Two dips from 3.3 V to 0.9 V with 1 V/us edges, each 20 us long, 300 us apart, with RST from
+    rst_shape(time since the dip's start) in percent of VBAT in the dips listed."""
+    knots_t = [0, 50e-6, 52.4e-6, 72.4e-6, 74.8e-6, 300e-6, 302.4e-6, 322.4e-6, 324.8e-6, 600e-6]
+    knots_v = [3.3, 3.3, 0.9, 0.9, 3.3, 3.3, 0.9, 0.9, 3.3, 3.3]
+    t, vbat = ramp(knots_t, knots_v, 0.1e-6)
+    percent = np.zeros_like(t)
+    for dip in dips:
+        inside = (t >= 300e-6 * dip) & (t < 300e-6 * (dip + 1))
+        percent[inside] = rst_shape(t[inside] - 300e-6 * dip - 50e-6 * (dip == 0))
+    return t, vbat, vbat * percent / 100, [(0, 300e-6), (300e-6, 600e-6)]
+
+
+def clean_pulse(t):
+    # up while VBAT is low, held through the return, released 100 us later
+    return np.where((t >= 10e-6) & (t < 130e-6), np.clip((t - 10e-6) / 5e-6, 0, 1) * 100, 0.0)
+
+
+def runt_pulse(t):
+    # the runt of a short dip, 66 % of VBAT for a while
+    return np.where((t >= 25e-6) & (t < 40e-6), 66.0, 0.0)
+
+
+def early_drop(t):
+    # full height, but let go before VBAT is back above the rising threshold
+    return np.where((t >= 8e-6) & (t < 22e-6), 100.0, 0.0)
+
+
+def test_runts_of_a_clean_pulse_and_no_pulse():
+    t, vbat, rst, windows = dip_wave(clean_pulse)
+    assert measure.runts(t, vbat, rst, windows, DIP_RISE) == 0
+    t, vbat, rst, windows = dip_wave(lambda t: np.zeros_like(t))
+    assert measure.runts(t, vbat, rst, windows, DIP_RISE) == 0
+
+
+def test_a_runt_counts_once_in_either_dip():
+    for dips, count in (((1,), 1), ((0,), 1), ((0, 1), 2)):
+        t, vbat, rst, windows = dip_wave(runt_pulse, dips)
+        assert measure.runts(t, vbat, rst, windows, DIP_RISE) == count
+
+
+def test_runts_edges_of_the_levels():
+    t, vbat, rst, windows = dip_wave(lambda t: np.where((t > 10e-6) & (t < 40e-6), 9.0, 0.0))
+    assert measure.runts(t, vbat, rst, windows, DIP_RISE) == 0
+    t, vbat, rst, windows = dip_wave(lambda t: np.where((t > 10e-6) & (t < 40e-6), 89.0, 0.0))
+    assert measure.runts(t, vbat, rst, windows, DIP_RISE) == 1
+
+
+def test_a_release_before_the_return_is_a_runt():
+    t, vbat, rst, windows = dip_wave(early_drop)
+    assert measure.runts(t, vbat, rst, windows, DIP_RISE) == 1
+    # the same pulse judged against a rising threshold that VBAT passes later still fails
+    assert measure.runts(t, vbat, rst, windows, 3.0) == 1
+
+
+@pytest.mark.parametrize("defect", ["missing", "garbled", "no windows", "empty window", "high start",
+                                    "no return", "threshold"])
+def test_runts_refuse_bad_input(defect):
+    t, vbat, rst, windows = dip_wave(clean_pulse)
+    rise = DIP_RISE
+    if defect == "missing":
+        rst = None
+    elif defect == "garbled":
+        rst = rst.astype(object)
+        rst[5] = "0,1"
+    elif defect == "no windows":
+        windows = []
+    elif defect == "empty window":
+        windows = [(700e-6, 800e-6)]
+    elif defect == "high start":
+        rst = vbat.copy()
+    elif defect == "no return":
+        rise = 3.5
+    else:
+        rise = 0.5
+    with pytest.raises(MeasureError):
+        measure.runts(t, vbat, rst, windows, rise)

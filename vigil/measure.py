@@ -334,3 +334,47 @@ def physical(t, vbat, ivbat, nodes, margin=JUNCTION_DROP, capacitance=MACRO_CAPA
         raise MeasureError(f"the supply absorbs {ivbat[k]:.4g} A at {t[k]:.6g} s (VBAT {vbat[k]:.4g} V), and has "
                            f"taken back {np.sum(returned[:k]) * 1e12:.4g} pC beyond {floor * 1e9:g} nA, where "
                            f"{capacitance * 1e12:g} pF can have released {np.sum(released[:k]) * 1e12:.4g} pC")
+
+
+def runts(t, vbat, rst, windows, v_rise, vmin=0.9):
+    """Number of supply dips after which RST gives a runt pulse.
+
+    Each window holds one dip and the recovery after it, and RST must be low (under 10 % of VBAT)
+    where it begins. RST is judged against VBAT wherever VBAT is at least vmin. A dip is clean if
+    RST stays under 10 % of VBAT, or if RST reaches 90 % of VBAT and stays there until VBAT climbs
+    back through the rising threshold v_rise. Everything else (a partial pulse, or an assertion
+    that lets go before VBAT has recovered) is a runt.
+    """
+    t, vbat, rst = _time(t, vbat=vbat, rst=rst)
+    v_rise, vmin = _number("rising threshold", v_rise), _number("vmin", vmin)
+    if not 0 < vmin < v_rise:
+        raise MeasureError(f"rising threshold {v_rise} V must lie above vmin {vmin} V")
+    if not windows:
+        raise MeasureError("no dip windows given")
+
+    count = 0
+    for begin, end in windows:
+        begin, end = _number("window start", begin), _number("window end", end)
+        inside = np.flatnonzero((t >= begin) & (t <= end) & (vbat >= vmin))
+        if begin >= end or inside.size < 2:
+            raise MeasureError(f"dip window {begin:.6g} to {end:.6g} s holds no powered samples")
+        ratio = rst[inside] / vbat[inside]
+        if ratio[0] >= 0.1:
+            raise MeasureError(f"RST is at {ratio[0] * 100:.0f} % of VBAT where the dip at {begin:.6g} s begins")
+
+        # Return of VBAT through the rising threshold, after the dip's bottom
+        bottom = inside[int(np.argmin(vbat[inside]))]
+        back = np.flatnonzero((np.arange(t.size) > bottom) & (t <= end) & (vbat >= v_rise))
+        if back.size == 0:
+            raise MeasureError(f"VBAT does not return to {v_rise} V after the dip at {begin:.6g} s")
+
+        if np.max(ratio) < 0.1:
+            continue
+        full = np.flatnonzero(ratio >= 0.9)
+        if full.size == 0:
+            count += 1
+            continue
+        held = (t[inside] >= t[inside[full[0]]]) & (t[inside] <= t[back[0]])
+        if np.any(ratio[held] < 0.9):
+            count += 1
+    return count
