@@ -78,25 +78,23 @@ Xsensen1 SENSE HA SENSEMID VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12
 Xsensen2 SENSEMID HA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output inverter
-* 0.42/8: SENSE moves slowly near the trip, so the long PMOS bounds the crowbar current.
-Xoutp TRIP SENSE VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 2/0.5: at 0.9 V SENSE only reaches about 0.8 V, near the 5 V NMOS threshold, and TRIP must
-* then empty the filter within a few us.
+* 0.42/16: SENSE moves slowly near the trip, so the long PMOS bounds the crowbar current.
+Xoutp TRIP SENSE VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 2/0.5: at 0.9 V SENSE only reaches about 0.75 V, near the 5 V NMOS threshold, and TRIP must
+* still sink the filter's current there.
 Xoutn TRIP SENSE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fast-fall discharge
-* After a fast fall DET is left above the new VBAT with the floor at under 1 nA, and TB joins it
-* through the cascode. PEAK holds the recent top of VBAT, and once VBAT has fallen about one PMOS
-* threshold below it, the fire PMOS lifts KICK and the kick NMOS empties DET and TB into VSS.
-* Every device here is off with VBAT steady, so the trip and the good-state current do not move.
-* 0.42/4 native diode: PEAK follows a rising VBAT, and decays at its Vgs = 0 leakage (about
-* 2.5 V/ms at ss and 0 C), so falls at 1 V/ms never fire.
-Xpeak VBAT VBAT PEAK VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xcpeak PEAK VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* Its n-well is on PEAK, because a well on VBAT would clamp PEAK one diode above VBAT.
-Xfire KICK VBAT PEAK PEAK sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xbleed KICK VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xkick HA KICK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* After a fast fall DET is left near or above the new VBAT, the floor sinks under 1 nA, and TB
+* joins DET through the cascode. FALL rests at VSS and is pulled below it by its capacitor when
+* VBAT falls, so the kick native empties DET and TB into it. With VBAT steady the kick native
+* only leaks at Vgs = 0 (0.24 nA at tt, 2.6 nA at ff and 70 C).
+Xkick HA VSS FALL VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 196 fF holds the charge of DET and TB at a junction drop below VSS.
+Xcfall VBAT FALL sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* Native diode, returns FALL after a rise at once and after a fall at its leakage, 0.6 nA at ss
+* and 0 C, so a 1 V/ms fall pulls FALL down by tens of mV only.
+Xrestore FALL FALL VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * start-up capacitors, each to the rail its node starts at
 * DET has none beyond its junctions, to keep its charge and the assertion time down.
