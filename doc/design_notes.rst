@@ -231,6 +231,65 @@ DET sits only about 1 V below VBAT in the good state. Switching the hysteresis l
 instead of HYS gave 31.4 us, but its local snap at the rising trip drew 1.27 uA at ff_hot against
 the peak-current limit of 1 uA, so the leg stays on HYS.
 
+Deep brown-out
+--------------
+
+A fast fall from the good state leaves DET where the fall found it. At 3.6 V DET sits about 2.5 V
+up, because the trim switches hold TB, and with it DET, a 5 V NMOS threshold below VBAT. After a
+1 V/us fall to 0.9 V, DET is left at 1.70 V and TB at 1.46 V at ss_cold, and only the floor, under
+1 nA while the pinch gate climbs back, can move that charge. Once DET passes below VBAT the
+cascode joins TB to it, so the floor has to empty both. The assertion then took 240.7 us.
+
+The detector now has a fast-fall discharge. FALL is a node with 196 fF of MIM to VBAT and a native
+diode to VSS, so it rests at VSS and is pulled below VSS, down to a junction drop, whenever VBAT
+falls quickly. A native 0.42/8 from DET to FALL, with its gate at VSS, then empties DET and TB
+into FALL within the fall itself. With VBAT steady FALL is at VSS and the kick native only leaks
+at Vgs = 0, which adds 0.24 nA at tt to the good-state current and a 0.5 % share to the pull-down
+at the trip. On a rise FALL is pushed up and the diode returns it at once, and after a fall the
+diode's own leakage (0.6 nA at ss_cold) brings it back, so a 1 V/ms fall moves FALL by tens of
+mV only. Every fast fall of more than a few hundred mV fires it, also one that stays above the
+falling threshold. From 3.6 V at tt a fall that ends above the threshold only takes DET down
+while the strong pull-up restores it, but a fast sag that ends just above the falling threshold
+can assert RST, which no row judges.
+
+DET at VSS is not yet RST. At 0.9 V the sense PMOS has TA, about 0.75 V at ss_cold, as its
+source, so SENSE reaches only that level, near the threshold of a 5 V NMOS. The 0.42/8 output
+NMOS could not sink the 80 nA that the filter draws from TRIP there, and TRIP took 20 us. It is
+now 2/0.5, and the output PMOS is 0.42/16 to keep the crowbar at the rising trip where it was.
+The filter and driver then take about 40 us at ss_cold: FILT must fall to within about 50 mV of
+VSS before the first stage lifts HYS at 0.9 V, DRIVE falls through the native limiter at about
+40 nA, and the output PMOS charges RST and its 13 pF coupling in weak inversion.
+
+Dips to 0.9 V now end in one of two ways. A dip long enough to assert holds RST up until VBAT has
+recovered and the detector releases. A shorter one leaves TRIP and FILT low when VBAT returns,
+so HYS rises with the return and RST gives a full pulse after it (93.4 % of VBAT at its top for
+the 5 us dip at tt, 95.6 % at ff_hot). The stress bench counts as a runt every dip after which
+RST rises above 10 % of VBAT without reaching 90 % and holding there until VBAT is back above the
+rising threshold (``vigil.measure.runts``). A pulse that reaches 90 % only after VBAT is back
+counts as a full pulse.
+
+.. list-table:: Deep drop and dips (``signoff sim signoff/vigil.toml stress`` at each corner, extracted core)
+   :header-rows: 1
+
+   * - Attempt
+     - t_assert_deep tt / ss_cold / ff_hot
+     - dip_assert ss_cold
+     - Other rows
+   * - Native diodes from DET and from TB to VBAT (0.42/4, gates on the nodes), a one-off deep-drop
+       transient of the extracted core at ss_cold
+     - not asserted within 150 us at ss_cold (DET 1.31 V at the bottom, 0.78 V after 40 us)
+     -
+     -
+   * - A PMOS kick: PEAK held the recent top of VBAT through a native diode, and a PMOS from PEAK
+       with its gate on VBAT lifted the gate of a 5 V NMOS on DET; output NMOS 2/0.5 (commit 680dc37)
+     - 23.0 / 44.2 / 13.9 us
+     - 62.1 us (lower bound, not asserted before the return)
+     - ipeak 0.993 uA at ff_hot
+   * - FALL below VSS, output PMOS 0.42/16 (built)
+     - 23.1 / 45.1 / 13.9 us
+     - 47.2 us
+     - ipeak 0.868 uA at ff_hot
+
 Sizes
 -----
 
@@ -664,13 +723,31 @@ Design failures
    * - 100 model dies took 167 s.
      - Every trip was solved die by die, with a Python loop over the cells.
      - The solver works on all dies at once, so 3000 dies take about 50 s.
+   * - RST asserted 240.7 us after a 1 V/us fall from 3.6 V to 0.9 V at ss_cold.
+     - DET and TB kept the charge of the good state, and the floor sinks under 1 nA at 0.9 V.
+     - FALL, a node coupled to VBAT that a fast fall pulls below VSS, and a native from DET to it.
+   * - Native diodes from DET and TB to VBAT left DET at 0.78 V after 40 us.
+     - They stop at VBAT, and the sense inverter switches near 0.3 V at 0.9 V.
+     - Replaced by the discharge into FALL.
+   * - The PMOS kick did not fire on a dip from 2.2 V at ss_cold (dip_assert 62.1 us).
+     - PEAK's native diode leaves it 0.34 V below VBAT through body effect, so the fall of 1.3 V
+       gave the 5 V PMOS about 0.8 V against a threshold near 1.1 V at 0 C. A wider fire PMOS
+       with a weaker bleed only held KICK at 0.2 V in the good state through its leakage.
+     - The capacitor-coupled FALL node, which needs no threshold to fire.
+   * - With DET at VSS, TRIP still took 20 us at 0.9 V and ss_cold.
+     - SENSE reaches only TA, about 0.75 V, and the 0.42/8 output NMOS could not sink the filter's
+       current there.
+     - Output NMOS 2/0.5.
+   * - ipeak rose from 0.82 to 0.993 uA at ff_hot with the 2/0.5 output NMOS.
+     - The output inverter switched at a lower SENSE, where the 0.42/8 PMOS carried more crowbar.
+     - Output PMOS 0.42/16 (0.868 uA).
 
 Rows left open
 --------------
 
-One row stays open after three recorded attempts. The figures of the built circuit are
-from ``signoff run signoff/vigil.toml`` (the ``.ci/run`` of commit bc53fdc) with the detector, trim array and hysteresis
-pair extracted.
+t_assert_deep stayed open after the three attempts below, with the figures of ``signoff run
+signoff/vigil.toml`` (the ``.ci/run`` of commit bc53fdc) with the detector, trim array and
+hysteresis pair extracted. It is now met by the fast-fall discharge (see Deep brown-out).
 
 .. list-table:: t_assert_deep, RST after a 1 V/us fall from 3.6 V to 0.9 V (at most 50 us)
    :header-rows: 1
@@ -700,9 +777,9 @@ The pinch now releases within 8 us of the crossing at every corner. What is left
 output inverters at 0.9 V. TA collapses to about 0.8 V, so the sense PMOS cannot lift SENSE past
 the threshold of the 5 V output NMOS at ss and 0 C, and the filter and driver add about 30 us at
 that supply. A native beside the output NMOS brought the deep drop at ss_cold to 65 us but added a
-0.4 uA crowbar at the rising trip, 1.28 uA of peak current at ff_hot. The next attempt should give
-the output stage a pull-down that works at 0.9 V and is off while SENSE sits mid-way at the
-rising trip.
+0.4 uA crowbar at the rising trip, 1.28 uA of peak current at ff_hot. The built circuit empties
+DET into FALL during the fall and gives the output stage a 2/0.5 NMOS with a 0.42/16 PMOS, which
+keeps the peak current at 0.868 uA at ff_hot (see Deep brown-out).
 
 The mismatch row (ten samples at each corner, 0 and 70 C), now met, went as follows.
 
