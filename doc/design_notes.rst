@@ -244,13 +244,37 @@ The detector now has a fast-fall discharge. FALL is a node with 196 fF of MIM to
 diode to VSS, so it rests at VSS and is pulled below VSS, down to a junction drop, whenever VBAT
 falls quickly. A native 0.42/8 from DET to FALL, with its gate at VSS, then empties DET and TB
 into FALL within the fall itself. With VBAT steady FALL is at VSS and the kick native only leaks
-at Vgs = 0, which adds 0.24 nA at tt to the good-state current and a 0.5 % share to the pull-down
-at the trip. On a rise FALL is pushed up and the diode returns it at once, and after a fall the
-diode's own leakage (0.6 nA at ss_cold) brings it back, so a 1 V/ms fall moves FALL by tens of
-mV only. Every fast fall of more than a few hundred mV fires it, also one that stays above the
-falling threshold. From 3.6 V at tt a fall that ends above the threshold only takes DET down
-while the strong pull-up restores it, but a fast sag that ends just above the falling threshold
-can assert RST, which no row judges.
+at Vgs = 0. The supply current rose from 2.59 to 2.70 nA at tt and 27 C and from 24.3 to 25.5 nA
+at ff_hot and 70 C (``signoff sim signoff/vigil.toml iq``), and the untrimmed static trips at tt
+moved by 1.8 mV (rising) and 1.0 mV (falling), together with the output inverter's new sizes. On
+a rise FALL is pushed up and the diode returns it at once, and after a fall the diode's own
+leakage (0.6 nA at ss_cold) brings it back, so a 1 V/ms fall moves FALL by tens of mV only.
+
+Every fast fall of more than a few hundred mV fires the kick, also one that stays above the
+falling threshold, because nothing in the detector knows the level except DET itself. Where the
+fall ends above the rising threshold, the pull-up restores DET before the filter lets the low
+TRIP through. Inside the hysteresis window it does not, and the window then latches in reset
+while the dip lasts. One-off transients of the extracted core at tt and code 9, sags at 1 V/us
+from 3.3 V held 20 us, gave these peaks of RST against VBAT:
+
+.. list-table:: Sags from 3.3 V at tt (1 V/us edges, 20 us)
+   :header-rows: 1
+
+   * - Bottom
+     - Built before (commit 848f943)
+     - With the kick
+   * - 2.00 V, above the rising threshold
+     - 0.5 %
+     - 0.5 %
+   * - 1.95 V, inside the window
+     - 0.6 %
+     - 39.3 %, a runt
+   * - 1.80 V, below the falling threshold
+     - 0.7 %, no assertion
+     - 99.9 %
+
+A fast sag that ends inside the window is therefore a new source of runts, which the runts row
+(dips to 0.9 V only) does not see, and it stands on the pending list.
 
 DET at VSS is not yet RST. At 0.9 V the sense PMOS has TA, about 0.75 V at ss_cold, as its
 source, so SENSE reaches only that level, near the threshold of a 5 V NMOS. The 0.42/8 output
