@@ -247,8 +247,9 @@ into FALL within the fall itself. With VBAT steady FALL is at VSS and the kick n
 at Vgs = 0. The supply current rose from 2.59 to 2.70 nA at tt and 27 C and from 24.3 to 25.5 nA
 at ff_hot and 70 C (``signoff sim signoff/vigil.toml iq``), and the untrimmed static trips at tt
 moved by 1.8 mV (rising) and 1.0 mV (falling), together with the output inverter's new sizes. On
-a rise FALL is pushed up and the diode returns it at once, and after a fall the diode's own
-leakage (0.6 nA at ss_cold) brings it back, so a 1 V/ms fall moves FALL by tens of mV only.
+a rise FALL is pushed up and the diode returns it at once. After a fall the diode's own leakage
+brings it back, and at ss_cold its 0.6 nA outruns the 0.2 nA that a 1 V/ms fall draws through
+196 fF, so slow falls leave the kick off.
 
 Every fast fall of more than a few hundred mV fires the kick, also one that stays above the
 falling threshold, because nothing in the detector knows the level except DET itself. Where the
@@ -278,9 +279,9 @@ A fast sag that ends inside the window is therefore a new source of runts, which
 
 DET at VSS is not yet RST. At 0.9 V the sense PMOS has TA, about 0.75 V at ss_cold, as its
 source, so SENSE reaches only that level, near the threshold of a 5 V NMOS. The 0.42/8 output
-NMOS could not sink the 80 nA that the filter draws from TRIP there, and TRIP took 20 us. It is
-now 2/0.5, and the output PMOS is 0.42/16 to keep the crowbar at the rising trip where it was.
-The filter and driver then take about 40 us at ss_cold: FILT must fall to within about 50 mV of
+NMOS could not sink the 80 nA that the filter draws from TRIP there, and with DET already at VSS
+TRIP was still at 0.93 V 60 us into a dip from 2.2 V at ss_cold. It is now 2/0.5, and the output
+PMOS is 0.42/16 to keep the crowbar at the rising trip near where it was. The filter and driver then take about 40 us at ss_cold: FILT must fall to within about 50 mV of
 VSS before the first stage lifts HYS at 0.9 V, DRIVE falls through the native limiter at about
 40 nA, and the output PMOS charges RST and its 13 pF coupling in weak inversion.
 
@@ -312,7 +313,7 @@ counts as a full pulse.
    * - FALL below VSS, output PMOS 0.42/16 (built)
      - 23.1 / 45.1 / 13.9 us
      - 47.2 us
-     - ipeak 0.868 uA at ff_hot
+     - runts 0 at all three, ipeak 0.868 uA at ff_hot, t_assert 21.5 us at ss_cold (was 39.6 us)
 
 Sizes
 -----
@@ -758,7 +759,7 @@ Design failures
        gave the 5 V PMOS about 0.8 V against a threshold near 1.1 V at 0 C. A wider fire PMOS
        with a weaker bleed only held KICK at 0.2 V in the good state through its leakage.
      - The capacitor-coupled FALL node, which needs no threshold to fire.
-   * - With DET at VSS, TRIP still took 20 us at 0.9 V and ss_cold.
+   * - With DET at VSS, TRIP was still at 0.93 V after 60 us at 0.9 V and ss_cold.
      - SENSE reaches only TA, about 0.75 V, and the 0.42/8 output NMOS could not sink the filter's
        current there.
      - Output NMOS 2/0.5.

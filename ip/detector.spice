@@ -86,14 +86,15 @@ Xoutn TRIP SENSE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 
 
 * fast-fall discharge
 * After a fast fall DET is left near or above the new VBAT, the floor sinks under 1 nA, and TB
-* joins DET through the cascode. FALL rests at VSS and is pulled below it by its capacitor when
-* VBAT falls, so the kick native empties DET and TB into it. With VBAT steady the kick native
-* only leaks at Vgs = 0 (0.24 nA at tt, 2.6 nA at ff and 70 C).
+* joins DET through the cascode. FALL rests at VSS and its capacitor pulls it below VSS when VBAT
+* falls, so the kick native empties DET and TB into it during the fall.
+* 0.42/8: leaks only 0.24 nA at tt and 2.6 nA at ff and 70 C at Vgs = 0 in the good state, and
+* still carries about 0.2 uA at ss and 0 C with FALL half a volt down.
 Xkick HA VSS FALL VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 196 fF holds the charge of DET and TB at a junction drop below VSS.
 Xcfall VBAT FALL sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* Native diode, returns FALL after a rise at once and after a fall at its leakage, 0.6 nA at ss
-* and 0 C, so a 1 V/ms fall pulls FALL down by tens of mV only.
+* Native diode 0.42/1: returns FALL at once after a rise, and its 0.6 nA of leakage at ss and 0 C
+* outruns the 0.2 nA that a 1 V/ms fall draws through the capacitor.
 Xrestore FALL FALL VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * start-up capacitors, each to the rail its node starts at
