@@ -244,9 +244,10 @@ The detector now has a fast-fall discharge. FALL is a node with 196 fF of MIM to
 diode to VSS, so it rests at VSS and is pulled below VSS, down to a junction drop, whenever VBAT
 falls quickly. A native 0.42/8 from DET to FALL, with its gate at VSS, then empties DET and TB
 into FALL within the fall itself. With VBAT steady FALL is at VSS and the kick native only leaks
-at Vgs = 0. The supply current rose from 2.59 to 2.70 nA at tt and 27 C and from 24.3 to 25.5 nA
-at ff_hot and 70 C (``signoff sim signoff/vigil.toml iq``), and the untrimmed static trips at tt
-moved by 1.8 mV (rising) and 1.0 mV (falling), together with the output inverter's new sizes. On
+at Vgs = 0. With the follower below, the supply current rose from 2.59 to 2.75 nA at tt and 27 C
+and from 24.3 to 26.0 nA at ff_hot and 70 C (``signoff sim signoff/vigil.toml iq``), and the
+untrimmed static trips at tt moved by 1.7 mV (rising) and 1.2 mV (falling), together with the
+output inverter's new sizes. On
 a rise FALL is pushed up and the diode returns it at once. After a fall the diode's own leakage
 brings it back, and at ss_cold its 0.6 nA outruns the 0.2 nA that a 1 V/ms fall draws through
 196 fF, so slow falls leave the kick off.
@@ -281,14 +282,19 @@ DET at VSS is not yet RST. At 0.9 V the sense PMOS has TA, about 0.75 V at ss_co
 source, so SENSE reaches only that level, near the threshold of a 5 V NMOS. The 0.42/8 output
 NMOS could not sink the 80 nA that the filter draws from TRIP there, and with DET already at VSS
 TRIP was still at 0.93 V 60 us into a dip from 2.2 V at ss_cold. It is now 2/0.5, and the output
-PMOS is 0.42/16 to keep the crowbar at the rising trip near where it was. The filter and driver then take about 40 us at ss_cold: FILT must fall to within about 50 mV of
+PMOS is 0.42/16 to keep the crowbar at the rising trip near where it was. The filter and driver then took about 40 us at ss_cold: FILT must fall to within about 50 mV of
 VSS before the first stage lifts HYS at 0.9 V, DRIVE falls through the native limiter at about
-40 nA, and the output PMOS charges RST and its 13 pF coupling in weak inversion.
+40 nA, and the output PMOS charges RST and its 13 pF coupling in weak inversion. That left
+t_assert_deep at 45.1 us and dip_assert at 47.2 us at ss_cold, and 46.96 to 49.46 us over three
+mismatch samples. A native 0.42/16 from VBAT to RST with its gate on HYS now lifts RST as soon as
+HYS rises, without waiting for DRIVE. At 0.42/8 it fought the keeper while HYS was half-way on the
+1 V/ms falling ramp and the peak current at ff_hot rose to 0.997 uA, and at 0.42/16 that edge
+peaks at 0.792 uA, under the rising edge's 0.868 uA.
 
 Dips to 0.9 V now end in one of two ways. A dip long enough to assert holds RST up until VBAT has
 recovered and the detector releases. A shorter one leaves TRIP and FILT low when VBAT returns,
-so HYS rises with the return and RST gives a full pulse after it (93.4 % of VBAT at its top for
-the 5 us dip at tt, 95.6 % at ff_hot). The stress bench counts as a runt every dip after which
+so HYS rises with the return and RST gives a full pulse after it (93.9 % of VBAT at its top for
+the 5 us dip at tt, 95.8 % at ff_hot). The stress bench counts as a runt every dip after which
 RST rises above 10 % of VBAT without reaching 90 % and holding there until VBAT is back above the
 rising threshold (``vigil.measure.runts``). A pulse that reaches 90 % only after VBAT is back
 counts as a full pulse.
@@ -310,10 +316,10 @@ counts as a full pulse.
      - 23.0 / 44.2 / 13.9 us
      - 62.1 us (lower bound, not asserted before the return)
      - ipeak 0.993 uA at ff_hot
-   * - FALL below VSS, output PMOS 0.42/16 (built)
-     - 23.1 / 45.1 / 13.9 us
-     - 47.2 us
-     - runts 0 at all three, ipeak 0.868 uA at ff_hot, t_assert 21.5 us at ss_cold (was 39.6 us)
+   * - FALL below VSS, output PMOS 0.42/16, native follower from HYS to RST (built)
+     - 19.5 / 36.5 / 11.8 us
+     - 38.6 us
+     - runts 0 at all three, ipeak 0.868 uA at ff_hot, t_assert 20.1 us at ss_cold (was 39.6 us)
 
 Sizes
 -----
@@ -359,7 +365,8 @@ With VBAT steady, the supply current while RST rises is only the load's share of
 current (about 1.15 pF times dRST/dt), because the coupling capacitor returns to VBAT what its
 RST plate takes. The assertion pull-up is therefore a 120/0.5 PMOS behind 0.57 MOhm, which caps
 that share near 0.35 uA at 1.84 V and still runs in weak inversion at 0.9 V (about 0.6 uA at ss
-and 0 C), with a 0.42/2 PMOS beside it for a constant 2 uA near 1.8 V. DRIVE falls through ten
+and 0 C), with a 0.42/2 PMOS beside it for a constant 2 uA near 1.8 V. A native 0.42/16 from
+VBAT to RST with its gate on HYS lifts RST at 0.9 V before DRIVE has fallen (see Deep brown-out). DRIVE falls through ten
 native 0.42/25 in series with their gates on VBAT, so the big PMOS's gate charge is drawn slowly
 and HYS clears the keeper well before the pull-up turns on. A native from FILT to VBAT (gate on
 FILT) dumps FILT's charge into VBAT after a fast drop, where the filter would otherwise leave FILT
@@ -766,6 +773,10 @@ Design failures
    * - ipeak rose from 0.82 to 0.993 uA at ff_hot with the 2/0.5 output NMOS.
      - The output inverter switched at a lower SENSE, where the 0.42/8 PMOS carried more crowbar.
      - Output PMOS 0.42/16 (0.868 uA).
+   * - ipeak reached 0.997 uA at ff_hot with a 0.42/8 follower from HYS to RST.
+     - At the assertion on the 1 V/ms ramp HYS rose half-way while the keeper still held RST, so
+       the follower drew from VBAT into the keeper.
+     - Follower 0.42/16 (0.792 uA on that edge).
 
 Rows left open
 --------------
