@@ -247,16 +247,15 @@ into FALL within the fall itself. With VBAT steady FALL is at VSS and the kick n
 at Vgs = 0. With the follower below, the supply current rose from 2.59 to 2.75 nA at tt and 27 C
 and from 24.3 to 26.0 nA at ff_hot and 70 C (``signoff sim signoff/vigil.toml iq``), and the
 untrimmed static trips at tt moved by 1.7 mV (rising) and 1.2 mV (falling), together with the
-output inverter's new sizes. On
-a rise FALL is pushed up and the diode returns it at once. After a fall the diode's own leakage
-brings it back, and at ss_cold its 0.6 nA outruns the 0.2 nA that a 1 V/ms fall draws through
-196 fF, so slow falls leave the kick off.
+output inverter's new sizes. On a rise FALL is pushed up and the diode returns it at once. After
+a fall the diode's own leakage brings it back, and at ss_cold its 0.6 nA outruns the 0.2 nA that
+a 1 V/ms fall draws through 196 fF, so slow falls leave the kick off.
 
 Every fast fall of more than a few hundred mV fires the kick, also one that stays above the
 falling threshold, because nothing in the detector knows the level except DET itself. Where the
 fall ends above the rising threshold, the pull-up restores DET before the filter lets the low
-TRIP through. Inside the hysteresis window it does not, and the window then latches in reset
-while the dip lasts. One-off transients of the extracted core at tt and code 9, sags at 1 V/us
+TRIP through. Inside the hysteresis window it does not, and the detector then latches in reset
+while the sag lasts. One-off transients of the extracted core at tt and code 9, sags at 1 V/us
 from 3.3 V held 20 us, gave these peaks of RST against VBAT:
 
 .. list-table:: Sags from 3.3 V at tt (1 V/us edges, 20 us)
