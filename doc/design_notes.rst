@@ -288,7 +288,9 @@ t_assert_deep at 45.1 us and dip_assert at 47.2 us at ss_cold, and 46.96 to 49.4
 mismatch samples. A native 0.42/16 from VBAT to RST with its gate on HYS now lifts RST as soon as
 HYS rises, without waiting for DRIVE. At 0.42/8 it fought the keeper while HYS was half-way on the
 1 V/ms falling ramp and the peak current at ff_hot rose to 0.997 uA, and at 0.42/16 that edge
-peaks at 0.792 uA, under the rising edge's 0.868 uA.
+peaks at 0.792 uA, under the rising edge's 0.868 uA. With the follower, three mismatch samples at
+ss_cold (``signoff sim signoff/vigil.toml stress --corner ss_cold --samples 3``) gave 36.2 to
+37.4 us for t_assert_deep and 38.3 to 40.4 us for dip_assert, with no runt.
 
 Dips to 0.9 V now end in one of two ways. A dip long enough to assert holds RST up until VBAT has
 recovered and the detector releases. A shorter one leaves TRIP and FILT low when VBAT returns,
