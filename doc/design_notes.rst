@@ -231,6 +231,97 @@ DET sits only about 1 V below VBAT in the good state. Switching the hysteresis l
 instead of HYS gave 31.4 us, but its local snap at the rising trip drew 1.27 uA at ff_hot against
 the peak-current limit of 1 uA, so the leg stays on HYS.
 
+Deep brown-out
+--------------
+
+A fast fall from the good state leaves DET where the fall found it. At 3.6 V DET sits about 2.5 V
+up, because the trim switches hold TB, and with it DET, a 5 V NMOS threshold below VBAT. After a
+1 V/us fall to 0.9 V, DET is left at 1.70 V and TB at 1.46 V at ss_cold, and only the floor, under
+1 nA while the pinch gate climbs back, can move that charge. Once DET passes below VBAT the
+cascode joins TB to it, so the floor has to empty both. The assertion then took 240.7 us.
+
+The detector now has a fast-fall discharge. FALL is a node with 196 fF of MIM to VBAT and a native
+diode to VSS, so it rests at VSS and is pulled below VSS, down to a junction drop, whenever VBAT
+falls quickly. A native 0.42/8 from DET to FALL, with its gate at VSS, then empties DET and TB
+into FALL within the fall itself. With VBAT steady FALL is at VSS and the kick native only leaks
+at Vgs = 0. With the follower below, the supply current rose from 2.59 to 2.75 nA at tt and 27 C
+and from 24.3 to 26.0 nA at ff_hot and 70 C (``signoff sim signoff/vigil.toml iq``), and the
+untrimmed static trips at tt moved by 1.7 mV (rising) and 1.2 mV (falling), together with the
+output inverter's new sizes. On a rise FALL is pushed up and the diode returns it at once. After
+a fall the diode's own leakage brings it back, and at ss_cold its 0.6 nA outruns the 0.2 nA that
+a 1 V/ms fall draws through 196 fF, so slow falls leave the kick off.
+
+Every fast fall of more than a few hundred mV fires the kick, also one that stays above the
+falling threshold, because nothing in the detector knows the level except DET itself. Where the
+fall ends above the rising threshold, the pull-up restores DET before the filter lets the low
+TRIP through. Inside the hysteresis window it does not, and the detector then latches in reset
+while the sag lasts. One-off transients of the extracted core at tt and code 9, sags at 1 V/us
+from 3.3 V held 20 us, gave these peaks of RST against VBAT:
+
+.. list-table:: Sags from 3.3 V at tt (1 V/us edges, 20 us)
+   :header-rows: 1
+
+   * - Bottom
+     - Built before (commit 848f943)
+     - With the kick
+   * - 2.00 V, above the rising threshold
+     - 0.5 %
+     - 0.5 %
+   * - 1.95 V, inside the window
+     - 0.6 %
+     - 39.3 %, a runt
+   * - 1.80 V, below the falling threshold
+     - 0.7 %, no assertion
+     - 99.9 %
+
+A fast sag that ends inside the window is therefore a new source of runts, which the runts row
+(dips to 0.9 V only) does not see, and it stands on the pending list.
+
+DET at VSS is not yet RST. At 0.9 V the sense PMOS has TA, about 0.75 V at ss_cold, as its
+source, so SENSE reaches only that level, near the threshold of a 5 V NMOS. The 0.42/8 output
+NMOS could not sink the 80 nA that the filter draws from TRIP there, and with DET already at VSS
+TRIP was still at 0.93 V 60 us into a dip from 2.2 V at ss_cold. It is now 2/0.5, and the output
+PMOS is 0.42/16 to keep the crowbar at the rising trip near where it was. The filter and driver then took about 40 us at ss_cold: FILT must fall to within about 50 mV of
+VSS before the first stage lifts HYS at 0.9 V, DRIVE falls through the native limiter at about
+40 nA, and the output PMOS charges RST and its 13 pF coupling in weak inversion. That left
+t_assert_deep at 45.1 us and dip_assert at 47.2 us at ss_cold, and 46.96 to 49.46 us over three
+mismatch samples. A native 0.42/16 from VBAT to RST with its gate on HYS now lifts RST as soon as
+HYS rises, without waiting for DRIVE. At 0.42/8 it fought the keeper while HYS was half-way on the
+1 V/ms falling ramp and the peak current at ff_hot rose to 0.997 uA, and at 0.42/16 that edge
+peaks at 0.792 uA, under the rising edge's 0.868 uA. With the follower, three mismatch samples at
+ss_cold (``signoff sim signoff/vigil.toml stress --corner ss_cold --samples 3``) gave 36.2 to
+37.4 us for t_assert_deep and 38.3 to 40.4 us for dip_assert, with no runt.
+
+Dips to 0.9 V now end in one of two ways. A dip long enough to assert holds RST up until VBAT has
+recovered and the detector releases. A shorter one leaves TRIP and FILT low when VBAT returns,
+so HYS rises with the return and RST gives a full pulse after it (93.9 % of VBAT at its top for
+the 5 us dip at tt, 95.8 % at ff_hot). The stress bench counts as a runt every dip after which
+RST rises above 10 % of VBAT without reaching 90 % and holding there until VBAT is back above the
+rising threshold (``vigil.measure.runts``). A pulse that reaches 90 % only after VBAT is back
+counts as a full pulse.
+
+.. list-table:: Deep drop and dips (``signoff sim signoff/vigil.toml stress`` at each corner, extracted core)
+   :header-rows: 1
+
+   * - Attempt
+     - t_assert_deep tt / ss_cold / ff_hot
+     - dip_assert ss_cold
+     - Other rows
+   * - Native diodes from DET and from TB to VBAT (0.42/4, gates on the nodes), a one-off deep-drop
+       transient of the extracted core at ss_cold
+     - not asserted within 150 us at ss_cold (DET 1.31 V at the bottom, 0.78 V after 40 us)
+     -
+     -
+   * - A PMOS kick: PEAK held the recent top of VBAT through a native diode, and a PMOS from PEAK
+       with its gate on VBAT lifted the gate of a 5 V NMOS on DET; output NMOS 2/0.5 (commit 680dc37)
+     - 23.0 / 44.2 / 13.9 us
+     - 62.1 us (lower bound, not asserted before the return)
+     - ipeak 0.993 uA at ff_hot
+   * - FALL below VSS, output PMOS 0.42/16, native follower from HYS to RST (built)
+     - 19.5 / 36.5 / 11.8 us
+     - 38.6 us
+     - runts 0 at all three, ipeak 0.868 uA at ff_hot, t_assert 20.1 us at ss_cold (was 39.6 us)
+
 Sizes
 -----
 
@@ -275,7 +366,8 @@ With VBAT steady, the supply current while RST rises is only the load's share of
 current (about 1.15 pF times dRST/dt), because the coupling capacitor returns to VBAT what its
 RST plate takes. The assertion pull-up is therefore a 120/0.5 PMOS behind 0.57 MOhm, which caps
 that share near 0.35 uA at 1.84 V and still runs in weak inversion at 0.9 V (about 0.6 uA at ss
-and 0 C), with a 0.42/2 PMOS beside it for a constant 2 uA near 1.8 V. DRIVE falls through ten
+and 0 C), with a 0.42/2 PMOS beside it for a constant 2 uA near 1.8 V. A native 0.42/16 from
+VBAT to RST with its gate on HYS lifts RST at 0.9 V before DRIVE has fallen (see Deep brown-out). DRIVE falls through ten
 native 0.42/25 in series with their gates on VBAT, so the big PMOS's gate charge is drawn slowly
 and HYS clears the keeper well before the pull-up turns on. A native from FILT to VBAT (gate on
 FILT) dumps FILT's charge into VBAT after a fast drop, where the filter would otherwise leave FILT
@@ -674,6 +766,28 @@ Design failures
    * - 100 model dies took 167 s.
      - Every trip was solved die by die, with a Python loop over the cells.
      - The solver works on all dies at once, so 3000 dies take about 50 s.
+   * - RST asserted 240.7 us after a 1 V/us fall from 3.6 V to 0.9 V at ss_cold.
+     - DET and TB kept the charge of the good state, and the floor sinks under 1 nA at 0.9 V.
+     - FALL, a node coupled to VBAT that a fast fall pulls below VSS, and a native from DET to it.
+   * - Native diodes from DET and TB to VBAT left DET at 0.78 V after 40 us.
+     - They stop at VBAT, and the sense inverter switches near 0.3 V at 0.9 V.
+     - Replaced by the discharge into FALL.
+   * - The PMOS kick did not fire on a dip from 2.2 V at ss_cold (dip_assert 62.1 us).
+     - PEAK's native diode leaves it 0.34 V below VBAT through body effect, so the fall of 1.3 V
+       gave the 5 V PMOS about 0.8 V against a threshold near 1.1 V at 0 C. A wider fire PMOS
+       with a weaker bleed only held KICK at 0.2 V in the good state through its leakage.
+     - The capacitor-coupled FALL node, which needs no threshold to fire.
+   * - With DET at VSS, TRIP was still at 0.93 V after 60 us at 0.9 V and ss_cold.
+     - SENSE reaches only TA, about 0.75 V, and the 0.42/8 output NMOS could not sink the filter's
+       current there.
+     - Output NMOS 2/0.5.
+   * - ipeak rose from 0.82 to 0.993 uA at ff_hot with the 2/0.5 output NMOS.
+     - The output inverter switched at a lower SENSE, where the 0.42/8 PMOS carried more crowbar.
+     - Output PMOS 0.42/16 (0.868 uA).
+   * - ipeak reached 0.997 uA at ff_hot with a 0.42/8 follower from HYS to RST.
+     - At the assertion on the 1 V/ms ramp HYS rose half-way while the keeper still held RST, so
+       the follower drew from VBAT into the keeper.
+     - Follower 0.42/16 (0.792 uA on that edge).
 
 Trim reach and drift at the process extremes
 --------------------------------------------
@@ -720,9 +834,9 @@ native's 65-fold current spread between those corners sets against each other.
 Rows left open
 --------------
 
-One row stays open after three recorded attempts. The figures of the built circuit are
-from ``signoff run signoff/vigil.toml`` (the ``.ci/run`` of commit bc53fdc) with the detector, trim array and hysteresis
-pair extracted.
+t_assert_deep stayed open after the three attempts below, with the figures of ``signoff run
+signoff/vigil.toml`` (the ``.ci/run`` of commit bc53fdc) with the detector, trim array and
+hysteresis pair extracted. It is now met by the fast-fall discharge (see Deep brown-out).
 
 .. list-table:: t_assert_deep, RST after a 1 V/us fall from 3.6 V to 0.9 V (at most 50 us)
    :header-rows: 1
@@ -752,9 +866,9 @@ The pinch now releases within 8 us of the crossing at every corner. What is left
 output inverters at 0.9 V. TA collapses to about 0.8 V, so the sense PMOS cannot lift SENSE past
 the threshold of the 5 V output NMOS at ss and 0 C, and the filter and driver add about 30 us at
 that supply. A native beside the output NMOS brought the deep drop at ss_cold to 65 us but added a
-0.4 uA crowbar at the rising trip, 1.28 uA of peak current at ff_hot. The next attempt should give
-the output stage a pull-down that works at 0.9 V and is off while SENSE sits mid-way at the
-rising trip.
+0.4 uA crowbar at the rising trip, 1.28 uA of peak current at ff_hot. The built circuit empties
+DET into FALL during the fall and gives the output stage a 2/0.5 NMOS with a 0.42/16 PMOS, which
+keeps the peak current at 0.868 uA at ff_hot (see Deep brown-out).
 
 The mismatch row (ten samples at each corner, 0 and 70 C), now met, went as follows.
 

@@ -381,14 +381,16 @@ DETECTOR = [
     ("load", "native", 0.84, 4.0, ("VBAT", "GATE", "GATE", "VSS")),
     ("drop", "nmos", 0.42, 2.0, ("DROP", "LEVEL", "VSS", "VSS")),
     ("enable", "nmos", 0.42, 0.5, ("GATE", "TRIP", "DROP", "VSS")),
-    ("outn", "nmos", 0.42, 8.0, ("TRIP", "SENSE", "VSS", "VSS")),
+    ("outn", "nmos", 2.0, 0.5, ("TRIP", "SENSE", "VSS", "VSS")),
+    ("kick", "native", 0.42, 8.0, ("HA", "VSS", "FALL", "VSS")),
+    ("restore", "native", 0.42, 1.0, ("FALL", "FALL", "VSS", "VSS")),
     ("sink", "native", 0.42, 8.0, ("LEVEL", "VSS", "VSS", "VSS")),
     ("bias", "native", 0.42, 20.0, ("SHIFT", "VSS", "VSS", "VSS")),
     ("sensep", "pmos", 1.0, 0.5, ("SENSE", "HA", "TA", "VBAT")),
     ("source", "pmos", 0.42, 2.0, ("GATE", "SHIFT", "VBAT", "VBAT")),
     ("shift1", "pmos", 0.84, 2.0, ("SHIFT", "SHIFT", "VBAT", "VBAT")),
     ("shift2", "pmos", 0.84, 2.0, ("LEVEL", "LEVEL", "SHIFT", "VBAT")),
-    ("outp", "pmos", 0.42, 8.0, ("TRIP", "SENSE", "VBAT", "VBAT")),
+    ("outp", "pmos", 0.42, 16.0, ("TRIP", "SENSE", "VBAT", "VBAT")),
     ("rtop", "resistor", 0.35, 35.0, ("VBAT", "TOP")),
     ("cta", "mim", 8.7, 8.7, ("VBAT", "TA")),
     ("clevel", "mim", 1.4, 1.4, ("LEVEL", "VBAT")),
@@ -396,6 +398,7 @@ DETECTOR = [
     ("cdetb", "mim", 2.0, 2.0, ("VBAT", "SENSE")),
     ("ctrip", "mim", 2.0, 2.0, ("TRIP", "VSS")),
     ("cgate", "mim", 1.4, 1.4, ("GATE", "VSS")),
+    ("cfall", "mim", 14.0, 14.0, ("VBAT", "FALL")),
 ]
 DETECTOR_PORTS = ["VBAT", "VSS", "TRIP", "TA", "TB", "HA", "HB"]
 
