@@ -5,14 +5,11 @@
 * HA is the detector node (DET) and HB the node above the pinch device. The
 * hysteresis leg returns to VSS on its own, so HB is only brought out for probing.
 
-* pull-up head, a resistor and a native diode from VBAT to TA
-* The trip current through 0.26 MOhm (35 um, with its heads) adds a drop that grows
-* with temperature and on fast dies, against the fall of the two PMOS thresholds.
-* 0.56 MOhm bent the hot end up (86 mV of drift at ff and 70 C) and 0.31 MOhm put
-* 242 mV of hysteresis there.
-Xrtop VBAT TOP VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35
+* pull-up head, a native diode and a MOS resistor from VBAT to TA
 * 2/2: short enough to centre the trip with the resistor in place
-Xhead TOP TOP TA VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xhead VBAT VBAT TOP VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.42/2 with its gate on VSS, under the head so that its source sits a head drop below its well
+Xrtop TA VSS TOP VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.75 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Native cascode with its gate at VBAT keeps the trim array's capacitance off DET.
 * 0.42/1: the smallest native, because its source junction is part of DET.

@@ -369,7 +369,7 @@ def unit(cell, x, name, net, rows, contact_x):
 
 # Every device of the detector, in the order it is placed. MOS terminals are drain, gate, source and
 # body, and a MIM's top plate comes first. Natives and NMOS share one row in a VSS ring, PMOS sit in
-# one n-well for each body net, and the resistor and capacitors beside them.
+# one n-well for each body net, and the capacitors beside them.
 DETECTOR = [
     # name, kind, W, L, terminals
     ("sensen1", "nmos", 0.42, 0.5, ("SENSE", "HA", "SENSEMID", "VSS")),
@@ -377,7 +377,7 @@ DETECTOR = [
     ("casc", "native", 0.42, 1.0, ("TB", "VBAT", "HA", "VSS")),
     ("floor", "native", 2.0, 1.0, ("HA", "VSS", "HB", "VSS")),
     ("pinch", "native", 0.42, 2.0, ("HB", "GATE", "VSS", "VSS")),
-    ("head", "native", 2.0, 2.0, ("TOP", "TOP", "TA", "VSS")),
+    ("head", "native", 2.0, 2.0, ("VBAT", "VBAT", "TOP", "VSS")),
     ("load", "native", 0.84, 4.0, ("VBAT", "GATE", "GATE", "VSS")),
     ("drop", "nmos", 0.42, 2.0, ("DROP", "LEVEL", "VSS", "VSS")),
     ("enable", "nmos", 0.42, 0.5, ("GATE", "TRIP", "DROP", "VSS")),
@@ -389,7 +389,7 @@ DETECTOR = [
     ("shift1", "pmos", 0.84, 2.0, ("SHIFT", "SHIFT", "VBAT", "VBAT")),
     ("shift2", "pmos", 0.84, 2.0, ("LEVEL", "LEVEL", "SHIFT", "VBAT")),
     ("outp", "pmos", 0.42, 8.0, ("TRIP", "SENSE", "VBAT", "VBAT")),
-    ("rtop", "resistor", 0.35, 35.0, ("VBAT", "TOP")),
+    ("rtop", "pmos", 0.42, 1.75, ("TA", "VSS", "TOP", "VBAT")),
     ("cta", "mim", 8.7, 8.7, ("VBAT", "TA")),
     ("clevel", "mim", 1.4, 1.4, ("LEVEL", "VBAT")),
     ("cshift", "mim", 2.0, 2.0, ("SHIFT", "VBAT")),
@@ -408,8 +408,6 @@ HYSTERESIS_PORTS = ["VBAT", "VSS", "HYS", "HA", "HB"]
 
 # Layers of the natives and passives
 LVTN = (125, 44)
-URPM = (79, 20)
-POLYRES = (66, 13)
 VIA2 = (69, 44)
 MET3 = (70, 20)
 VIA3 = (70, 44)
@@ -438,13 +436,6 @@ CAPM_TO_METAL3 = 1.4
 CAPM_OVER_VIA3 = 0.2
 VIA3_PITCH = 0.4
 CAP_GAP = 1.5
-RESISTOR_SEGMENTS = 4
-RESISTOR_SPACE = 0.48
-RESISTOR_CONTACT = (0.19, 2.0)
-URPM_OVER_POLY = 0.2
-PSDM_OVER_POLY = 0.11
-NPC_OVER_POLY = 0.095
-MCON_PITCH = 0.36
 
 # Step and bound of the placement search
 SLIDE = 0.05
@@ -606,54 +597,6 @@ def well_rows(cell, devices, tracks, blocked):
     return pins, outers, boxes
 
 
-def resistor_pins(width):
-    pitch = width + RESISTOR_SPACE
-    return [0.0, (RESISTOR_SEGMENTS - 1) * pitch]
-
-
-def resistor(cell, x, y, width, length, nets):
-    """res_xhigh_po folded into vertical segments, both heads at the bottom with their lowest mcon
-    at y."""
-    pitch = width + RESISTOR_SPACE
-    count = RESISTOR_SEGMENTS
-
-    # Extraction counts each corner square of a bend as half a square, so every bend lengthens
-    # the segments by one width.
-    height = snap((length - (count - 1) * (RESISTOR_SPACE - width)) / count)
-    head = y - CONTACT / 2 - LI_OVER_CONTACT + POLY_OVER_CONTACT
-    body = head + RESISTOR_CONTACT[1]
-    top = body + height
-    half = width / 2
-    centres = [x + k * pitch for k in range(count)]
-
-    # Body: segments joined alternately at the top and the bottom
-    shapes = [(xc - half, body, xc + half, top) for xc in centres]
-    for k in range(count - 1):
-        yb = top - width if k % 2 == 0 else body
-        shapes.append((centres[k] - half, yb, centres[k + 1] + half, yb + width))
-    for shape in shapes:
-        box(cell, POLY, *shape)
-        box(cell, POLYRES, *shape)
-
-    # Heads with their slotted contacts
-    pins = []
-    for xc, net in zip((centres[0], centres[-1]), nets):
-        box(cell, POLY, xc - half, head - POLY_OVER_CONTACT, xc + half, body)
-        box(cell, LICON, xc - RESISTOR_CONTACT[0] / 2, head, xc + RESISTOR_CONTACT[0] / 2, body)
-        box(cell, LI, xc - half, head - POLY_OVER_CONTACT, xc + half, body + POLY_OVER_CONTACT)
-        count_mcon = int((body - y - CONTACT / 2) / MCON_PITCH) + 1
-        for k in range(count_mcon):
-            square(cell, MCON, xc, y + k * MCON_PITCH, CONTACT)
-        box(cell, MET1, xc - STUB / 2, y - STUB / 2, xc + STUB / 2, y + (count_mcon - 1) * MCON_PITCH + STUB / 2)
-        pins.append((xc, y, net))
-
-    # Implants over the whole fold
-    x0, y0, x1, y1 = centres[0] - half, head - POLY_OVER_CONTACT, centres[-1] + half, top
-    for layer, margin in ((URPM, URPM_OVER_POLY), (PSDM, PSDM_OVER_POLY), (NPC, NPC_OVER_POLY)):
-        box(cell, layer, x0 - margin, y0 - margin, x1 + margin, y1 + margin)
-    return pins, (x0 - URPM_OVER_POLY, y0 - URPM_OVER_POLY, x1 + URPM_OVER_POLY, y1 + URPM_OVER_POLY)
-
-
 def via_stack(cell, x, y, metal4=False):
     """From met1 up to met3, or met4, at one point."""
     via1(cell, x, y)
@@ -734,11 +677,7 @@ def channel_block(cell, devices, ports):
     cursor = max((well[2] for well in wells), default=0.0) + PASSIVE_GAP
     pin_y = channel_top + MET3_PAD / 2 + RING_CLEARANCE
     for name, kind, width, length, terminals in devices:
-        if kind == "resistor":
-            offsets = [(offset, tracks[net]) for offset, net in zip(resistor_pins(width), terminals)]
-            x = slide(cursor + URPM_OVER_POLY + width / 2, offsets, taken)
-            pins, outline = resistor(cell, x, pin_y, width, length, terminals)
-        elif kind == "mim":
+        if kind == "mim":
             offsets = [(offset, tracks[net]) for offset, net in zip(mim_pins(width), terminals[::-1])]
             x = slide(cursor, offsets, taken)
             pins, outline = mim(cell, x, pin_y, width, terminals)
@@ -746,7 +685,7 @@ def channel_block(cell, devices, ports):
             continue
         upper_pins += pins
         boxes.append((name, outline))
-        cursor = outline[2] + (CAP_GAP if kind == "mim" else PASSIVE_GAP)
+        cursor = outline[2] + CAP_GAP
 
     # Stubs and tracks
     spans = {}
