@@ -2,7 +2,7 @@ Design notes
 ============
 
 VIGIL compares two currents on one high-impedance node, DET. A pull-up chain from VBAT (a
-0.26 MOhm resistor, a native head diode, the trimmed PMOS unit cells and a native cascode) starts
+native head diode, a PMOS resistor of about 0.2 MOhm, the trimmed PMOS unit cells and a native cascode) starts
 to conduct once VBAT passes about two PMOS thresholds, and its current then rises by about one
 e-fold every 150 mV. A native floor with its gate at VSS, in series with a native pinch device,
 sinks a nearly constant current in the window. The rising threshold is where the two meet.
@@ -159,9 +159,9 @@ I R, and the trip current grows about fifteen times from 0 to 70 C, so the term 
 temperature where the PMOS thresholds fall. The same term is larger on fast dies (more current),
 which trip lowest, so it also narrows the corner spread. The current grows exponentially while
 the PMOS term is linear, so too large a resistor bends the curve upward at the hot end.
-The resistor is a res_xhigh_po segment, whose temperature coefficient ngspice drops, so on
-silicon the correction is about 10 % smaller at 70 C. The values below are the resistances
-measured with their heads (a one-resistor ``.op`` at tt and 27 C).
+The resistor was first a res_xhigh_po segment, whose temperature coefficient ngspice drops, and
+is now a PMOS (see below). The resistor values in the table are measured with their heads (a
+one-resistor ``.op`` at tt and 27 C), and every figure is from the extracted core.
 
 .. list-table:: Drift after trim, 0 to 70 C (``signoff sim signoff/vigil.toml drift``)
    :header-rows: 1
@@ -186,15 +186,56 @@ measured with their heads (a one-resistor ``.op`` at tt and 27 C).
      - 23 mV
      - 56 mV
      - 27 mV
-   * - 0.26 MOhm with the reworked pinch, extracted core (built, ``signoff run``)
+   * - 0.26 MOhm with the reworked pinch (``signoff run``, commit bc53fdc)
      - 35.3 mV
      - 77.1 mV
      - 24.4 mV
+   * - PMOS 0.42/4 above the head, gate on VSS
+     - 28.0 mV
+     - 74.9 mV
+     - 33.3 mV
+   * - PMOS 0.42/3.5 above the head
+     - not run
+     - 78.6 mV
+     - 25.1 mV
+   * - PMOS 0.42/2 under the head
+     - 29.6 mV
+     - 73.0 mV
+     - 31.7 mV
+   * - PMOS 0.42/1.5 under the head
+     - not run
+     - 80.6 mV
+     - 15.9 mV
+   * - PMOS 0.42/1.75 under the head (built)
+     - 33.3 mV
+     - 76.8 mV
+     - 23.9 mV
 
 The resistor came down to 0.26 MOhm because of the hysteresis at ff and 70 C. The
 stretch row of 20 mV is still missed. What is left is mostly the code dependence: the slow die
 trims to code 23 and the fast one to code 1, and their coefficients differ by that alone by about
 0.6 mV/K.
+
+The res_xhigh_po segment could settle into its false state (see Simulation settings), so the
+resistor is now a 0.42/1.75 PMOS with its gate on VSS, placed under the head diode. It is in
+triode at the trip, and its model has no false branch. Its resistance depends on VBAT and on
+process in its own way. With the head above it, at 100 nA and 27 C, it is 0.20 MOhm at tt,
+0.26 MOhm at ss and 0.16 MOhm at ff with VBAT at 2.0 V, and 0.30 and 0.16 MOhm at tt with VBAT
+at 1.8 and 2.2 V (a one-deck ``.op`` of the head and the PMOS at each corner). Its source sits a
+head drop (0.35 to 0.45 V) below its n-well on VBAT, so the body effect and the low overdrive
+widen its spread between the slow and fast corners. The head's drop falls with temperature, so
+at a given VBAT the resistance falls slightly when hot (0.22 to 0.19 MOhm at tt from 0 to 70 C).
+
+A PMOS in the resistor's own place above the head failed. Its resistance rises by about 16 %
+from 0 to 70 C, where ngspice keeps res_xhigh_po constant, and its ratio between ss and ff at
+2.0 V and 70 C is 1.29, against 1.35 for the resistor between res high and res low. No length
+held both the slow and the fast corner at the resistor's drift (4 um and 3.5 um in the table).
+Under the head the ratio is 1.51. Between 1.5 and 2 um the ss_cold drift moves by about 15 mV per
+um and the ff_hot drift by about 32 mV per um, and only lengths from about 1.73 to 1.77 um keep
+both at or below the resistor's figures. The window is narrow, so any change to the head, the
+cells or the pull-down needs this length checked again. The resistance is higher at the falling
+trip's lower VBAT, which lowers the hysteresis at ff and 70 C from 232.5 to 225.2 mV
+(``signoff sim signoff/vigil.toml threshold --corner ff_hot --samples 0``).
 
 Assertion
 ---------
@@ -245,14 +286,15 @@ at 27 C). The pull-down's process shift partly cancels the pull-up's, so the flo
 stay at L = 1 um. A floor and leg of 4/2 cut their mismatch in half but widened the corner
 spread of the untrimmed trip to 240 mV.
 
-The pull-up resistor is one 35 um segment of res_xhigh_po at 0.35 um, 0.26 MOhm with its heads.
+The pull-up resistor is a 0.42/1.75 PMOS with its gate on VSS under the head, 0.20 MOhm at tt,
+2.0 V and 27 C (see Temperature drift).
 
 The trim array holds seven base cells and the 31 fingers, each cell a PMOS diode over a PMOS with
 its gate at VSS, and a 5 V NMOS switch on the TB side. Two subthreshold drops per cell and the
 head give about 150 mV of trip per e-fold of strength, where one drop gave 52 mV and only 120 mV
 of total range. The nominal code is the log middle of the range, code 9. ``make steps`` writes the
-step table of the typical die at 27 C (``vigil/steps.csv``): the largest step is 21.2 mV, from
-code 0 to 1, and the reach from code 9 is 119 mV down and 126 mV up. The pull-up resistor raised
+step table of the typical die at 27 C (``vigil/steps.csv``): the largest step is 20.5 mV, from
+code 0 to 1, and the reach from code 9 is 117 mV down and 122 mV up. The pull-up resistor raised
 the sensitivity, so the first step is now above the 20 mV we designed for and within the
 specification's 25 mV. PMOS cells of 0.5 um instead of 0.57 um widened the corner spread to 214 mV.
 
@@ -300,8 +342,7 @@ tap ring on TA.
 
 The detector places its natives and NMOS in one row inside a VSS ring, with the floor and the
 pinch device side by side and the two stacked sense NMOS under the sense PMOS. Its PMOS sit in
-one n-well on VBAT. The resistor is four res_xhigh_po segments. Magic counts each bend's corner
-as half a square, so the segments are drawn long enough that the extracted length is 35 um.
+one n-well on VBAT, the pull-up resistor among them.
 
 The hysteresis pair is drawn with the detector's machinery: its two natives in one substrate row
 inside a VSS ring, with a met2 track for each net. VBAT and HB reach no device in the pair, so
@@ -370,7 +411,8 @@ voltage coefficient turns the resistance non-positive near 100 V, so a single bo
 there. 258 um of res_high_po in its place measured that sample at 2.037 V, but a slow-die sample
 (ss_cold sample 9) then ran its 27 C trim ramp for more than 5 minutes instead of 25 s, so the
 resistor went back to res_xhigh_po. With the hysteresis pair drawn, the same sample no longer
-lands in the false state (see Rows left open), but the hazard stays. On the earlier driver one body had raised the peak current at ff_hot to 1.02 uA, and on
+landed in the false state (see Rows left open), but the hazard stayed until the segment was
+replaced by a PMOS (see Temperature drift). On the earlier driver one body had raised the peak current at ff_hot to 1.02 uA, and on
 this circuit it leaves the peak at 0.81 uA (``signoff sim signoff/vigil.toml dynamics --corner
 ff_hot``).
 
@@ -646,8 +688,12 @@ Design failures
    * - One mismatch run at ff_hot and 0 C refused, with TOP at -100 V.
      - The 35 um res_xhigh_po above the head settled into its false state.
      - 258 um of res_high_po cured that sample, but slowed another to minutes, so it was not
-       kept. The run measures 2.017 V since the hysteresis pair is extracted, but the segment
-       can still reach its false state on another draw, and the bench then refuses the run.
+       kept. The segment is now a 0.42/1.75 PMOS under the head, whose model has no false state.
+   * - A PMOS in the pull-up resistor's place above the head gave 33.3 mV of drift at ff_hot
+       (4 um), or 78.6 mV at ss_cold (3.5 um).
+     - Its resistance rises with temperature, and its spread between ss and ff is no wider than
+       the resistor's.
+     - The PMOS goes under the head, where the body effect widens that spread, at 1.75 um.
    * - RST at -0.84 V on a falling ramp and 1.9 V above VBAT on a rising one, with no error.
      - res_xhigh_po chains in the driver settled into their false state.
      - Benches refuse such waveforms, and the driver's chains are MOS stacks and res_high_po.
@@ -738,7 +784,7 @@ The corner spread at code 9 is 2.089 V (ss_cold) to 1.895 V (ff_hot), and two si
 adds 25 to 35 mV on each side, against a reach of 119 mV down and 126 mV up, so the tails of the
 mismatch can still fall beyond the reach. With binary fingers on
 a base the reach is the largest step times ln(1 + 31x)/ln(1 + x), so at a 20 mV step it cannot
-pass about 250 mV. Closing the row for good needs the pull-up resistor without its false state, and, for margin, a smaller spread (the pull-down's process shift cancels
+pass about 250 mV. Closing the row for good needs, for margin, a smaller spread (the pull-down's process shift cancels
 only part of the two PMOS thresholds'), less mismatch in the pull-down natives (four times their
 area at the same length halves it), and a slow corner whose drift does not grow with its code.
 

@@ -8,7 +8,8 @@
 * pull-up head, a native diode and a MOS resistor from VBAT to TA
 * 2/2: short enough to centre the trip with the resistor in place
 Xhead VBAT VBAT TOP VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 0.42/2 with its gate on VSS, under the head so that its source sits a head drop below its well
+* 0.42/1.75 with its gate on VSS and its source a head drop below its well: about 0.2 MOhm at
+* the trip, whose drop grows with the trip current and balances the slow and fast corners' drift.
 Xrtop TA VSS TOP VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.75 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Native cascode with its gate at VBAT keeps the trim array's capacitance off DET.

@@ -155,7 +155,8 @@ def test_step_table_marks_the_library_nominal_code():
 
 def test_broken_step_table_is_refused(tmp_path):
     path = tmp_path / "steps.csv"
-    path.write_text(trim.STEP_TABLE.read_text().replace("2.09030", "2.2"))
+    lines = ["1,2.2" if line.startswith("1,") else line for line in trim.STEP_TABLE.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
     with pytest.raises(FigureError, match="steps.csv"):
         figures.read_steps(path)
 
