@@ -154,7 +154,7 @@ slow dies, which trim to high codes, drifted most.
 
 The source design cancels the native threshold's drift against the pinch-off voltage's (its
 section "Threshold voltage calculation"). Our equivalent is a voltage in the pull-up path that
-grows with the current at the trip. A resistor of about 0.26 MOhm between VBAT and the head adds
+grows with the current at the trip. A resistor of 0.2 to 0.26 MOhm in series with the head adds
 I R, and the trip current grows about fifteen times from 0 to 70 C, so the term rises with
 temperature where the PMOS thresholds fall. The same term is larger on fast dies (more current),
 which trip lowest, so it also narrows the corner spread. The current grows exponentially while
@@ -230,12 +230,18 @@ A PMOS in the resistor's own place above the head failed. Its resistance rises b
 from 0 to 70 C, where ngspice keeps res_xhigh_po constant, and its ratio between ss and ff at
 2.0 V and 70 C is 1.29, against 1.35 for the resistor between res high and res low. No length
 held both the slow and the fast corner at the resistor's drift (4 um and 3.5 um in the table).
-Under the head the ratio is 1.51. Between 1.5 and 2 um the ss_cold drift moves by about 15 mV per
-um and the ff_hot drift by about 32 mV per um, and only lengths from about 1.73 to 1.77 um keep
-both at or below the resistor's figures. The window is narrow, so any change to the head, the
+Under the head the ratio is 1.51. Between 1.5 and 2 um the ss_cold drift falls by about 15 mV
+per um of length and the ff_hot drift rises by about 32 mV per um, so only lengths from about
+1.73 to 1.77 um (by linear interpolation) keep both at or below the resistor's figures. The window is narrow, so any change to the head, the
 cells or the pull-down needs this length checked again. The resistance is higher at the falling
 trip's lower VBAT, which lowers the hysteresis at ff and 70 C from 232.5 to 225.2 mV
-(``signoff sim signoff/vigil.toml threshold --corner ff_hot --samples 0``).
+(``signoff sim signoff/vigil.toml threshold --corner ff_hot --samples 0``). At the fast corner's
+rising trip the PMOS is lower than the segment was (0.16 against 0.22 MOhm), and the peak
+current on the 1 V/ms ramp at ff_hot, which falls on the trip's edge, rose from 0.815 to
+0.918 uA against 1 uA, and t_assert at ss_cold from 39.5 to 40.3 us
+(``signoff sim signoff/vigil.toml dynamics --corner C --samples 0``, both circuits with the new
+step table). The model's head sweep takes the PMOS with the head, and at tt the model agrees with
+the transistors within 2.37 mV (``signoff sim signoff/vigil.toml model --corner tt --samples 0``).
 
 Assertion
 ---------
@@ -413,7 +419,7 @@ there. 258 um of res_high_po in its place measured that sample at 2.037 V, but a
 resistor went back to res_xhigh_po. With the hysteresis pair drawn, the same sample no longer
 landed in the false state (see Rows left open), but the hazard stayed until the segment was
 replaced by a PMOS (see Temperature drift). On the earlier driver one body had raised the peak current at ff_hot to 1.02 uA, and on
-this circuit it leaves the peak at 0.81 uA (``signoff sim signoff/vigil.toml dynamics --corner
+the circuit with the res_xhigh_po pull-up it left the peak at 0.81 uA (``signoff sim signoff/vigil.toml dynamics --corner
 ff_hot``).
 
 Threshold model
@@ -540,10 +546,9 @@ Crossings
 the specification's ranges allow: threshold for the detector, trim array and hysteresis pair, and
 function for the filter and driver. The first three go through ``signoff sim`` with the
 detector and trim array extracted, and the two passive crossings through ``benches/crossings.py``
-on the schematic with the kit's header. The run below was made on the circuit before the enable
-device moved onto GATE, which changes the trips by microvolts.
+on the schematic with the kit's header. The run below was made with the MOS pull-up resistor.
 
-.. list-table:: Crossings (``make -j 5 crossings CROSSING_CORES=1``)
+.. list-table:: Crossings (``make crossings CROSSING_CORES=1``, one target at a time)
    :header-rows: 1
 
    * - Crossing
@@ -554,34 +559,34 @@ device moved onto GATE, which changes the trips by microvolts.
      - Status
    * - ss at 70 C, 2.2 V
      - ``make crossing-ss_70c``
-     - 1.9647 V
-     - 169.0 mV
+     - 1.9645 V
+     - 167.1 mV
      - 3
      - met
    * - ff at 0 C, 3.6 V
      - ``make crossing-ff_0c``
-     - 2.0107 V
-     - 147.0 mV
+     - 2.0085 V
+     - 144.6 mV
      - 3
      - met
    * - ff at 70 C and 2.2 V (threshold at 0, 27 and 70 C)
      - ``make crossing-ff_70c_2v2``
-     - 2.0059 to 2.0303 V
-     - 147.0 to 232.8 mV
+     - 2.0026 to 2.0265 V
+     - 144.6 to 225.2 mV
      - 3
      - met
    * - ss with res and cap low, 0 C, 2.2 V
      - ``make crossing-ss_passives_low``
-     - 2.0410 V
-     - 122.9 mV
+     - 2.0413 V
+     - 122.7 mV
      - 3
      - met
    * - ff with res and cap high, 70 C, 3.6 V
      - ``make crossing-ff_passives_high``
-     - 2.0618 V
-     - 253.2 mV
+     - 2.0266 V
+     - 225.2 mV
      - 3
-     - missed by 1.8 mV and 3.2 mV, on the pending list
+     - met
 
 Design failures
 ---------------
@@ -750,7 +755,7 @@ that supply. A native beside the output NMOS brought the deep drop at ss_cold to
 the output stage a pull-down that works at 0.9 V and is off while SENSE sits mid-way at the
 rising trip.
 
-The mismatch row (ten samples at each corner, 0 and 70 C), now met, went as follows.
+The mismatch row (ten samples at each corner, 0 and 70 C) went as follows.
 
 * First cut: two samples beyond the trim's reach at ff_hot, and four measured samples outside
   1.94 to 2.06 V (1.932 to 2.065 V), mostly from 54 to 83 mV of post-trim drift.
@@ -771,8 +776,17 @@ The mismatch row (ten samples at each corner, 0 and 70 C), now met, went as foll
   sample 10 at 0 C now measures 2.017 V. Its 2 fF of wiring changed the solver's path on that
   run, not the circuit's behaviour, so the false state of the 35 um segment can still appear on
   another draw, and the bench will then refuse that run again.
+* MOS pull-up resistor, ff_hot at 0 C only (``signoff sim signoff/vigil.toml threshold --corner
+  ff_hot --samples 10 --at temp=0``). The changed netlist gives a new draw, whose untrimmed mean
+  lies 9 mV below the nominal die. Eight dies trim and measure 1.986 to 2.046 V, with 132 to
+  158 mV of hysteresis. Samples 5 and 9 are beyond the reach (1.8667 and 1.8606 V before trim,
+  where code 0 gives 1.9887 and 1.9827 V), so the row is missed on this draw. The MOS resistor
+  costs some reach, because its resistance falls as the trip rises. On one schematic die at
+  ff_hot and 27 C, code 0 lies 128.3 mV above code 9, against 133.1 mV with res_xhigh_po, and the
+  tt table's reach up fell from 126 to 122 mV. With the old table sample 5 would have come
+  within half a step of the target, and sample 9 would still be beyond the reach.
 
-The row is met by its ten dies per corner, but the threshold model puts numbers on the tails
+The row was met by its ten dies per corner in that run, and the threshold model puts numbers on the tails
 (``make model-spread``, 3000 dies at each corner, commit bf38fd0). Its dies agree with the ten
 transistor dies on the mean within 2.4 mV, with a sigma of 18.5 to 19.3 mV against their
 12.6 mV. The trim reach serves every tt die, 98.7 % at ss_cold and 90.6 % at ff_hot, and after
@@ -781,7 +795,8 @@ loses dies to its drift (up to 88 mV at high codes) and the fast corner to the r
 draw would fail the row with this trim array.
 
 The corner spread at code 9 is 2.089 V (ss_cold) to 1.895 V (ff_hot), and two sigma of mismatch
-adds 25 to 35 mV on each side, against a reach of 119 mV down and 126 mV up, so the tails of the
+adds 25 to 35 mV on each side, against a reach of 119 mV down and 126 mV up (117 and 122 mV with
+the MOS pull-up resistor), so the tails of the
 mismatch can still fall beyond the reach. With binary fingers on
 a base the reach is the largest step times ln(1 + 31x)/ln(1 + x), so at a 20 mV step it cannot
 pass about 250 mV. Closing the row for good needs, for margin, a smaller spread (the pull-down's process shift cancels
@@ -800,8 +815,9 @@ the schematic and in the drawing. The pull-down then never pinches off, and iq_3
 22.9 nA at tt against 10 nA (``signoff sim signoff/vigil.toml iq`` on a patched copy, and the
 faults check of ``signoff run`` in the ``.ci/run`` of commit bc53fdc).
 
-At the crossings, ff with res and cap high at 70 C gave 2.0618 V and 253.2 mV, just outside the
-rising-threshold and hysteresis limits, because the pull-up resistor at res high adds more drop
-at the hot, fast end. That case stands on the pending list.
+At the crossings, ff with res and cap high at 70 C gave 2.0618 V and 253.2 mV with the
+res_xhigh_po pull-up, just outside the rising-threshold and hysteresis limits, because that
+resistor at res high added more drop at the hot, fast end. The MOS resistor does not follow the
+res corner, and the same crossing now gives 2.0266 V and 225.2 mV (see Crossings).
 
 
