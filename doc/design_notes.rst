@@ -776,11 +776,18 @@ The mismatch row (ten samples at each corner, 0 and 70 C) went as follows.
   sample 10 at 0 C now measures 2.017 V. Its 2 fF of wiring changed the solver's path on that
   run, not the circuit's behaviour, so the false state of the 35 um segment can still appear on
   another draw, and the bench will then refuse that run again.
-* MOS pull-up resistor, ff_hot at 0 C only (``signoff sim signoff/vigil.toml threshold --corner
-  ff_hot --samples 10 --at temp=0``). The changed netlist gives a new draw, whose untrimmed mean
-  lies 9 mV below the nominal die. Eight dies trim and measure 1.986 to 2.046 V, with 132 to
-  158 mV of hysteresis. Samples 5 and 9 are beyond the reach (1.8667 and 1.8606 V before trim,
-  where code 0 gives 1.9887 and 1.9827 V), so the row is missed on this draw. The MOS resistor
+* MOS pull-up resistor (``signoff sim signoff/vigil.toml threshold --corner C --samples 10``,
+  ff_hot run once for each temperature with ``--at temp=0`` and ``--at temp=70``). The changed
+  netlist gives a new draw. The tt dies measure 1.971 to 2.037 V. At ss_cold sample 9 measures
+  2.0622 V at 0 C, and the other runs lie in 1.953 to 2.048 V. Its code 16 lies only 20.4 mV
+  below its code 9 at 27 C, against 50.3 mV in the tt table (a one-die run of its netlist at both
+  codes), so the trim leaves it about 30 mV high. At ff_hot the untrimmed mean
+  lies 9 mV below the nominal die. Samples 5 and 9 are beyond the reach (1.8667 and 1.8606 V
+  before trim, where code 0 gives 1.9887 and 1.9827 V), and sample 4 measures 2.0725 V at 70 C.
+  That die's code 1 lies 138.5 mV above its code 9 at 27 C, against 101.6 mV in the tt table and
+  106.6 mV on the nominal ff_hot die (a one-die run of its netlist at both codes), so its bit 3
+  group is strong and the trim lands it about 40 mV high. The other seven dies measure 1.986 to
+  2.052 V at 0 and 70 C, with 132 to 243 mV of hysteresis. The row is missed on this draw. The MOS resistor
   costs some reach, because its resistance falls as the trip rises. On one schematic die at
   ff_hot and 27 C, code 0 lies 128.3 mV above code 9, against 133.1 mV with res_xhigh_po, and the
   tt table's reach up fell from 126 to 122 mV. With the old table sample 5 would have come
