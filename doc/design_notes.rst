@@ -2,7 +2,7 @@ Design notes
 ============
 
 VIGIL compares two currents on one high-impedance node, DET. A pull-up chain from VBAT (a
-0.26 MOhm resistor, a native head diode, the trimmed PMOS unit cells and a native cascode) starts
+native head diode, a PMOS resistor of about 0.2 MOhm, the trimmed PMOS unit cells and a native cascode) starts
 to conduct once VBAT passes about two PMOS thresholds, and its current then rises by about one
 e-fold every 150 mV. A native floor with its gate at VSS, in series with a native pinch device,
 sinks a nearly constant current in the window. The rising threshold is where the two meet.
@@ -154,14 +154,14 @@ slow dies, which trim to high codes, drifted most.
 
 The source design cancels the native threshold's drift against the pinch-off voltage's (its
 section "Threshold voltage calculation"). Our equivalent is a voltage in the pull-up path that
-grows with the current at the trip. A resistor of about 0.26 MOhm between VBAT and the head adds
+grows with the current at the trip. A resistor of 0.2 to 0.26 MOhm in series with the head adds
 I R, and the trip current grows about fifteen times from 0 to 70 C, so the term rises with
 temperature where the PMOS thresholds fall. The same term is larger on fast dies (more current),
 which trip lowest, so it also narrows the corner spread. The current grows exponentially while
 the PMOS term is linear, so too large a resistor bends the curve upward at the hot end.
-The resistor is a res_xhigh_po segment, whose temperature coefficient ngspice drops, so on
-silicon the correction is about 10 % smaller at 70 C. The values below are the resistances
-measured with their heads (a one-resistor ``.op`` at tt and 27 C).
+The resistor was first a res_xhigh_po segment, whose temperature coefficient ngspice drops, and
+is now a PMOS (see below). The resistor values in the table are measured with their heads (a
+one-resistor ``.op`` at tt and 27 C), and every figure is from the extracted core.
 
 .. list-table:: Drift after trim, 0 to 70 C (``signoff sim signoff/vigil.toml drift``)
    :header-rows: 1
@@ -186,15 +186,62 @@ measured with their heads (a one-resistor ``.op`` at tt and 27 C).
      - 23 mV
      - 56 mV
      - 27 mV
-   * - 0.26 MOhm with the reworked pinch, extracted core (built, ``signoff run``)
+   * - 0.26 MOhm with the reworked pinch (``signoff run``, commit bc53fdc)
      - 35.3 mV
      - 77.1 mV
      - 24.4 mV
+   * - PMOS 0.42/4 above the head, gate on VSS
+     - 28.0 mV
+     - 74.9 mV
+     - 33.3 mV
+   * - PMOS 0.42/3.5 above the head
+     - not run
+     - 78.6 mV
+     - 25.1 mV
+   * - PMOS 0.42/2 under the head
+     - 29.6 mV
+     - 73.0 mV
+     - 31.7 mV
+   * - PMOS 0.42/1.5 under the head
+     - not run
+     - 80.6 mV
+     - 15.9 mV
+   * - PMOS 0.42/1.75 under the head (built)
+     - 33.3 mV
+     - 76.8 mV
+     - 23.9 mV
 
 The resistor came down to 0.26 MOhm because of the hysteresis at ff and 70 C. The
 stretch row of 20 mV is still missed. What is left is mostly the code dependence: the slow die
 trims to code 23 and the fast one to code 1, and their coefficients differ by that alone by about
 0.6 mV/K.
+
+The res_xhigh_po segment could settle into its false state (see Simulation settings), so the
+resistor is now a 0.42/1.75 PMOS with its gate on VSS, placed under the head diode. It is in
+triode at the trip, and its model has no false branch. Its resistance depends on VBAT and on
+process in its own way. With the head above it, at 100 nA and 27 C, it is 0.20 MOhm at tt,
+0.26 MOhm at ss and 0.16 MOhm at ff with VBAT at 2.0 V, and 0.30 and 0.16 MOhm at tt with VBAT
+at 1.8 and 2.2 V (a one-deck ``.op`` of the head and the PMOS at each corner). Its source sits a
+head drop (0.35 to 0.45 V) below its n-well on VBAT, so the body effect and the low overdrive
+widen its spread between the slow and fast corners. The head's drop falls with temperature, so
+at a given VBAT the resistance falls slightly when hot (0.22 to 0.19 MOhm at tt from 0 to 70 C).
+
+A PMOS in the resistor's own place above the head failed. Its resistance rises by about 16 %
+from 0 to 70 C, where ngspice keeps res_xhigh_po constant, and its ratio between ss and ff at
+2.0 V and 70 C is 1.29, against 1.35 for the resistor between res high and res low. No length
+held both the slow and the fast corner at the resistor's drift (4 um and 3.5 um in the table).
+Under the head the ratio is 1.51. Between 1.5 and 2 um the ss_cold drift falls by about 15 mV
+per um of length and the ff_hot drift rises by about 32 mV per um, so only lengths from about
+1.73 to 1.77 um (by linear interpolation) keep both at or below the resistor's figures. The window is narrow, so any change to the head, the
+cells or the pull-down needs this length checked again. The resistance is higher at the falling
+trip's lower VBAT, which lowers the hysteresis at ff and 70 C from 232.5 to 225.2 mV
+(``signoff sim signoff/vigil.toml threshold --corner ff_hot --samples 0``). At the fast corner's
+rising trip the PMOS is lower than the segment was (0.16 against 0.22 MOhm), and the peak
+current on the 1 V/ms ramp at ff_hot, which falls on the trip's edge, rose from 0.815 to
+0.918 uA against 1 uA, and t_assert at ss_cold from 39.5 to 40.3 us
+(``signoff sim signoff/vigil.toml dynamics --corner C --samples 0``, both circuits with the new
+step table). The model's head sweep takes the PMOS with the head, and at tt the model agrees with
+the transistors within 2.37 mV (``signoff sim signoff/vigil.toml model --corner tt --samples 0``).
 
 Assertion
 ---------
@@ -336,14 +383,15 @@ at 27 C). The pull-down's process shift partly cancels the pull-up's, so the flo
 stay at L = 1 um. A floor and leg of 4/2 cut their mismatch in half but widened the corner
 spread of the untrimmed trip to 240 mV.
 
-The pull-up resistor is one 35 um segment of res_xhigh_po at 0.35 um, 0.26 MOhm with its heads.
+The pull-up resistor is a 0.42/1.75 PMOS with its gate on VSS under the head, 0.20 MOhm at tt,
+2.0 V and 27 C (see Temperature drift).
 
 The trim array holds seven base cells and the 31 fingers, each cell a PMOS diode over a PMOS with
 its gate at VSS, and a 5 V NMOS switch on the TB side. Two subthreshold drops per cell and the
 head give about 150 mV of trip per e-fold of strength, where one drop gave 52 mV and only 120 mV
 of total range. The nominal code is the log middle of the range, code 9. ``make steps`` writes the
-step table of the typical die at 27 C (``vigil/steps.csv``): the largest step is 21.2 mV, from
-code 0 to 1, and the reach from code 9 is 119 mV down and 126 mV up. The pull-up resistor raised
+step table of the typical die at 27 C (``vigil/steps.csv``): the largest step is 20.5 mV, from
+code 0 to 1, and the reach from code 9 is 117 mV down and 122 mV up. The pull-up resistor raised
 the sensitivity, so the first step is now above the 20 mV we designed for and within the
 specification's 25 mV. PMOS cells of 0.5 um instead of 0.57 um widened the corner spread to 214 mV.
 
@@ -392,8 +440,7 @@ tap ring on TA.
 
 The detector places its natives and NMOS in one row inside a VSS ring, with the floor and the
 pinch device side by side and the two stacked sense NMOS under the sense PMOS. Its PMOS sit in
-one n-well on VBAT. The resistor is four res_xhigh_po segments. Magic counts each bend's corner
-as half a square, so the segments are drawn long enough that the extracted length is 35 um.
+one n-well on VBAT, the pull-up resistor among them.
 
 The hysteresis pair is drawn with the detector's machinery: its two natives in one substrate row
 inside a VSS ring, with a met2 track for each net. VBAT and HB reach no device in the pair, so
@@ -462,8 +509,9 @@ voltage coefficient turns the resistance non-positive near 100 V, so a single bo
 there. 258 um of res_high_po in its place measured that sample at 2.037 V, but a slow-die sample
 (ss_cold sample 9) then ran its 27 C trim ramp for more than 5 minutes instead of 25 s, so the
 resistor went back to res_xhigh_po. With the hysteresis pair drawn, the same sample no longer
-lands in the false state (see Rows left open), but the hazard stays. On the earlier driver one body had raised the peak current at ff_hot to 1.02 uA, and on
-this circuit it leaves the peak at 0.81 uA (``signoff sim signoff/vigil.toml dynamics --corner
+landed in the false state (see Rows left open), but the hazard stayed until the segment was
+replaced by a PMOS (see Temperature drift). On the earlier driver one body had raised the peak current at ff_hot to 1.02 uA, and on
+the circuit with the res_xhigh_po pull-up it left the peak at 0.81 uA (``signoff sim signoff/vigil.toml dynamics --corner
 ff_hot``).
 
 Threshold model
@@ -600,10 +648,9 @@ Crossings
 the specification's ranges allow: threshold for the detector, trim array and hysteresis pair, and
 function for the filter and driver. The first three go through ``signoff sim`` with the
 detector and trim array extracted, and the two passive crossings through ``benches/crossings.py``
-on the schematic with the kit's header. The run below was made on the circuit before the enable
-device moved onto GATE, which changes the trips by microvolts.
+on the schematic with the kit's header. The run below was made with the MOS pull-up resistor.
 
-.. list-table:: Crossings (``make -j 5 crossings CROSSING_CORES=1``)
+.. list-table:: Crossings (``make crossings CROSSING_CORES=1``, one target at a time)
    :header-rows: 1
 
    * - Crossing
@@ -614,34 +661,34 @@ device moved onto GATE, which changes the trips by microvolts.
      - Status
    * - ss at 70 C, 2.2 V
      - ``make crossing-ss_70c``
-     - 1.9647 V
-     - 169.0 mV
+     - 1.9645 V
+     - 167.1 mV
      - 3
      - met
    * - ff at 0 C, 3.6 V
      - ``make crossing-ff_0c``
-     - 2.0107 V
-     - 147.0 mV
+     - 2.0085 V
+     - 144.6 mV
      - 3
      - met
    * - ff at 70 C and 2.2 V (threshold at 0, 27 and 70 C)
      - ``make crossing-ff_70c_2v2``
-     - 2.0059 to 2.0303 V
-     - 147.0 to 232.8 mV
+     - 2.0026 to 2.0265 V
+     - 144.6 to 225.2 mV
      - 3
      - met
    * - ss with res and cap low, 0 C, 2.2 V
      - ``make crossing-ss_passives_low``
-     - 2.0410 V
-     - 122.9 mV
+     - 2.0413 V
+     - 122.7 mV
      - 3
      - met
    * - ff with res and cap high, 70 C, 3.6 V
      - ``make crossing-ff_passives_high``
-     - 2.0618 V
-     - 253.2 mV
+     - 2.0266 V
+     - 225.2 mV
      - 3
-     - missed by 1.8 mV and 3.2 mV, on the pending list
+     - met
 
 Design failures
 ---------------
@@ -748,8 +795,12 @@ Design failures
    * - One mismatch run at ff_hot and 0 C refused, with TOP at -100 V.
      - The 35 um res_xhigh_po above the head settled into its false state.
      - 258 um of res_high_po cured that sample, but slowed another to minutes, so it was not
-       kept. The run measures 2.017 V since the hysteresis pair is extracted, but the segment
-       can still reach its false state on another draw, and the bench then refuses the run.
+       kept. The segment is now a 0.42/1.75 PMOS under the head, whose model has no false state.
+   * - A PMOS in the pull-up resistor's place above the head gave 33.3 mV of drift at ff_hot
+       (4 um), or 78.6 mV at ss_cold (3.5 um).
+     - Its resistance rises with temperature, and its spread between ss and ff is no wider than
+       the resistor's.
+     - The PMOS goes under the head, where the body effect widens that spread, at 1.75 um.
    * - RST at -0.84 V on a falling ramp and 1.9 V above VBAT on a rising one, with no error.
      - res_xhigh_po chains in the driver settled into their false state.
      - Benches refuse such waveforms, and the driver's chains are MOS stacks and res_high_po.
@@ -870,7 +921,7 @@ that supply. A native beside the output NMOS brought the deep drop at ss_cold to
 DET into FALL during the fall and gives the output stage a 2/0.5 NMOS with a 0.42/16 PMOS, which
 keeps the peak current at 0.868 uA at ff_hot (see Deep brown-out).
 
-The mismatch row (ten samples at each corner, 0 and 70 C), now met, went as follows.
+The mismatch row (ten samples at each corner, 0 and 70 C) went as follows.
 
 * First cut: two samples beyond the trim's reach at ff_hot, and four measured samples outside
   1.94 to 2.06 V (1.932 to 2.065 V), mostly from 54 to 83 mV of post-trim drift.
@@ -891,8 +942,24 @@ The mismatch row (ten samples at each corner, 0 and 70 C), now met, went as foll
   sample 10 at 0 C now measures 2.017 V. Its 2 fF of wiring changed the solver's path on that
   run, not the circuit's behaviour, so the false state of the 35 um segment can still appear on
   another draw, and the bench will then refuse that run again.
+* MOS pull-up resistor (``signoff sim signoff/vigil.toml threshold --corner C --samples 10``,
+  ff_hot run once for each temperature with ``--at temp=0`` and ``--at temp=70``). The changed
+  netlist gives a new draw. The tt dies measure 1.971 to 2.037 V. At ss_cold sample 9 measures
+  2.0622 V at 0 C, and the other runs lie in 1.953 to 2.048 V. Its code 16 lies only 20.4 mV
+  below its code 9 at 27 C, against 50.3 mV in the tt table (a one-die run of its netlist at both
+  codes), so the trim leaves it about 30 mV high. At ff_hot the untrimmed mean
+  lies 9 mV below the nominal die. Samples 5 and 9 are beyond the reach (1.8667 and 1.8606 V
+  before trim, where code 0 gives 1.9887 and 1.9827 V), and sample 4 measures 2.0725 V at 70 C.
+  That die's code 1 lies 138.5 mV above its code 9 at 27 C, against 101.6 mV in the tt table and
+  106.6 mV on the nominal ff_hot die (a one-die run of its netlist at both codes), so its bit 3
+  group is strong and the trim lands it about 40 mV high. The other seven dies measure 1.986 to
+  2.052 V at 0 and 70 C, with 132 to 243 mV of hysteresis. The row is missed on this draw. The MOS resistor
+  costs some reach, because its resistance falls as the trip rises. On one schematic die at
+  ff_hot and 27 C, code 0 lies 128.3 mV above code 9, against 133.1 mV with res_xhigh_po, and the
+  tt table's reach up fell from 126 to 122 mV. With the old table sample 5 would have come
+  within half a step of the target, and sample 9 would still be beyond the reach.
 
-The row is met by its ten dies per corner, but the threshold model puts numbers on the tails
+The row was met by its ten dies per corner in that run, and the threshold model puts numbers on the tails
 (``make model-spread``, 3000 dies at each corner, commit bf38fd0). Its dies agree with the ten
 transistor dies on the mean within 2.4 mV, with a sigma of 18.5 to 19.3 mV against their
 12.6 mV. The trim reach serves every tt die, 98.7 % at ss_cold and 90.6 % at ff_hot, and after
@@ -901,10 +968,11 @@ loses dies to its drift (up to 88 mV at high codes) and the fast corner to the r
 draw would fail the row with this trim array.
 
 The corner spread at code 9 is 2.089 V (ss_cold) to 1.895 V (ff_hot), and two sigma of mismatch
-adds 25 to 35 mV on each side, against a reach of 119 mV down and 126 mV up, so the tails of the
+adds 25 to 35 mV on each side, against a reach of 119 mV down and 126 mV up (117 and 122 mV with
+the MOS pull-up resistor), so the tails of the
 mismatch can still fall beyond the reach. With binary fingers on
 a base the reach is the largest step times ln(1 + 31x)/ln(1 + x), so at a 20 mV step it cannot
-pass about 250 mV. Closing the row for good needs the pull-up resistor without its false state, and, for margin, a smaller spread (the pull-down's process shift cancels
+pass about 250 mV. Closing the row for good needs, for margin, a smaller spread (the pull-down's process shift cancels
 only part of the two PMOS thresholds'), less mismatch in the pull-down natives (four times their
 area at the same length halves it), and a slow corner whose drift does not grow with its code.
 
@@ -928,8 +996,9 @@ the schematic and in the drawing. The pull-down then never pinches off, and iq_3
 22.9 nA at tt against 10 nA (``signoff sim signoff/vigil.toml iq`` on a patched copy, and the
 faults check of ``signoff run`` in the ``.ci/run`` of commit bc53fdc).
 
-At the crossings, ff with res and cap high at 70 C gave 2.0618 V and 253.2 mV, just outside the
-rising-threshold and hysteresis limits, because the pull-up resistor at res high adds more drop
-at the hot, fast end. That case stands on the pending list.
+At the crossings, ff with res and cap high at 70 C gave 2.0618 V and 253.2 mV with the
+res_xhigh_po pull-up, just outside the rising-threshold and hysteresis limits, because that
+resistor at res high added more drop at the hot, fast end. The MOS resistor does not follow the
+res corner, and the same crossing now gives 2.0266 V and 225.2 mV (see Crossings).
 
 
