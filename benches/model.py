@@ -23,7 +23,8 @@ DETECTOR_V_DET = (0.3, 1.2, 0.02)
 HEAD_VBAT = (1.6, 2.5, 0.02)
 HEAD_DROP = (0.1, 0.8, 0.005)
 FINGER_V_TA = (1.2, 2.1, 0.01)
-FINGER_V_TB = (0.2, 1.2, 0.1)
+# The cells lose their headroom within 0.1 V of TB near the falling trip, which steps of 0.1 V cut off
+FINGER_V_TB = (0.2, 1.2, 0.02)
 # The cells' switch gates sit at VBAT, about a head drop above TA at the trip
 FINGER_GATE_DRIVE = 0.4
 
@@ -44,7 +45,7 @@ class Bench:
         blocks = _subcircuits(die.netlist.read_text())
         ports, devices = blocks["detector"]
         # Nodes of the pull-up resistor, where res_xhigh_po's false state would show
-        self.resistor_nets = sorted({net for _, nets, name in devices if name.endswith("__res_xhigh_po")
+        self.resistor_nets = sorted({net for _, nets, name in devices if "__res_xhigh_po" in name
                                      for net in nets[:2]} - set(ports))
 
     def deck(self, temp, body, control):
@@ -78,26 +79,31 @@ class Bench:
     # Block sweeps
 
     def detector(self, temp):
-        """Pull-down, sense switching point and head-less-sense current, with TA and DET held.
+        """Pull-down and head-less-sense current, with TA, DET and TRIP held.
         TA is held a drop below VBAT on the head's grid.
-        TB is left open, so the cascode carries nothing and the held DET sees only the pull-down."""
+        TB is left open, so the cascode carries nothing and the held DET sees only the pull-down.
+        TRIP is held low with the leg on (rising) and high without it (falling), as on each ramp
+        before its trip: with TRIP left to the held DET, it enabled the pinch above the sense
+        switching point on the rising side, which the transistors never see there."""
         vbat, drop, v_det = grid(*DETECTOR_VBAT), grid(*DETECTOR_DROP), grid(*DETECTOR_V_DET)
         watched = " ".join(f"v(xdet.{net})" for net in self.resistor_nets)
         body = """xdet vbat 0 trip ta tb ha hb detector
 xhys vbat 0 hys ha hb hysteresis
 vbat vbat 0 2.0
 vhys hys 0 2.0
+vtrip trip 0 0
 vdrop vbat ta 0.4
 vha ha 0 0.7 ac 1"""
         control = ["set appendwrite"]
-        for state, hys in (("rising", "$vb"), ("falling", "0")):
+        for state, hys, trip in (("rising", "$vb", "0"), ("falling", "0", "$vb")):
             control += [f"foreach vb {' '.join(f'{v:g}' for v in vbat)}",
-                        "alter vbat dc = $vb", f"alter vhys dc = {hys}",
+                        "alter vbat dc = $vb", f"alter vhys dc = {hys}", f"alter vtrip dc = {trip}",
                         f"dc vha {DETECTOR_V_DET[0]} {DETECTOR_V_DET[1]} {DETECTOR_V_DET[2]} "
                         f"vdrop {DETECTOR_DROP[0]} {DETECTOR_DROP[1]} {DETECTOR_DROP[2]}",
-                        f"wrdata detector_{state}_{temp}.txt i(vha) i(vdrop) v(trip) {watched}", "end"]
+                        f"wrdata detector_{state}_{temp}.txt i(vha) i(vdrop) {watched}", "end"]
         # DET's capacitance at the middle of the window, from its admittance at 1 MHz, above the pinch loop
-        control += ["alter vbat dc = 2.0", "alter vhys dc = 2.0", "alter vdrop dc = 0.4", "alter vha dc = 0.7",
+        control += ["alter vbat dc = 2.0", "alter vhys dc = 2.0", "alter vtrip dc = 0", "alter vdrop dc = 0.4",
+                    "alter vha dc = 0.7",
                     "ac lin 1 1e6 1e6", "let admittance = -i(vha)", "print imag(admittance)"]
         for state in ("rising", "falling"):
             (self.folder / f"detector_{state}_{temp}.txt").unlink(missing_ok=True)
@@ -110,16 +116,15 @@ vha ha 0 0.7 ac 1"""
         shape = (vbat.size, drop.size, v_det.size)
         tables = {}
         for state in ("rising", "falling"):
-            columns = self.table(f"detector_{state}_{temp}.txt", 3 + len(self.resistor_nets))
+            columns = self.table(f"detector_{state}_{temp}.txt", 2 + len(self.resistor_nets))
             for column in columns:
                 if column.size != np.prod(shape):
                     raise SimulationError(f"detector_{state}_{temp}.txt has {column.size} points, not {np.prod(shape)}")
-            self.on_rails(f"detector_{state}_{temp}.txt", columns[3:], DETECTOR_VBAT[1])
-            source_ha, source_drop, output = (column.reshape(shape) for column in columns[:3])
+            self.on_rails(f"detector_{state}_{temp}.txt", columns[2:], DETECTOR_VBAT[1])
+            source_ha, source_drop = (column.reshape(shape) for column in columns[:2])
             # What reaches the held TA returns to VBAT through vdrop, against its sign
             tables[state] = {"vbat": vbat.tolist(), "drop": drop.tolist(), "v_det": v_det.tolist(),
-                             "pulldown": (-source_ha).tolist(), "available": (-source_drop).tolist(),
-                             "output": output.tolist()}
+                             "pulldown": (-source_ha).tolist(), "available": (-source_drop).tolist()}
         return tables, capacitance
 
     def head(self, temp):
@@ -142,20 +147,29 @@ vdrop vbat ta 0.4"""
         return {"vbat": vbat.tolist(), "drop": drop.tolist(), "current": current.tolist()}
 
     def finger(self, temp):
-        """The trim array at code 0, its seven base cells from TA to TB, per cell."""
+        """One enabled and one disabled unit cell from TA to TB, from the trim array at codes 0 and 1.
+
+        A disabled cell still takes about 1 pA per volt of TB, so code 0 alone, divided by its seven
+        cells, read up to 7 % low at ss and 0 C, where the cells carry 60 pA. Code 1 adds one cell
+        that changes from disabled to enabled, and the two codes give both currents.
+        """
         v_ta, v_tb = grid(*FINGER_V_TA), grid(*FINGER_V_TB)
-        body = f"""xarray vbat 0 0 0 0 0 0 ta tb trim_array
+        body = f"""xarray vbat 0 trim0 0 0 0 0 ta tb trim_array
+btrim0 trim0 0 v = v(vbat) * v(enable)
+venable enable 0 0
 vta ta 0 1.6
 vtb tb 0 0.7
 evbat vbat drive ta 0 1
 vdrive drive 0 {FINGER_GATE_DRIVE}"""
-        control = (f"dc vtb {FINGER_V_TB[0]} {FINGER_V_TB[1]} {FINGER_V_TB[2]} "
-                   f"vta {FINGER_V_TA[0]} {FINGER_V_TA[1]} {FINGER_V_TA[2]}\n"
-                   f"wrdata finger_{temp}.txt i(vtb)")
+        sweep = (f"dc vtb {FINGER_V_TB[0]} {FINGER_V_TB[1]} {FINGER_V_TB[2]} "
+                 f"vta {FINGER_V_TA[0]} {FINGER_V_TA[1]} {FINGER_V_TA[2]}")
+        control = (f"{sweep}\nwrdata finger_{temp}_0.txt i(vtb)\n"
+                   f"alter venable dc = 1\n{sweep}\nwrdata finger_{temp}_1.txt i(vtb)")
         self.run(f"finger_{temp}", self.deck(temp, body, control))
-        (current,) = self.table(f"finger_{temp}.txt", 1)
-        current = current.reshape(v_ta.size, v_tb.size) / model.BASE
-        return {"v_ta": v_ta.tolist(), "v_tb": v_tb.tolist(), "current": current.tolist()}
+        (code0,) = self.table(f"finger_{temp}_0.txt", 1)
+        (code1,) = self.table(f"finger_{temp}_1.txt", 1)
+        enabled, idle = cell_currents(*(current.reshape(v_ta.size, v_tb.size) for current in (code0, code1)))
+        return {"v_ta": v_ta.tolist(), "v_tb": v_tb.tolist(), "current": enabled.tolist(), "idle": idle.tolist()}
 
     def slopes(self, temp):
         """gm/I of the floor and leg natives at zero gate-source voltage, each alone at its size."""
@@ -205,6 +219,22 @@ vbat vbat 0 {vbat:.6f} ac 1"""
             raise SimulationError(f"{path} was not written")
         data = np.loadtxt(path, ndmin=2)
         return {"temp": temp, "frequency": data[:, 0].tolist(), "density": data[:, 1].tolist()}
+
+
+def cell_currents(code0, code1):
+    """One enabled and one disabled cell's current from the array's at codes 0 and 1. Code 0 has
+    the base cells enabled and the rest disabled, and code 1 one more cell enabled."""
+    code0, code1 = np.asarray(code0, dtype=float), np.asarray(code1, dtype=float)
+    if code0.shape != code1.shape:
+        raise SimulationError(f"the sweeps at codes 0 and 1 have shapes {code0.shape} and {code1.shape}")
+    idle_count = model.CELLS - model.BASE
+    enabled = (code0 + idle_count * (code1 - code0)) / model.CELLS
+    return enabled, enabled - (code1 - code0)
+
+
+def agreements(model_rise, model_fall, rise, fall):
+    """|model - transistors| of the rising trip and of the hysteresis, in mV."""
+    return 1000 * abs(model_rise - rise), 1000 * abs((model_rise - model_fall) - (rise - fall))
 
 
 def device_sizes():
@@ -265,16 +295,23 @@ def main():
     vigil = model.read(path)
 
     # Transistors at the trimmed code, at the corner's temperature
-    measured, _ = die.thresholds("measure", code=code)
+    measured, measured_fall = die.thresholds("measure", code=code)
+    if measured_fall is None:
+        raise SimulationError("RST did not assert on the falling ramp, so the falling trip and "
+                              "hyst_agreement cannot be given")
     predicted = vigil.trip(code, die.temp, RATE)
+    falling = vigil.trip(code, die.temp, RATE, state="falling")
     print(f"model_vrise = {predicted:.5f}")
     print(f"vrise = {measured:.5f}")
-    print(f"agreement = {1000 * abs(predicted - measured):.2f}")
+    agreement, hyst_agreement = agreements(predicted, falling, measured, measured_fall)
+    print(f"agreement = {agreement:.2f}")
+    print(f"model_vfall = {falling:.5f}")
+    print(f"vfall = {measured_fall:.5f}")
+    print(f"model_hyst = {1000 * (predicted - falling):.2f}")
+    print(f"hyst = {1000 * (measured - measured_fall):.2f}")
+    print(f"hyst_agreement = {hyst_agreement:.2f}")
 
     # The model's own figures for the record
-    falling = vigil.trip(code, die.temp, RATE, state="falling")
-    print(f"model_vfall = {falling:.5f}")
-    print(f"model_hyst = {1000 * (predicted - falling):.2f}")
     trips = [vigil.trip(code, temp, RATE) for temp in model.TEMPERATURES]
     print(f"model_drift = {1000 * (max(trips) - min(trips)):.2f}")
     nominal = model.units(code)

@@ -6,25 +6,33 @@ import pytest
 
 from vigil import model
 
-# Blocks with closed-form answers: exponential cells, a constant pull-down, a resistive head and a
-# sense inverter that switches a fixed drop below TA and draws nothing.
+# Blocks with closed-form answers: exponential cells whose current falls with TB, a constant
+# pull-down, a resistive head, and a sense inverter whose crowbar current is a bump in DET alone.
 CELL_CURRENT = 2e-9
 CELL_VOLTAGE = 1.6
 SLOPE = 0.08
 PULLDOWN = 30e-9
 FLOOR_SHARE = 0.4
 HEAD_RESISTANCE = 1e7
-SENSE_DROP = 0.9
+OUTPUT_CONDUCTANCE = 0.2
+SENSE_PEAK = 5e-9
+SENSE_CENTRE = 0.75
+SENSE_WIDTH = 0.03
 TEMPCO = 1.5e-3
 CAPACITANCE = 40e-15
 CHAIN_DELAY = 4e-6
 
 
-def parameters(slope=SLOPE, tempco=TEMPCO, floor_share=FLOOR_SHARE, output_conductance=0.0):
-    vbat = np.linspace(1.6, 2.5, 10)
+def crowbar(v_det, peak=SENSE_PEAK):
+    return peak * np.exp(-0.5 * ((v_det - SENSE_CENTRE) / SENSE_WIDTH) ** 2)
+
+
+def parameters(slope=SLOPE, tempco=TEMPCO, floor_share=FLOOR_SHARE, output_conductance=OUTPUT_CONDUCTANCE,
+               peak=SENSE_PEAK, idle=0.0, sense_tempo=None):
+    vbat = np.linspace(1.4, 2.5, 12)
     drop = np.linspace(0.01, 0.8, 80)
     detector_drop = np.linspace(0.05, 0.8, 16)
-    v_det = np.linspace(0.2, 1.3, 56)
+    v_det = np.linspace(0.2, 1.3, 221)
     v_tb = np.linspace(0.2, 1.3, 12)
     finger_v_ta = np.linspace(1.2, 2.2, 1001)
     temperatures = {}
@@ -34,17 +42,20 @@ def parameters(slope=SLOPE, tempco=TEMPCO, floor_share=FLOOR_SHARE, output_condu
                   * (1 - output_conductance * (v_tb[None, :] - 0.7)))
         head = drop[None, :] / HEAD_RESISTANCE * np.ones((vbat.size, 1))
         grid_vbat, grid_drop, grid_det = np.meshgrid(vbat, detector_drop, v_det, indexing="ij")
-        available = grid_drop / HEAD_RESISTANCE
-        output = grid_vbat / 2 + 10 * (grid_det - (grid_vbat - grid_drop - SENSE_DROP))
+        sense = crowbar(grid_det, peak)
+        if sense_tempo is not None:
+            sense = sense * np.exp((grid_vbat - 2.0) / sense_tempo)
+        available = grid_drop / HEAD_RESISTANCE - sense
         detector = {}
         for state, current in (("rising", PULLDOWN), ("falling", PULLDOWN * floor_share)):
             detector[state] = {"vbat": vbat.tolist(), "drop": detector_drop.tolist(), "v_det": v_det.tolist(),
                                "pulldown": np.full(grid_vbat.shape, current).tolist(),
-                               "available": available.tolist(), "output": output.tolist()}
+                               "available": available.tolist()}
         temperatures[str(temp)] = {
             "detector": detector, "capacitance": CAPACITANCE, "chain_delay": CHAIN_DELAY,
             "head": {"vbat": vbat.tolist(), "drop": drop.tolist(), "current": head.tolist()},
-            "finger": {"v_ta": finger_v_ta.tolist(), "v_tb": v_tb.tolist(), "current": finger.tolist()},
+            "finger": {"v_ta": finger_v_ta.tolist(), "v_tb": v_tb.tolist(), "current": finger.tolist(),
+                       "idle": np.broadcast_to(-idle * v_tb[None, :], finger.shape).tolist()},
             "slope": {"floor": 25.0, "leg": 30.0}}
     frequency = np.logspace(0, 6, 61)
     return {"format": model.FORMAT, "version": model.VERSION, "corner": {"name": "test"},
@@ -53,9 +64,27 @@ def parameters(slope=SLOPE, tempco=TEMPCO, floor_share=FLOOR_SHARE, output_condu
             "noise": {"temp": 27, "frequency": frequency.tolist(), "density": np.full(61, 1e-6).tolist()}}
 
 
-def expected_trip(code, temp=27, slope=SLOPE, pulldown=PULLDOWN):
-    v_ta = CELL_VOLTAGE + TEMPCO * (temp - 27) + slope * math.log(pulldown / (model.units(code) * CELL_CURRENT))
-    return v_ta + HEAD_RESISTANCE * pulldown
+def balance(code, temp=27, slope=SLOPE, pulldown=PULLDOWN, peak=SENSE_PEAK, conductance=OUTPUT_CONDUCTANCE,
+            idle=0.0):
+    """VBAT of the balance against DET on a fine grid, from the closed forms."""
+    v_det = np.arange(0.5, 1.1, 1e-4)
+    cells = pulldown + idle * v_det * (model.CELLS - model.units(code))
+    v_ta = (CELL_VOLTAGE + TEMPCO * (temp - 27)
+            + slope * np.log(cells / (model.units(code) * CELL_CURRENT * (1 - conductance * (v_det - 0.7)))))
+    return v_det, v_ta + HEAD_RESISTANCE * (pulldown + crowbar(v_det, peak))
+
+
+def expected_trip(code, temp=27, state="rising", share=FLOOR_SHARE, **options):
+    """The trip and DET there: the balance's minimum above the crowbar's peak (falling) or its
+    maximum between the peak and that minimum (rising)."""
+    pulldown = PULLDOWN if state == "rising" else PULLDOWN * share
+    v_det, vbat = balance(code, temp, pulldown=pulldown, **options)
+    above = np.flatnonzero(v_det >= SENSE_CENTRE)
+    index = above[np.argmin(vbat[above])]
+    if state == "rising":
+        between = above[above <= index]
+        index = between[np.argmax(vbat[between])]
+    return vbat[index], v_det[index]
 
 
 @pytest.fixture(scope="module")
@@ -75,8 +104,43 @@ def test_units_follow_the_design_groups():
 
 
 @pytest.mark.parametrize("code", [0, 9, 31])
-def test_trip_is_where_cells_meet_the_pulldown(vigil, code):
-    assert vigil.static_trip(code, 27) == pytest.approx(expected_trip(code), abs=2e-4)
+@pytest.mark.parametrize("state", ["rising", "falling"])
+def test_trip_is_the_fold_of_the_balance(vigil, code, state):
+    assert vigil.static_trip(code, 27, state) == pytest.approx(expected_trip(code, state=state)[0], abs=2e-4)
+
+
+def test_rising_trip_carries_the_crowbar_and_falling_trip_does_not(vigil):
+    # At the rising fold the head carries the crowbar's peak, at the falling one almost nothing
+    rising, v_rise = expected_trip(9)
+    falling, v_fall = expected_trip(9, state="falling")
+    assert v_rise == pytest.approx(SENSE_CENTRE, abs=0.005)
+    assert HEAD_RESISTANCE * crowbar(v_fall) < 1e-3
+    doubled = model.Model(parameters(peak=2 * SENSE_PEAK))
+    extra = ((doubled.static_trip(9, 27) - doubled.static_trip(9, 27, "falling"))
+             - (vigil.static_trip(9, 27) - vigil.static_trip(9, 27, "falling")))
+    assert extra == pytest.approx(HEAD_RESISTANCE * SENSE_PEAK, rel=0.05)
+
+
+def test_sense_current_is_interpolated_on_its_logarithm():
+    # A crowbar current that grows e-fold in 50 mV of VBAT, read halfway between the 0.1 V steps
+    vigil = model.Model(parameters(sense_tempo=0.05))
+    blocks = vigil.blocks[27.0]
+    vbat = 1.65
+    exact = crowbar(SENSE_CENTRE) * math.exp((vbat - 2.0) / 0.05)
+    assert blocks.sense("rising", vbat, vbat - 0.3, SENSE_CENTRE) == pytest.approx(exact, rel=1e-3)
+
+
+def test_idle_cells_take_their_current_from_the_enabled_ones():
+    # Disabled cells that take 0.1 nA per volt of TB: the enabled ones make it up, so TA rises
+    idle = 1e-10
+    drained = model.Model(parameters(idle=idle))
+    plain = model.Model(parameters())
+    for code in (0, 31):
+        shift = drained.static_trip(code, 27, "falling") - plain.static_trip(code, 27, "falling")
+        assert shift == pytest.approx(expected_trip(code, state="falling", idle=idle)[0]
+                                      - expected_trip(code, state="falling")[0], abs=2e-4)
+    assert drained.static_trip(0, 27, "falling") - plain.static_trip(0, 27, "falling") > 5e-3
+    assert drained.static_trip(31, 27, "falling") == pytest.approx(plain.static_trip(31, 27, "falling"), abs=1e-5)
 
 
 def test_step_is_slope_times_log_of_cell_ratio(vigil):
@@ -88,7 +152,7 @@ def test_doubled_slope_doubles_the_step():
     doubled = model.Model(parameters(slope=2 * SLOPE))
     step = doubled.static_trip(0, 27) - doubled.static_trip(31, 27)
     assert step == pytest.approx(2 * SLOPE * math.log(38 / 7), rel=0.01)
-    assert doubled.static_trip(9, 27) == pytest.approx(expected_trip(9, slope=2 * SLOPE), abs=3e-4)
+    assert doubled.static_trip(9, 27) == pytest.approx(expected_trip(9, slope=2 * SLOPE)[0], abs=3e-4)
 
 
 def test_temperature_coefficient_keeps_its_sign(vigil):
@@ -99,15 +163,15 @@ def test_temperature_coefficient_keeps_its_sign(vigil):
 
 
 def test_temperature_between_simulated_points_is_interpolated(vigil):
-    assert vigil.static_trip(9, 50) == pytest.approx(expected_trip(9, temp=50), abs=3e-4)
+    assert vigil.static_trip(9, 50) == pytest.approx(expected_trip(9, temp=50)[0], abs=3e-4)
     with pytest.raises(model.ModelError):
         vigil.static_trip(9, 85)
 
 
 def test_falling_trip_loses_the_leg(vigil):
     hysteresis = vigil.static_trip(9, 27) - vigil.static_trip(9, 27, "falling")
-    exact = expected_trip(9) - expected_trip(9, pulldown=PULLDOWN * FLOOR_SHARE)
-    assert hysteresis == pytest.approx(exact, rel=0.01)
+    exact = expected_trip(9)[0] - expected_trip(9, state="falling")[0]
+    assert hysteresis == pytest.approx(exact, abs=3e-4)
     assert hysteresis > 0
 
 
@@ -143,22 +207,25 @@ def test_drawn_die_moves_the_trip_by_the_mean_cell_shift(vigil):
     assert vigil.static_trip(9, 27, shift=model.Shift(cells=idle)) == pytest.approx(vigil.static_trip(9, 27), abs=1e-6)
 
 
-def test_lag_grows_with_the_ramp_rate():
-    conductance = 0.2
-    lagging = model.Model(parameters(output_conductance=conductance))
-    slow, fast = lagging.lag(9, 27, 1.0), lagging.lag(9, 27, 1e3)
+def test_lag_grows_with_the_ramp_rate(vigil):
+    slow, fast = vigil.lag(9, 27, 1.0), vigil.lag(9, 27, 1e3)
     assert fast == pytest.approx(1e3 * slow, rel=1e-9)
     # The pull-down is flat, so DET is held by the cells' output conductance alone
-    v_det = lagging.static_trip(9, 27) - HEAD_RESISTANCE * PULLDOWN - SENSE_DROP
-    restoring = PULLDOWN * conductance / (1 - conductance * (v_det - 0.7))
+    _, v_det = expected_trip(9)
+    restoring = PULLDOWN * OUTPUT_CONDUCTANCE / (1 - OUTPUT_CONDUCTANCE * (v_det - 0.7))
     assert slow == pytest.approx(CAPACITANCE / restoring + CHAIN_DELAY, rel=0.02)
-    assert lagging.trip(9, 27, 1.0) - lagging.static_trip(9, 27) == pytest.approx(slow, rel=1e-9)
-    assert lagging.trip(9, 27, 1.0, "falling") < lagging.static_trip(9, 27, "falling")
+    assert vigil.trip(9, 27, 1.0) - vigil.static_trip(9, 27) == pytest.approx(slow, rel=1e-9)
+    assert vigil.trip(9, 27, 1.0, "falling") < vigil.static_trip(9, 27, "falling")
 
 
-def test_flat_detector_has_no_lag(vigil):
+def test_detector_without_a_fold_is_refused():
+    # Cells whose current grows with TB give a balance that falls all the way past the crowbar, so
+    # it has no minimum inside the sweeps, and DET has no restoring conductance at the rising trip
+    unstable = model.Model(parameters(output_conductance=-0.2))
     with pytest.raises(model.ModelError):
-        vigil.lag(9, 27, 1.0)
+        unstable.static_trip(9, 27, "falling")
+    with pytest.raises(model.ModelError):
+        unstable.lag(9, 27, 1.0)
 
 
 def test_noise_integrates_the_density(vigil):
@@ -191,7 +258,7 @@ def test_garbled_parameter_file(tmp_path):
 def test_written_parameters_read_back(tmp_path):
     path = tmp_path / "parameters.json"
     model.write(parameters(), path)
-    assert model.read(path).static_trip(9, 27) == pytest.approx(expected_trip(9), abs=2e-4)
+    assert model.read(path).static_trip(9, 27) == pytest.approx(expected_trip(9)[0], abs=2e-4)
 
 
 @pytest.mark.parametrize("damage", [
@@ -201,7 +268,9 @@ def test_written_parameters_read_back(tmp_path):
     lambda data: data["temperatures"]["27"]["head"]["current"][3].pop(),
     lambda data: data["temperatures"]["27"]["detector"]["rising"]["pulldown"][0][0].__setitem__(4, -1e-9),
     lambda data: data["temperatures"]["27"]["finger"]["v_ta"].reverse(),
-    lambda data: data["temperatures"]["27"]["detector"]["rising"]["output"][0][0].__setitem__(0, "x"),
+    lambda data: data["temperatures"]["27"]["detector"]["rising"]["available"][0][0].__setitem__(0, "x"),
+    lambda data: data["temperatures"]["27"]["finger"].pop("idle"),
+    lambda data: data["temperatures"]["27"]["finger"]["idle"].pop(),
     lambda data: data["temperatures"]["0"].__setitem__("capacitance", float("nan")),
     lambda data: data["temperatures"]["0"].__setitem__("chain_delay", -1.0),
     lambda data: data["mismatch"].__setitem__("cell", "0.03"),

@@ -48,3 +48,23 @@ def test_off_rail_sweep_is_refused(tmp_path):
     bench.Bench.on_rails(holder, "ok.txt", [np.array([0.0, 1.9])], 2.0)
     with pytest.raises(bench.SimulationError):
         bench.Bench.on_rails(holder, "bad.txt", [np.array([0.0, -100.0])], 2.0)
+
+
+def test_cell_currents_split_enabled_and_disabled_cells():
+    # 10 nA enabled and -1 pA disabled: code 0 has 7 and 31 of them, code 1 has 8 and 30
+    enabled, idle = 10e-9, -1e-12
+    code0 = np.array([7 * enabled + 31 * idle, 7 * 2 * enabled + 31 * 2 * idle])
+    code1 = np.array([8 * enabled + 30 * idle, 8 * 2 * enabled + 30 * 2 * idle])
+    found_enabled, found_idle = bench.cell_currents(code0, code1)
+    assert found_enabled == pytest.approx([enabled, 2 * enabled], rel=1e-9)
+    assert found_idle == pytest.approx([idle, 2 * idle], rel=1e-6)
+    with pytest.raises(bench.SimulationError):
+        bench.cell_currents(code0, code1[:1])
+
+
+def test_agreements_take_the_hysteresis_of_each_side():
+    rise, hyst = bench.agreements(2.000, 1.850, 1.998, 1.860)
+    assert rise == pytest.approx(2.0) and hyst == pytest.approx(12.0)
+    rise, hyst = bench.agreements(1.998, 1.860, 2.000, 1.850)
+    assert rise == pytest.approx(2.0) and hyst == pytest.approx(12.0)
+    assert bench.agreements(2.0, 1.9, 2.0, 1.85)[1] == pytest.approx(50.0)

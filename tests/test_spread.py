@@ -88,13 +88,14 @@ def test_garbled_dies_are_refused(codes, rising, hysteresis):
 
 # Model dies placed by hand: a head shift moves the trip one for one at every temperature and in
 # both directions, so a die can be put a chosen residual away from the trim target at a chosen code.
-# The 1.3 mV/K coefficient lifts every trimmed trip by 56 mV at 70 C, so a residual above 3 mV fails.
-TEMPCO = 1.3e-3
+# The 1.35 mV/K coefficient lifts every trimmed trip by 58 mV at 70 C, so a residual above 2 mV fails.
+TEMPCO = 1.35e-3
 
 
 @pytest.fixture(scope="module")
 def synthetic():
-    vigil = model.Model(parameters(tempco=TEMPCO, output_conductance=0.2, floor_share=0.6))
+    # A crowbar of 1 nA adds 10 mV to every die's hysteresis, which keeps the leg's share in charge
+    vigil = model.Model(parameters(tempco=TEMPCO, output_conductance=0.2, floor_share=0.6, peak=1e-9))
     table = np.array([vigil.trip(code, 27, spread.RATE) for code in range(trim.CODES)])
     return vigil, table
 

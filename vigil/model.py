@@ -15,7 +15,14 @@ CODES = 2 ** len(GROUPS)
 
 TEMPERATURES = (0, 27, 70)
 FORMAT = "vigil-model-parameters"
-VERSION = 1
+VERSION = 2
+
+# Search for the fold of the DET balance, in V of DET
+SCAN = 0.01
+MARGIN = 0.06
+# The sense current is the difference of two currents of tens of nA, so below about a pA it is
+# rounding. It is held at this floor there, which keeps its logarithm finite.
+SENSE_FLOOR = 1e-12
 
 
 class ParameterError(ValueError):
@@ -66,11 +73,16 @@ class Table:
             values = np.log(values)
         self.log = log
         self.values = values
+        self.flat = np.ascontiguousarray(values).ravel()
+        self.even = len(self.axes) == 2 and all(np.allclose(np.diff(axis), axis[1] - axis[0], rtol=1e-6, atol=0)
+                                                 for axis in self.axes)
 
     def __call__(self, *points):
-        points = np.broadcast_arrays(*[np.asarray(point, dtype=float) for point in points])
         if len(points) != len(self.axes):
             raise ModelError(f"{self.name} takes {len(self.axes)} coordinates")
+        if self.even:
+            return self._even(*points)
+        points = np.broadcast_arrays(*[np.asarray(point, dtype=float) for point in points])
         indices, weights = [], []
         for axis, point, number in zip(self.axes, points, range(len(points))):
             if np.any(point < axis[0] - 1e-12) or np.any(point > axis[-1] + 1e-12):
@@ -89,6 +101,31 @@ class Table:
                 weight = weight * (weights[number] if upper else 1 - weights[number])
                 where.append(indices[number] + upper)
             result = result + weight * self.values[tuple(where)]
+        return np.exp(result) if self.log else result
+
+    def _even(self, first, second):
+        """The same interpolation on two evenly spaced axes, with the cell found by division. The
+        cell sums of many dies spend most of the model's time here."""
+        indices, weights = [], []
+        for number, (axis, point) in enumerate(zip(self.axes, (first, second))):
+            point = np.asarray(point, dtype=float)
+            if point.size and (point.min() < axis[0] - 1e-12 or point.max() > axis[-1] + 1e-12):
+                raise ModelError(f"{self.name}: coordinate {number} outside {axis[0]:g} to {axis[-1]:g}"
+                                 f" ({np.min(point):.4g} to {np.max(point):.4g})")
+            position = (point - axis[0]) * ((axis.size - 1) / (axis[-1] - axis[0]))
+            index = np.minimum(position.astype(np.intp), axis.size - 2)
+            np.maximum(index, 0, out=index)
+            indices.append(index)
+            weights.append(position - index)
+        (row, column), (down, across) = indices, weights
+        values = self.flat
+        corner = row * self.axes[1].size + column
+        low = values.take(corner)
+        low = low + (values.take(corner + 1) - low) * across
+        corner += self.axes[1].size
+        high = values.take(corner)
+        high = high + (values.take(corner + 1) - high) * across
+        result = low + (high - low) * down
         return np.exp(result) if self.log else result
 
 
@@ -122,11 +159,11 @@ def _field(data, key, where):
 class Blocks:
     """The blocks at one temperature, each a function of its terminal voltages.
 
-    finger(v_ta, v_tb)           one unit cell's current from TA to TB
+    finger(v_ta, v_tb)           current of one enabled unit cell from TA to TB
+    idle(v_ta, v_tb)             current of one disabled unit cell from TA to TB
     head(vbat, drop)             current of the resistor and native diode from VBAT into TA, drop = VBAT - TA
-    pulldown(state, vbat, v_det) current out of DET, with the hysteresis leg (rising) or without
-    sense(state, vbat, drop, v_det)      current that the sense inverter takes from TA
-    output(state, vbat, drop, v_det)     the detector's TRIP output
+    pulldown[state](vbat, v_det) current out of DET, with the hysteresis leg (rising) or without
+    sensing[state](vbat, drop, v_det)    current that the sense inverter takes from TA
 
     The detector was swept with TA held at drop below VBAT, on the head's own grid, so the sense
     current is the head's current less what reached the held TA, at the same grid points.
@@ -134,10 +171,10 @@ class Blocks:
 
     temp: float
     finger: Table
+    idle: Table
     head: Table
     pulldown: dict
     sensing: dict
-    output: dict
     capacitance: float
     chain_delay: float
     slope: dict
@@ -145,34 +182,6 @@ class Blocks:
     def sense(self, state, vbat, v_ta, v_det):
         """Current that the sense inverter takes from TA, with DET held."""
         return self.sensing[state](vbat, vbat - v_ta, v_det)
-
-    def switch(self, state, vbat, v_ta):
-        """DET at which TRIP crosses half of VBAT, for each v_ta."""
-        table = self.output[state]
-        v_det = table.axes[2]
-        vbat, v_ta = np.broadcast_arrays(np.asarray(vbat, float), np.asarray(v_ta, float))
-        grid = table(vbat[..., None], vbat[..., None] - v_ta[..., None], v_det) - vbat[..., None] / 2
-        rising = (grid[..., :-1] < 0) & (grid[..., 1:] >= 0)
-        index = np.argmax(rising, axis=-1)
-        low = np.take_along_axis(grid, index[..., None], -1)[..., 0]
-        high = np.take_along_axis(grid, index[..., None] + 1, -1)[..., 0]
-        point = v_det[index] + (v_det[index + 1] - v_det[index]) * (-low) / (high - low)
-        return np.where(rising.any(axis=-1), point, np.nan)
-
-    def span(self, state, vbat):
-        """For each VBAT, the v_ta range over which the sense inverter switches inside the sweeps."""
-        vbat = np.asarray(vbat, dtype=float)
-        v_ta = vbat[:, None] - self.output[state].axes[1][::-1][None, :]
-        v_sw = self.switch(state, vbat[:, None], v_ta)
-        valid = (np.isfinite(v_sw) & (v_ta >= self.finger.axes[0][0]) & (v_ta <= self.finger.axes[0][-1])
-                 & (v_sw >= self.finger.axes[1][0]) & (v_sw <= self.finger.axes[1][-1]))
-        if not np.all(valid.any(axis=1)):
-            raise ModelError(f"TRIP does not switch inside the swept DET at VBAT = "
-                             f"{float(vbat[~valid.any(axis=1)][0]):.3f} V")
-        first = np.argmax(valid, axis=1)
-        last = valid.shape[1] - 1 - np.argmax(valid[:, ::-1], axis=1)
-        rows = np.arange(vbat.size)
-        return v_ta[rows, first], v_ta[rows, last]
 
 
 @dataclass
@@ -226,16 +235,17 @@ class Model:
         detector = _field(data, "detector", where)
         head = Table(f"head at {temp:g} C", [_field(head, "vbat", where), _field(head, "drop", where)],
                      _field(head, "current", where))
-        tables = {"pulldown": {}, "sensing": {}, "output": {}}
+        tables = {"pulldown": {}, "sensing": {}}
         for state in ("rising", "falling"):
             table = _field(detector, state, where)
             axes = [_field(table, name, f"{where}, detector {state}") for name in ("vbat", "drop", "v_det")]
-            output = Table(f"output {state} at {temp:g} C", axes, _field(table, "output", where))
             available = Table(f"available {state} at {temp:g} C", axes, _field(table, "available", where))
-            vbat, drop, v_det = output.axes
-            tables["output"][state] = output
-            tables["sensing"][state] = Table(f"sense {state} at {temp:g} C", output.axes,
-                                             head(vbat[:, None, None], drop[None, :, None]) - available.values)
+            vbat, drop, v_det = available.axes
+            # The crowbar current rises and falls exponentially with TA and DET, so it is interpolated
+            # on its logarithm: across the 0.1 V steps of VBAT a linear interpolation overstated it twofold
+            sense = head(vbat[:, None, None], drop[None, :, None]) - available.values
+            tables["sensing"][state] = Table(f"sense {state} at {temp:g} C", available.axes,
+                                             np.maximum(sense, SENSE_FLOOR), log=True)
             # DET's own current does not depend on TA, so the pull-down is read at the first drop
             pulldown = _array(f"{where}: detector {state} pulldown", _field(table, "pulldown", where), 3)
             if pulldown.shape != available.values.shape:
@@ -243,11 +253,12 @@ class Model:
             tables["pulldown"][state] = Table(f"pulldown {state} at {temp:g} C", [vbat, v_det],
                                               pulldown[:, 0, :], log=True)
         slope = _field(data, "slope", where)
+        axes = [_field(finger, "v_ta", where), _field(finger, "v_tb", where)]
         return Blocks(
             temp=temp,
-            finger=Table(f"finger at {temp:g} C", [_field(finger, "v_ta", where), _field(finger, "v_tb", where)],
-                         _field(finger, "current", where)),
-            head=head, pulldown=tables["pulldown"], sensing=tables["sensing"], output=tables["output"],
+            finger=Table(f"finger at {temp:g} C", axes, _field(finger, "current", where)),
+            idle=Table(f"idle finger at {temp:g} C", axes, _field(finger, "idle", where)),
+            head=head, pulldown=tables["pulldown"], sensing=tables["sensing"],
             capacitance=_number(f"{where}: capacitance", _field(data, "capacitance", where)),
             chain_delay=_number(f"{where}: chain_delay", _field(data, "chain_delay", where)),
             slope={name: _number(f"{where}: slope {name}", _field(slope, name, where)) for name in ("floor", "leg")})
@@ -255,15 +266,18 @@ class Model:
     # Trip equation
 
     def static_trip(self, code, temp, state="rising", shift=None):
-        """VBAT at which DET reaches the sense inverter's switching point, on a slow ramp.
+        """VBAT at which the DET balance folds, on a slow ramp.
 
-        At the trip the cells' current into DET equals the pull-down's, with DET at the switching
-        point of the sense inverter (whose source is TA), and the head carries the cells' and the
-        sense inverter's current from VBAT down to TA:
+        With DET held at v_det, the enabled cells carry the pull-down's current into DET, and the
+        head carries the cells' and the sense inverter's current from VBAT down to TA:
 
-            sum over enabled cells of finger(v_ta - d_cell, v_sw) = pulldown(v_sw)
-            head(vbat - d_head, vbat - d_head - v_ta) = cells + sense(v_ta - d_sense, v_sw)
+            sum over enabled cells of finger(v_ta - d_cell, v_det) = pulldown(v_det)
+            head(vbat - d_head, vbat - d_head - v_ta) = cells + sense(v_ta - d_sense, v_det)
 
+        which gives the balance VBAT(v_det). The sense inverter's crowbar current passes through the
+        head, so VBAT(v_det) has a hump where the inverter switches. On a rising ramp DET follows
+        the balance upwards until its maximum past the hump and then jumps, and on a falling ramp it
+        follows it downwards until its minimum above the hump. Those two extremes are the trips.
         A temperature between the simulated ones is interpolated linearly on the trip.
         """
         return float(self.static_trips([code], temp, state, shift)[0])
@@ -292,52 +306,168 @@ class Model:
             raise ModelError(f"state must be rising or falling, not {state!r}")
         codes = list(codes)
         count = len(codes)
-        mask = np.array([enabled(code) for code in codes])
-        cells = np.where(mask, np.broadcast_to(np.asarray(shift.cells, dtype=float), (count, CELLS)), 0.0)
-        head, floor, leg, sense = (np.broadcast_to(np.asarray(value, dtype=float), (count,))
-                                   for value in (shift.head, shift.floor, shift.leg, shift.sense))
-        where = f"({state}, code {codes[0]}{' and others' if count > 1 else ''}, {blocks.temp:g} C)"
+        dies = _Dies(codes, shift)
+        where = f"{state}, code {codes[0]}{' and others' if count > 1 else ''}, {blocks.temp:g} C"
+        low, high = self._det_range(blocks)
 
-        def pulldown(vbat, v_det):
-            total = blocks.pulldown[state](vbat, v_det)
-            if state == "falling":
-                return total * np.exp(-blocks.slope["floor"] * floor)
-            base = blocks.pulldown["falling"](vbat, v_det)
-            return (base * np.exp(-blocks.slope["floor"] * floor)
-                    + (total - base) * np.exp(-blocks.slope["leg"] * leg))
+        # Each code's nominal die over the whole swept DET
+        scan = np.arange(math.ceil(low / SCAN - 1e-9), math.floor(high / SCAN + 1e-9) + 1) * SCAN
+        nominal = {}
+        for code in sorted(set(codes)):
+            die = _Dies([code], Shift())
+            vbat, v_ta = self._balance(blocks, state, die, scan[None, :])
+            current = self._sense(blocks, state, die, vbat, v_ta, scan[None, :])
+            peak, fold, _ = _folds(state, vbat, current)
+            lowest = _folds("falling", vbat, current)[1]
+            if not (0 < fold[0] < scan.size - 1 and np.isfinite(vbat[0, fold[0] - 1:fold[0] + 2]).all()):
+                raise ModelError(f"the DET balance has no {'maximum' if state == 'rising' else 'minimum'} "
+                                 f"inside the swept DET ({state}, code {code}, {blocks.temp:g} C)")
+            nominal[code] = (scan[peak[0]], scan[fold[0]], scan[lowest[0]], vbat[0], v_ta[0])
 
-        def surplus(v_ta, vbat):
-            v_sw = blocks.switch(state, vbat, v_ta - sense)
-            up = np.sum(blocks.finger(v_ta[:, None] - cells, v_sw[:, None]) * mask, axis=1)
-            return up - pulldown(vbat, v_sw), v_sw, up
-
-        # The shifted cells and sense inverter must stay inside the sweeps
-        margin = np.maximum(np.max(np.abs(cells), axis=1), np.abs(sense))
-
-        # Fixed point in VBAT: the blocks depend on it only through bodies and switch gates. The
-        # sweeps hold TA within a drop range below VBAT, so a die whose cells cannot meet the
-        # pull-down in that range first moves its VBAT towards the side where they can.
-        vbat = np.full(count, 2.0)
-        vbats, drops = blocks.head.axes
+        # Every die from below its code's crowbar peak to past its falling fold, started from the
+        # nominal balance. A die whose trip sits on the edge of that window is searched again with
+        # the window moved by half its width.
+        starts = np.array([nominal[code][0] - MARGIN for code in codes])
+        steps = int(round(max(nominal[code][2] - nominal[code][0] for code in set(codes)) / SCAN
+                          + 2 * MARGIN / SCAN)) + 1
+        v_det = np.zeros((count, steps))
+        vbat, v_ta = np.zeros((count, steps)), np.zeros((count, steps))
+        pick = np.zeros(count, dtype=int)
+        pending = np.arange(count)
         for _ in range(4):
-            for _ in range(8):
-                low, high = blocks.span(state, vbat)
-                low, high = low + margin, high - margin
-                below = surplus(low, vbat)[0] > 0
-                above = surplus(high, vbat)[0] < 0
-                if not (below.any() or above.any()):
-                    break
-                vbat = np.clip(vbat - 0.1 * below + 0.1 * above, vbats[0], vbats[-1])
-            v_ta = _bisect(lambda v: surplus(v, vbat)[0], low, high,
-                           f"cells meet the pull-down {where}")
-            _, v_sw, up = surplus(v_ta, vbat)
-            current = up + blocks.sense(state, vbat, v_ta - sense, v_sw)
+            subset = dies.take(pending)
+            window = np.clip(starts[pending, None] + np.arange(steps)[None, :] * SCAN, low, high)
+            guess = [(np.interp(row, scan, nominal[code][3]), np.interp(row, scan, nominal[code][4]))
+                     for row, code in zip(window, subset.codes)]
+            part = self._balance(blocks, state, subset, window, np.array([g[0] for g in guess]) + subset.head,
+                                 np.array([g[1] for g in guess]))
+            current = self._sense(blocks, state, subset, *part, window)
+            _, chosen, known = _folds(state, part[0], current)
+            if not known.all():
+                bad = pending[int(np.argmin(known))]
+                raise ModelError(f"no balance of DET inside the sweeps for die {bad} (code {codes[bad]}, {where})")
+            v_det[pending], vbat[pending], v_ta[pending], pick[pending] = window, part[0], part[1], chosen
+            at = window[np.arange(pending.size), chosen]
+            # A trip beside a point without a balance is the edge of the sweeps, not a fold
+            beside = np.isfinite(part[0][np.arange(pending.size), np.clip(chosen - 1, 0, steps - 1)]) & \
+                np.isfinite(part[0][np.arange(pending.size), np.clip(chosen + 1, 0, steps - 1)])
+            if not beside.all():
+                bad = pending[int(np.argmin(beside))]
+                raise ModelError(f"the fold of the DET balance of die {bad} (code {codes[bad]}) meets the edge "
+                                 f"of the sweeps ({where})")
+            edge = ((chosen == 0) & (at > low)) | ((chosen == steps - 1) & (at < high))
+            if not edge.any():
+                break
+            starts[pending[edge]] += np.where(chosen[edge] == 0, -1, 1) * (steps // 2) * SCAN
+            pending = pending[edge]
+        else:
+            bad = int(pending[0])
+            raise ModelError(f"the fold of the DET balance of die {bad} (code {codes[bad]}) leaves the swept "
+                             f"DET ({where})")
+
+        # Parabolas through the extreme and two neighbours, at the scan's step and then at a quarter
+        # of it, place the fold between the steps. Each keeps its vertex only where it is better.
+        rows = np.arange(count)
+        sign = 1.0 if state == "rising" else -1.0
+        best_vbat, best_v_ta, best_v_det = vbat[rows, pick], v_ta[rows, pick], v_det[rows, pick]
+        for width in (SCAN, SCAN / 4):
+            points = np.clip(best_v_det[:, None] + np.array([-width, 0.0, width])[None, :], low, high)
+            around, around_ta = self._balance(blocks, state, dies, points, np.repeat(best_vbat[:, None], 3, axis=1),
+                                              np.repeat(best_v_ta[:, None], 3, axis=1))
+            before, middle, after = (sign * around[:, column] for column in range(3))
+            curvature = before - 2 * middle + after
+            with np.errstate(divide="ignore", invalid="ignore"):
+                offset = np.where(curvature < 0, 0.5 * (before - after) / curvature, 0.0)
+            offset = np.where(np.isfinite(offset), np.clip(offset, -1, 1), 0.0)
+            vertex = np.clip(best_v_det + offset * width, low, high)
+            found, found_ta = self._balance(blocks, state, dies, vertex[:, None], best_vbat[:, None], best_v_ta[:, None])
+            found, found_ta = found[:, 0], found_ta[:, 0]
+            better = np.isfinite(found) & (sign * found >= sign * best_vbat)
+            best_vbat = np.where(better, found, best_vbat)
+            best_v_ta = np.where(better, found_ta, best_v_ta)
+            best_v_det = np.where(better, vertex, best_v_det)
+        return best_vbat, best_v_ta, best_v_det
+
+    @staticmethod
+    def _det_range(blocks):
+        """DET range that both the detector and the finger sweeps hold."""
+        v_det = blocks.pulldown["rising"].axes[1]
+        v_tb = blocks.finger.axes[1]
+        return max(v_det[0], v_tb[0]), min(v_det[-1], v_tb[-1])
+
+    @staticmethod
+    def _pulldown(blocks, state, dies, vbat, v_det):
+        total = blocks.pulldown[state](vbat, v_det)
+        floor = np.exp(-blocks.slope["floor"] * dies.floor)
+        if state == "falling":
+            return total * floor
+        base = blocks.pulldown["falling"](vbat, v_det)
+        return base * floor + (total - base) * np.exp(-blocks.slope["leg"] * dies.leg)
+
+    @staticmethod
+    def _cells(blocks, dies, v_ta, v_det):
+        """Current of the enabled cells with their shifts, and of the disabled ones, into TB. Dies
+        with the same code are taken together, so that only their enabled cells are evaluated."""
+        v_ta, v_det = np.broadcast_arrays(v_ta, v_det)
+        total = dies.idle * blocks.idle(v_ta, v_det)
+        for rows, shifts in dies.groups:
+            shifted = v_ta[rows, :, None] - shifts[:, None, :]
+            total[rows] += np.sum(blocks.finger(shifted, np.broadcast_to(v_det[rows, :, None], shifted.shape)), axis=-1)
+        return total
+
+    @staticmethod
+    def _sense(blocks, state, dies, vbat, v_ta, v_det):
+        """Sense current at each balance, zero where there is none."""
+        sensed = blocks.sensing[state].axes
+        known = np.isfinite(vbat)
+        held = np.clip(np.where(known, vbat, sensed[0][0]), sensed[0][0], sensed[0][-1])
+        drop = np.clip(held - np.where(known, v_ta, held - sensed[1][0]) + dies.sense, sensed[1][0], sensed[1][-1])
+        return np.where(known, blocks.sensing[state](held, drop, v_det), 0.0)
+
+    def _balance(self, blocks, state, dies, v_det, vbat=None, v_ta=None):
+        """VBAT and TA of the balance with DET held at v_det (one row per die), NaN where the
+        sweeps hold no solution. The blocks depend on VBAT only through bodies and switch gates,
+        so a few passes of a fixed point from vbat settle it."""
+        v_det = np.broadcast_to(np.asarray(v_det, dtype=float), (dies.count, np.shape(v_det)[-1]))
+        vbats, drops = blocks.head.axes
+        pulled = blocks.pulldown[state].axes[0]
+        v_ta_axis = blocks.finger.axes[0]
+        margin = np.maximum(dies.margin[:, None], np.abs(dies.sense))
+        low_ta = np.broadcast_to(v_ta_axis[0] + margin, v_det.shape)
+        high_ta = np.broadcast_to(v_ta_axis[-1] - margin, v_det.shape)
+
+        vbat = np.full(v_det.shape, 0.5 * (pulled[0] + pulled[-1])) if vbat is None else np.array(vbat, dtype=float)
+        vbat = np.where(np.isfinite(vbat), vbat, 0.5 * (pulled[0] + pulled[-1]))
+        guess = None if v_ta is None else np.where(np.isfinite(v_ta), v_ta, np.nan)
+        for _ in range(8):
+            held = np.clip(np.where(np.isfinite(vbat), vbat, 0.5 * (pulled[0] + pulled[-1])), pulled[0], pulled[-1])
+            target = np.log(self._pulldown(blocks, state, dies, held, v_det))
+
+            def balance(v):
+                return np.log(np.maximum(self._cells(blocks, dies, v, v_det), 1e-30)) - target
+
+            # The cells' log current is nearly straight near the last TA, so a narrow bracket there
+            # takes few steps, and only the dies that leave it are searched over the whole sweep
+            v_ta = np.full(v_det.shape, np.nan)
+            if guess is not None:
+                near = np.isfinite(guess)
+                v_ta = _root(balance, np.where(near, np.maximum(guess - 0.05, low_ta), low_ta),
+                             np.where(near, np.minimum(guess + 0.05, high_ta), low_ta))
+            lost = ~np.isfinite(v_ta)
+            if lost.any():
+                v_ta = np.where(lost, _root(balance, low_ta, np.where(lost, high_ta, low_ta)), v_ta)
+            known = np.isfinite(v_ta)
+            guess = np.where(known, v_ta, np.nan)
+            v_ta = np.where(known, v_ta, low_ta)
+            current = self._cells(blocks, dies, v_ta, v_det) + self._sense(blocks, state, dies, held, v_ta, v_det)
             low = np.maximum(vbats[0], v_ta + drops[0])
-            high = np.minimum(vbats[-1], v_ta + drops[-1])
-            shifted = _bisect(lambda v: blocks.head(v, v - v_ta) - current, low, high,
-                              f"head carries the trip current {where}")
-            vbat = shifted + head
-        return vbat, v_ta, v_sw
+            high = np.maximum(low, np.minimum(vbats[-1], v_ta + drops[-1]))
+            shifted = _bisect(lambda v: blocks.head(v, v - v_ta) - current, low, high)
+            known &= np.isfinite(shifted) & (shifted + dies.head >= pulled[0]) & (shifted + dies.head <= pulled[-1])
+            previous, vbat = vbat, np.where(known, shifted + dies.head, np.nan)
+            if not known.any() or np.nanmax(np.abs(vbat - previous)) < 2e-6:
+                break
+        return vbat, np.where(known, v_ta, np.nan)
 
     def lag(self, code, temp, rate, state="rising"):
         """How far VBAT moves past the static trip on a ramp of rate V/s before RST responds.
@@ -346,11 +476,11 @@ class Model:
         pull-down and the cells at DET, and the filter and driver add their delay.
         """
         blocks = self._nearest(temp)
-        vbat, v_ta, v_sw = self._solve(blocks, [code], state, Shift())
+        vbat, v_ta, v_det = self._solve(blocks, [code], state, Shift())
         n = units(code)
         step = 5e-3
-        conductance = ((blocks.pulldown[state](vbat, v_sw + step) - blocks.pulldown[state](vbat, v_sw - step))
-                       - n * (blocks.finger(v_ta, v_sw + step) - blocks.finger(v_ta, v_sw - step))) / (2 * step)
+        conductance = ((blocks.pulldown[state](vbat, v_det + step) - blocks.pulldown[state](vbat, v_det - step))
+                       - n * (blocks.finger(v_ta, v_det + step) - blocks.finger(v_ta, v_det - step))) / (2 * step)
         conductance = float(conductance[0])
         if conductance <= 0:
             raise ModelError(f"DET has no restoring conductance at the trip ({conductance:.3g} S)")
@@ -430,21 +560,88 @@ class Model:
         return crossing * sigma ** 2 / (hysteresis * abs(rate)), sigma
 
 
-def _bisect(function, low, high, what, tolerance=1e-6):
-    """Roots of an increasing or decreasing function between low and high, element by element."""
+class _Dies:
+    """Threshold shifts of a batch of dies, one row each, with the cells that their codes enable."""
+
+    def __init__(self, codes, shift):
+        self.codes = list(codes)
+        self.count = len(codes)
+        self.mask = np.array([enabled(code) for code in codes])
+        cells = np.broadcast_to(np.asarray(shift.cells, dtype=float), (self.count, CELLS))
+        self.cells = np.where(self.mask, cells, 0.0)
+        self.idle = (CELLS - self.mask.sum(axis=1))[:, None]
+        self.head, self.floor, self.leg, self.sense = (
+            np.broadcast_to(np.asarray(value, dtype=float), (self.count,))[:, None]
+            for value in (shift.head, shift.floor, shift.leg, shift.sense))
+        # The shifted cells must stay inside the finger's sweep
+        self.margin = np.max(np.abs(self.cells), axis=1)
+        codes = np.asarray(codes)
+        self.groups = [(np.flatnonzero(codes == code), self.cells[codes == code][:, enabled(int(code))])
+                       for code in np.unique(codes)]
+
+    def take(self, rows):
+        return _Dies([self.codes[row] for row in rows],
+                     Shift(cells=self.cells[rows], head=self.head[rows, 0], floor=self.floor[rows, 0],
+                           leg=self.leg[rows, 0], sense=self.sense[rows, 0]))
+
+
+def _folds(state, vbat, current):
+    """Indices along each row of the balance VBAT(v_det): the crowbar's peak, and the trip there,
+    the minimum above the peak (falling) or the maximum between the peak and that minimum
+    (rising). Also whether each row has a balance at all."""
+    known = np.isfinite(vbat)
+    columns = np.arange(vbat.shape[1])[None, :]
+    peak = np.argmax(np.where(known, current, -np.inf), axis=1)
+    above = known & (columns >= peak[:, None])
+    low = np.argmin(np.where(above, vbat, np.inf), axis=1)
+    if state == "falling":
+        return peak, low, known.any(axis=1)
+    between = above & (columns <= low[:, None])
+    return peak, np.argmax(np.where(between, vbat, -np.inf), axis=1), known.any(axis=1)
+
+
+def _root(function, low, high, tolerance=1e-6, residual=1e-5):
+    """Roots of an increasing or decreasing function between low and high, element by element, by
+    false position with the Illinois step, NaN where it does not change sign there. It stops when
+    the bracket is narrower than tolerance or the function is within residual of zero."""
     low, high = np.array(low, dtype=float), np.array(high, dtype=float)
     f_low, f_high = function(low), function(high)
-    if not (np.all(np.isfinite(f_low)) and np.all(np.isfinite(f_high)) and np.all(f_low * f_high <= 0)):
-        bad = int(np.argmax(~(np.isfinite(f_low) & np.isfinite(f_high) & (f_low * f_high <= 0))))
-        raise ModelError(f"no solution where the {what}: no sign change from "
-                         f"{np.ravel(low)[bad]:g} to {np.ravel(high)[bad]:g} V")
-    while np.max(high - low) > tolerance:
+    found = np.isfinite(f_low) & np.isfinite(f_high) & (f_low * f_high <= 0)
+    f_low, f_high = np.where(found, f_low, -1.0), np.where(found, f_high, 1.0)
+    estimate = np.where(np.abs(f_low) < np.abs(f_high), low, high)
+    side = np.zeros(low.shape)
+    for _ in range(60):
+        if np.all(~found | (high - low < tolerance) | (np.minimum(np.abs(f_low), np.abs(f_high)) < residual)):
+            break
+        with np.errstate(divide="ignore", invalid="ignore"):
+            middle = np.where(f_high != f_low, high - f_high * (high - low) / (f_high - f_low), 0.5 * (low + high))
+        middle = np.where((middle > low) & (middle < high), middle, 0.5 * (low + high))
+        f_middle = function(middle)
+        upper = (f_middle > 0) == (f_high > 0)
+        high, f_high = np.where(upper, middle, high), np.where(upper, f_middle, f_high)
+        low, f_low = np.where(upper, low, middle), np.where(upper, f_low, f_middle)
+        # A side kept twice in a row has its value halved, so that both ends converge
+        f_low = np.where(upper & (side > 0), 0.5 * f_low, f_low)
+        f_high = np.where(~upper & (side < 0), 0.5 * f_high, f_high)
+        side = np.where(upper, 1.0, -1.0)
+        estimate = middle
+    return np.where(found, estimate, np.nan)
+
+
+def _bisect(function, low, high, tolerance=1e-6):
+    """Roots of an increasing or decreasing function between low and high, element by element,
+    NaN where it does not change sign there."""
+    low, high = np.array(low, dtype=float), np.array(high, dtype=float)
+    f_low, f_high = function(low), function(high)
+    found = np.isfinite(f_low) & np.isfinite(f_high) & (f_low * f_high <= 0)
+    width = np.max(high - low, initial=0.0)
+    for _ in range(max(1, math.ceil(math.log2(max(width, tolerance) / tolerance)))):
         middle = (low + high) / 2
         f_middle = function(middle)
         same = (f_middle > 0) == (f_low > 0)
         low, f_low = np.where(same, middle, low), np.where(same, f_middle, f_low)
         high = np.where(same, high, middle)
-    return (low + high) / 2
+    return np.where(found, (low + high) / 2, np.nan)
 
 
 def read(path):
