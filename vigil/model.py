@@ -17,9 +17,11 @@ TEMPERATURES = (0, 27, 70)
 FORMAT = "vigil-model-parameters"
 VERSION = 2
 
-# Search for the fold of the DET balance, in V of DET
+# Search for the fold of the DET balance, in V of DET: the nominal scan, each die's steps, and how
+# far each die's window reaches beyond its code's crowbar peak and falling fold
 SCAN = 0.01
-MARGIN = 0.06
+STEP = 0.02
+MARGIN = 0.04
 # The sense current is the difference of two currents of tens of nA, so below about a pA it is
 # rounding. It is held at this floor there, which keeps its logarithm finite.
 SENSE_FLOOR = 1e-12
@@ -328,19 +330,21 @@ class Model:
         # nominal balance. A die whose trip sits on the edge of that window is searched again with
         # the window moved by half its width.
         starts = np.array([nominal[code][0] - MARGIN for code in codes])
-        steps = int(round(max(nominal[code][2] - nominal[code][0] for code in set(codes)) / SCAN
-                          + 2 * MARGIN / SCAN)) + 1
+        steps = int(math.ceil(max(nominal[code][2] - nominal[code][0] for code in set(codes)) / STEP
+                              + 2 * MARGIN / STEP)) + 1
         v_det = np.zeros((count, steps))
         vbat, v_ta = np.zeros((count, steps)), np.zeros((count, steps))
         pick = np.zeros(count, dtype=int)
         pending = np.arange(count)
         for _ in range(4):
             subset = dies.take(pending)
-            window = np.clip(starts[pending, None] + np.arange(steps)[None, :] * SCAN, low, high)
+            window = np.clip(starts[pending, None] + np.arange(steps)[None, :] * STEP, low, high)
             guess = [(np.interp(row, scan, nominal[code][3]), np.interp(row, scan, nominal[code][4]))
                      for row, code in zip(window, subset.codes)]
+            # The window only has to find the extreme, so it takes at most four passes (about 1 mV);
+            # the parabolas below settle to 2 uV
             part = self._balance(blocks, state, subset, window, np.array([g[0] for g in guess]) + subset.head,
-                                 np.array([g[1] for g in guess]))
+                                 np.array([g[1] for g in guess]), tolerance=5e-5, passes=4)
             current = self._sense(blocks, state, subset, *part, window)
             _, chosen, known = _folds(state, part[0], current)
             if not known.all():
@@ -358,19 +362,19 @@ class Model:
             edge = ((chosen == 0) & (at > low)) | ((chosen == steps - 1) & (at < high))
             if not edge.any():
                 break
-            starts[pending[edge]] += np.where(chosen[edge] == 0, -1, 1) * (steps // 2) * SCAN
+            starts[pending[edge]] += np.where(chosen[edge] == 0, -1, 1) * (steps // 2) * STEP
             pending = pending[edge]
         else:
             bad = int(pending[0])
             raise ModelError(f"the fold of the DET balance of die {bad} (code {codes[bad]}) leaves the swept "
                              f"DET ({where})")
 
-        # Parabolas through the extreme and two neighbours, at the scan's step and then at a quarter
-        # of it, place the fold between the steps. Each keeps its vertex only where it is better.
+        # Parabolas through the extreme and two neighbours, at half a step and then at an eighth of
+        # one, place the fold between the steps. Each keeps its vertex only where it is better.
         rows = np.arange(count)
         sign = 1.0 if state == "rising" else -1.0
         best_vbat, best_v_ta, best_v_det = vbat[rows, pick], v_ta[rows, pick], v_det[rows, pick]
-        for width in (SCAN, SCAN / 4):
+        for width in (STEP / 2, STEP / 8):
             points = np.clip(best_v_det[:, None] + np.array([-width, 0.0, width])[None, :], low, high)
             around, around_ta = self._balance(blocks, state, dies, points, np.repeat(best_vbat[:, None], 3, axis=1),
                                               np.repeat(best_v_ta[:, None], 3, axis=1))
@@ -424,10 +428,10 @@ class Model:
         drop = np.clip(held - np.where(known, v_ta, held - sensed[1][0]) + dies.sense, sensed[1][0], sensed[1][-1])
         return np.where(known, blocks.sensing[state](held, drop, v_det), 0.0)
 
-    def _balance(self, blocks, state, dies, v_det, vbat=None, v_ta=None):
+    def _balance(self, blocks, state, dies, v_det, vbat=None, v_ta=None, tolerance=2e-6, passes=8):
         """VBAT and TA of the balance with DET held at v_det (one row per die), NaN where the
         sweeps hold no solution. The blocks depend on VBAT only through bodies and switch gates,
-        so a few passes of a fixed point from vbat settle it."""
+        so a few passes of a fixed point from vbat settle it to within tolerance (V)."""
         v_det = np.broadcast_to(np.asarray(v_det, dtype=float), (dies.count, np.shape(v_det)[-1]))
         vbats, drops = blocks.head.axes
         pulled = blocks.pulldown[state].axes[0]
@@ -439,7 +443,7 @@ class Model:
         vbat = np.full(v_det.shape, 0.5 * (pulled[0] + pulled[-1])) if vbat is None else np.array(vbat, dtype=float)
         vbat = np.where(np.isfinite(vbat), vbat, 0.5 * (pulled[0] + pulled[-1]))
         guess = None if v_ta is None else np.where(np.isfinite(v_ta), v_ta, np.nan)
-        for _ in range(8):
+        for _ in range(passes):
             held = np.clip(np.where(np.isfinite(vbat), vbat, 0.5 * (pulled[0] + pulled[-1])), pulled[0], pulled[-1])
             target = np.log(self._pulldown(blocks, state, dies, held, v_det))
 
@@ -451,21 +455,21 @@ class Model:
             v_ta = np.full(v_det.shape, np.nan)
             if guess is not None:
                 near = np.isfinite(guess)
-                v_ta = _root(balance, np.where(near, np.maximum(guess - 0.05, low_ta), low_ta),
-                             np.where(near, np.minimum(guess + 0.05, high_ta), low_ta))
+                v_ta = _root(balance, np.where(near, np.maximum(guess - 0.03, low_ta), low_ta),
+                             np.where(near, np.minimum(guess + 0.03, high_ta), low_ta), residual=5 * tolerance)
             lost = ~np.isfinite(v_ta)
             if lost.any():
-                v_ta = np.where(lost, _root(balance, low_ta, np.where(lost, high_ta, low_ta)), v_ta)
+                v_ta = np.where(lost, _root(balance, low_ta, np.where(lost, high_ta, low_ta), residual=5 * tolerance), v_ta)
             known = np.isfinite(v_ta)
             guess = np.where(known, v_ta, np.nan)
             v_ta = np.where(known, v_ta, low_ta)
             current = self._cells(blocks, dies, v_ta, v_det) + self._sense(blocks, state, dies, held, v_ta, v_det)
             low = np.maximum(vbats[0], v_ta + drops[0])
             high = np.maximum(low, np.minimum(vbats[-1], v_ta + drops[-1]))
-            shifted = _bisect(lambda v: blocks.head(v, v - v_ta) - current, low, high)
+            shifted = _bisect(lambda v: blocks.head(v, v - v_ta) - current, low, high, tolerance / 2)
             known &= np.isfinite(shifted) & (shifted + dies.head >= pulled[0]) & (shifted + dies.head <= pulled[-1])
             previous, vbat = vbat, np.where(known, shifted + dies.head, np.nan)
-            if not known.any() or np.nanmax(np.abs(vbat - previous)) < 2e-6:
+            if not known.any() or np.nanmax(np.abs(vbat - previous)) < tolerance:
                 break
         return vbat, np.where(known, v_ta, np.nan)
 
