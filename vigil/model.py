@@ -115,8 +115,7 @@ class Table:
                 raise ModelError(f"{self.name}: coordinate {number} outside {axis[0]:g} to {axis[-1]:g}"
                                  f" ({np.min(point):.4g} to {np.max(point):.4g})")
             position = (point - axis[0]) * ((axis.size - 1) / (axis[-1] - axis[0]))
-            index = np.minimum(position.astype(np.intp), axis.size - 2)
-            np.maximum(index, 0, out=index)
+            index = np.maximum(np.minimum(position.astype(np.intp), axis.size - 2), 0)
             indices.append(index)
             weights.append(position - index)
         (row, column), (down, across) = indices, weights
@@ -468,10 +467,14 @@ class Model:
             high = np.maximum(low, np.minimum(vbats[-1], v_ta + drops[-1]))
             shifted = _bisect(lambda v: blocks.head(v, v - v_ta) - current, low, high, tolerance / 2)
             known &= np.isfinite(shifted) & (shifted + dies.head >= pulled[0]) & (shifted + dies.head <= pulled[-1])
-            previous, vbat = vbat, np.where(known, shifted + dies.head, np.nan)
-            if not known.any() or np.nanmax(np.abs(vbat - previous)) < tolerance:
+            # A balance beyond the head's sweep goes on from the sweep's end, so that a pass started
+            # far away can still come back into it
+            beyond = blocks.head(low, low - v_ta) > current
+            shifted = np.where(np.isfinite(shifted), shifted, np.where(beyond, low, high))
+            previous, vbat = vbat, shifted + dies.head
+            if np.max(np.abs(vbat - previous)) < tolerance:
                 break
-        return vbat, np.where(known, v_ta, np.nan)
+        return np.where(known, vbat, np.nan), np.where(known, v_ta, np.nan)
 
     def lag(self, code, temp, rate, state="rising"):
         """How far VBAT moves past the static trip on a ramp of rate V/s before RST responds.
