@@ -377,43 +377,58 @@ ff_hot``).
 Threshold model
 ---------------
 
-``vigil/model.py`` predicts the rising trip from the blocks, without simulating the macro. At the
-trip, DET sits at the switching point of the sense inverter, whose source is TA, and the enabled
-unit cells carry exactly the pull-down's current into DET. The head (the pull-up resistor and the
-native diode) carries the cells' current plus what the sense inverter takes from TA:
+``vigil/model.py`` predicts the rising and falling trips from the blocks, without simulating the
+macro. With DET held at some level v_det, the enabled unit cells carry exactly the pull-down's
+current into DET, and the head (the pull-up resistor and the native diode) carries the cells'
+current plus what the sense inverter takes from TA:
 
 .. code-block:: text
 
-   sum over enabled cells of finger(v_ta - d_cell, v_sw) = pulldown(v_sw)
-   head(vbat - d_head, vbat - v_ta) = cells' current + sense(v_ta - d_sense, v_sw)
-   v_sw = switching point of the sense inverter at (vbat, v_ta)
+   sum over enabled cells of finger(v_ta - d_cell, v_det) + disabled cells x idle(v_ta, v_det) = pulldown(v_det)
+   head(vbat - d_head, vbat - v_ta) = cells' current + sense(v_ta - d_sense, v_det)
 
-The model solves the first line for TA by bisection and the second for VBAT, and repeats the two
-a few times because the pull-down, the sense inverter and the switch gates depend weakly on VBAT.
-The d terms are threshold shifts, zero on the nominal die. The trim code enters only through the
-set of enabled cells, which the model takes from the design (seven base cells and groups of 1, 2,
-4, 8 and 16), so a trim array drawn with other weights disagrees with it. The falling trip is the
-same balance without the hysteresis leg. On a ramp the trip lags by the ramp rate times DET's time
-constant (C_DET over the net conductance at DET) plus the delay from TRIP to RST.
+The two lines give the balance VBAT(v_det). The sense inverter's crowbar current flows through the
+head, so the balance has a hump, of about the head's drop at that current, where the inverter
+switches. On a rising ramp DET follows the balance up to its maximum just past the crowbar's
+peak and then jumps. On a falling ramp it follows the balance down to its minimum above the
+peak, where the crowbar has fallen to a few nA, and then falls (at tt and 27 C, DET at 0.78 V and
+TA at 1.505 V with 3.4 nA in the sense inverter, against 36 nA at the rising trip). Both trips are
+therefore folds of the balance, and the crowbar's drop adds to the hysteresis that the leg sets.
+The model scans each code's nominal die along DET in 10 mV steps, searches every die in 20 mV
+steps from below its code's crowbar peak to past its falling fold, and places the extreme with
+two parabolas. The first line is solved for TA by false position and the second for VBAT by
+bisection, a few times over, because the pull-down, the sense inverter and the switch gates depend
+weakly on VBAT. The d terms are threshold shifts, zero on the nominal die. The trim code enters only
+through the set of enabled cells, which the model takes from the design (seven base cells and
+groups of 1, 2, 4, 8 and 16), so a trim array drawn with other weights disagrees with it. The
+falling trip is the same balance without the hysteresis leg. On a ramp the trip lags by the ramp
+rate times DET's time constant (C_DET over the net conductance at DET) plus the delay from TRIP to
+RST's release. The assertion is faster than the release, so the falling trip's lag is overstated,
+but by about 0.1 mV on a 1 V/s ramp.
 
 Every parameter comes from block simulations that the model bench (``benches/model.py``) runs at
 the corner being judged, on the sign-off's own netlists, at 0, 27 and 70 C:
 
 * the detector and hysteresis pair with TA held a drop below VBAT and DET held, swept over VBAT,
-  the drop and DET, for the pull-down, the sense inverter's current and the TRIP output, with the
-  leg on (rising) and off (falling);
+  the drop and DET, for the pull-down and the sense inverter's current, with the leg on and TRIP
+  held low (rising) and with the leg off and TRIP held high (falling), as on each ramp before its
+  trip;
 * the detector alone with DET held at TA, which turns the sense inverter off, for the head's
   current against VBAT and the drop;
-* the trim array at code 0, TA and TB held, divided by its seven base cells, for one cell;
+* the trim array at codes 0 and 1, TA and TB held (TB in 20 mV steps, because the cells lose
+  their headroom within 0.1 V near the falling trip), for one enabled and one disabled cell. A
+  disabled cell still takes about 1 pA per volt of TB, so code 0 divided by its seven cells read
+  a cell up to 7 % low at ss and 0 C;
 * DET's capacitance from its admittance at 1 MHz, above the loop through the pinch gate;
 * a 2/1 and a 2.8/1 native alone at zero gate voltage, for the gm/I of the floor and the leg;
 * the filter and driver with a 1 us step on TRIP, for the delay to RST's release;
 * a .noise analysis of the detector, trim array and hysteresis pair at the model's own trip
   point, referred to VBAT.
 
-Currents that vary exponentially are interpolated on their logarithm. The sense current is taken
-as the head's current less what reached the held TA, both at the same grid points, because an
-interpolation across VBAT of the two large currents would swamp their small difference.
+Currents that vary exponentially are interpolated on their logarithm, the sense current
+included. It is taken as the head's current less what reached the held TA, both at the same grid
+points, because an interpolation across VBAT of the two large currents would swamp their small
+difference, and below 1 pA, where that difference is rounding, it is held at 1 pA.
 
 Mismatch comes from the kit's matching constants (sigma of threshold = A / sqrt(W L), with A =
 12 mV um for the 5 V PMOS and 6 mV um for the native). A cell's two PMOS each move TA one for one
@@ -430,11 +445,15 @@ its untrimmed 27 C trip at the nominal code (lag included) with the production r
 step table, and counts the dies that the trim serves and that then keep the rising trip within
 1.94 to 2.06 V and the hysteresis (rising minus falling trip of the same die) within 100 to 250 mV
 at 0, 27 and 70 C. The served share, the share inside each window and the extreme dies are printed
-beside it, and ``make model-spread`` judges its dies with the same code. Because the model's
-hysteresis reads 14 to 21 mV below the transistors' (see below), it loses dies at the 100 mV end
-that the transistors would keep, and it spares some at the 250 mV end.
+beside it, and ``make model-spread`` judges its dies with the same code. The model's hysteresis
+agrees with the transistors' within 1.7 to 3.5 mV at the three corners (see below), so the
+hysteresis window judges its dies as it would judge the transistors. With the falling trip taken
+at the TRIP switching point it read 14 to 21 mV low, which lost dies at the 100 mV end and spared
+some at the 250 mV end. The yield rose from 83.9 to 98.6 % at tt and from 59.0 to 83.7 % at
+ss_cold, and fell from 79.3 to 66.7 % at ff_hot, where 230 mV of nominal hysteresis leaves the
+fast dies little room below 250 mV (see the pending list).
 
-.. list-table:: Model against transistors after the 27 C trim (model bench of ``signoff run signoff/vigil.toml`` in the ``.ci/run`` of commit bc53fdc, detector, trim array and hysteresis pair extracted)
+.. list-table:: Model against transistors after the 27 C trim (``signoff sim signoff/vigil.toml model --corner CORNER --samples 0 -j 1``, one corner at a time, on commit 890aaf6 for tt and 1602a70 for ss_cold and ff_hot; detector, trim array and hysteresis pair extracted; the transistors' drift from the ``.ci/run`` of commit bc53fdc)
    :header-rows: 1
 
    * - Figure
@@ -445,46 +464,59 @@ that the transistors would keep, and it spares some at the 250 mV end.
      - 8
      - 23
      - 1
-   * - Rising trip at the corner's temperature, model
-     - 1.9936 V
-     - 2.0362 V
-     - 2.0222 V
-   * - Rising trip, transistors
-     - 1.9952 V
-     - 2.0418 V
-     - 2.0302 V
-   * - Agreement
-     - 1.56 mV
-     - 5.64 mV
-     - 7.97 mV
+   * - Rising trip at the corner's temperature, model and transistors
+     - 1.9962 and 1.9952 V
+     - 2.0375 and 2.0418 V
+     - 2.0266 and 2.0302 V
+   * - Agreement (model_agreement)
+     - 0.96 mV
+     - 4.30 mV
+     - 3.60 mV
+   * - Falling trip, model and transistors
+     - 1.8455 and 1.8462 V
+     - 1.9172 and 1.9180 V
+     - 1.7966 and 1.7976 V
    * - Hysteresis, model and transistors
-     - 135.5 and 149.0 mV
-     - 102.7 and 123.8 mV
-     - 211.3 and 232.5 mV
+     - 150.7 and 149.0 mV
+     - 120.3 and 123.8 mV
+     - 230.0 and 232.5 mV
+   * - Hysteresis agreement (model_hyst_agreement)
+     - 1.68 mV
+     - 3.54 mV
+     - 2.59 mV
    * - Drift over 0 to 70 C at that code, model and transistors
-     - 36.7 and 35.3 mV
-     - 72.0 and 77.1 mV
-     - 17.3 and 24.4 mV
+     - 36.4 and 35.3 mV
+     - 75.4 and 77.1 mV
+     - 20.2 and 24.4 mV
    * - Untrimmed sigma at 27 C, linear model
-     - 18.3 mV
-     - 13.4 mV
-     - 19.4 mV
+     - 24.7 mV
+     - 13.0 mV
+     - 19.5 mV
    * - Lag on a 1 V/s ramp
      - 0.10 mV
      - 0.13 mV
      - 0.09 mV
    * - Threshold noise, 1 Hz to the filter's bandwidth (estimate)
-     - 72 uV rms
-     - 97 uV rms
-     - 155 uV rms
+     - 71 uV rms
+     - 96 uV rms
+     - 150 uV rms
 
-The model predicts the falling trip 12 to 16 mV too high, so it gives 14 to 21 mV less hysteresis
-than the transistors. The falling trip is set with the pinch released again and TRIP high, and
-the held-node sweeps do not reproduce the pinch gate's state there exactly. The transistors'
-ten mismatch samples at each corner have an untrimmed sigma of 12.6 mV at 27 C
+The falling trips agree within 1.0 mV at all three corners. Taken at the TRIP switching point
+instead of the fold, the falling trip read 12 to 16 mV high, because on a falling ramp that point
+lies on the unstable part of the balance, where the crowbar still draws tens of nA through the
+head. The transistors' waveform shows the fold: at tt DET drifts from 0.83 to 0.78 V while VBAT
+falls by 10 mV, and then drops to VSS within a microsecond, before SENSE has moved. The model's
+rising trip now sits 1.0 mV above the transistors' at tt and 4.3 and 3.6 mV below them at ss_cold
+and ff_hot. At ss_cold and 0 C the held-DET sweep gives 5.3 nA of crowbar current where the
+transistors' ramp draws 6.5 nA at the same VBAT, TA and DET, which accounts for the rest.
+
+The transistors' ten mismatch samples at each corner have an untrimmed sigma of 12.6 mV at 27 C
 (``signoff run``, vth_rise_mismatch). A ten-sample sigma has a 95 % range of about 0.7 to 1.8
-times its value, so the model's 13 to 19 mV agrees with it. The largest terms are the cells
-(7.6 to 14.7 mV), the leg (7.6 to 8.0 mV) and the floor (6.8 to 7.3 mV).
+times its value. The model's linear sigma is 13.0 mV at ss_cold but 24.7 mV at tt, where the
+1 mV steps of model_sigma give gains of 1.9 for the cells and 1.2 for the head against the one
+for one that a shift of TA or of the head should give. The rising fold at tt sits on a 20 mV grid
+point of the detector sweep. This has not been resolved, so the tt sigma should not be trusted.
+The yield draws its dies and solves each one, and does not use it.
 
 The lag on 1 V/ms is 88 to 134 mV, nearly all of it the driver's slow, current-limited release
 (72 to 152 us from TRIP to RST). The transistors show the same, since RST crosses half of VBAT at
@@ -498,8 +530,11 @@ the ff_hot figure was 94 uV with the hysteresis pair still schematic.
 The planted fault ``tests/faults/trim_weight.patch`` gives the bit 3 group four fingers instead of
 eight. The layout script counts the groups from the schematic, so the drawing follows. At tt the
 transistors then measure 2.028 V at code 9 and trim to code 12, where fifteen cells conduct and
-the table assumes nineteen. They trip at 1.995 V there and the model at 1.961 V, 34.3 mV apart, so
-sign-off's model_agreement row catches it (the faults check of ``signoff run`` in the ``.ci/run`` of commit bc53fdc).
+the table assumes nineteen. They trip at 1.995 V there and the model at 1.957 V, 37.9 mV apart, so
+sign-off's model_agreement row catches it (``signoff sim signoff/vigil.toml model --corner tt
+--samples 0 -j 1`` on a copy of commit 8cb9998 with the patch applied and ``make layout`` rerun;
+34.3 mV in the faults check of ``signoff run`` in the ``.ci/run`` of commit bc53fdc, before the
+model took its trips at the folds).
 
 Crossings
 ---------
@@ -674,6 +709,17 @@ Design failures
    * - 100 model dies took 167 s.
      - Every trip was solved die by die, with a Python loop over the cells.
      - The solver works on all dies at once, so 3000 dies take about 50 s.
+   * - The model's falling trip read 12 to 16 mV high, so its hysteresis was 14 to 21 mV low.
+     - Both trips were taken where DET reaches the TRIP switching point. On a falling ramp that
+       point lies on the unstable part of the balance, above the minimum where the transistors
+       fall. A linear interpolation across the 0.1 V steps of VBAT also doubled the crowbar
+       current, and code 0 divided by its seven cells read a cell up to 7 % low at ss.
+     - Both trips are the folds of the balance VBAT(DET), the sense current is interpolated on
+       its logarithm, and the cells come from codes 0 and 1 with TB in 20 mV steps.
+   * - The model bench's block sweeps watched no resistor node on the extracted detector.
+     - The extraction names the pull-up sky130_fd_pr__res_xhigh_po_0p35, and the bench matched
+       only the end of the name.
+     - The bench matches the name anywhere.
 
 Rows left open
 --------------
