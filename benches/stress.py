@@ -61,6 +61,38 @@ if delay is None or crossed + delay > back:
     print("note: the 60 us dip did not assert RST before VBAT returned; dip_assert is a lower bound")
 print(f"dip_assert = {delay * 1e6:.3f}")
 
+# Sags from vdd into the window with 1 V/us edges, each with 1 ms of recovery. The one below the
+# falling threshold is held 60 us and must assert within 50 us, the others are held 20 us.
+window = rising - falling
+levels = (falling - 0.05, falling + 0.05, falling + window / 2, falling + 0.75 * window, rising + 0.05)
+holds = (60e-6, 20e-6, 20e-6, 20e-6, 20e-6)
+points, windows = [(0, 0), (vdd * 1e-3, vdd), (vdd * 1e-3 + 1e-3, vdd)], []
+for level, hold in zip(levels, holds):
+    start = points[-1][0]
+    bottom = start + (vdd - level) * 1e-6
+    points += [(bottom, level), (bottom + hold, level), (bottom + hold + (vdd - level) * 1e-6, vdd)]
+    points.append((points[-1][0] + 1e-3, vdd))
+    windows.append((start, points[-1][0]))
+stimulus = "pwl(" + " ".join(f"{t:.7g} {v:.6g}" for t, v in points) + ")"
+wave = die.run("sags", stimulus, f"tran 1u {points[-1][0]:.7g} 0 1u")
+for name, (begin, end) in zip(("below", "above", "middle", "upper", "over"), windows):
+    inside = (wave["time"] >= begin) & (wave["time"] <= end)
+    peak = np.max(wave["rst"][inside] / wave["vbat"][inside]) * 100
+    print(f"sag_{name}_rst_peak = {peak:.1f}")
+missed = 0
+begin, end = windows[0]
+crossed = measure.crossings(wave["time"], wave["vbat"], falling, "fall")
+crossed = crossed[(crossed >= begin) & (crossed <= end)][0]
+try:
+    delay = measure.assert_delay(wave["time"], wave["vbat"], wave["rst"], crossed)
+except measure.MeasureError:
+    delay = end - crossed
+if delay > 50e-6:
+    print(f"note: the sag to {levels[0]:.3f} V did not assert RST within 50 us")
+    missed = 1
+print(f"sag_assert = {delay * 1e6:.3f}")
+print(f"runts_window = {measure.runts(wave['time'], wave['vbat'], wave['rst'], windows, rising) + missed}")
+
 # Interruptions to 0 V of 10 us, 100 us and 1 ms, each followed by a 1 V/us return
 points, returns = [(0, 0), (3.3e-3, 3.3), (6.3e-3, 3.3)], []
 for off in (10e-6, 100e-6, 1e-3):

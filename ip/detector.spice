@@ -81,6 +81,9 @@ Xoutp TRIP SENSE VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=16 ad=0.122 as=
 * 2/0.5: at 0.9 V SENSE only reaches about 0.75 V, near the 5 V NMOS threshold, and TRIP must
 * still sink the filter's current there.
 Xoutn TRIP SENSE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Native 0.42/16 beside it: at 0.9 V and ss_cold SENSE only reaches TA, about 0.63 V, where the
+* 5 V NMOS is in weak inversion and TRIP fell over 60 us. It leaks about 0.1 nA at tt in the good state.
+Xoutnative TRIP SENSE VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * fast-fall discharge
 * After a fast fall DET is left near or above the new VBAT, the floor sinks under 1 nA, and TB
@@ -94,6 +97,16 @@ Xcfall VBAT FALL sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * Native diode 0.42/1: returns FALL at once after a rise, and its 0.6 nA of leakage at ss and 0 C
 * outruns the 0.2 nA that a 1 V/ms fall draws through the capacitor.
 Xrestore FALL FALL VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* commit leg
+* A kick that lifts SENSE fast couples ARM up, which switches a copy of the hysteresis leg onto DET
+* until ARM drains. The detector then compares at the rising threshold while the filter and driver
+* bring HYS up, so a sag that ends inside the window asserts fully instead of restoring DET half-way.
+* SENSE falls at the rising trip, which takes ARM below VSS, so the leg never snaps there.
+Xcarm SENSE ARM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+Xdrain ARM VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xarm HA ARM COMMIT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xcommit COMMIT VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=2.8 l=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * start-up capacitors, each to the rail its node starts at
 * DET has none beyond its junctions, to keep its charge and the assertion time down.

@@ -382,8 +382,12 @@ DETECTOR = [
     ("drop", "nmos", 0.42, 2.0, ("DROP", "LEVEL", "VSS", "VSS")),
     ("enable", "nmos", 0.42, 0.5, ("GATE", "TRIP", "DROP", "VSS")),
     ("outn", "nmos", 2.0, 0.5, ("TRIP", "SENSE", "VSS", "VSS")),
+    ("outnative", "native", 0.42, 16.0, ("TRIP", "SENSE", "VSS", "VSS")),
     ("kick", "native", 0.42, 8.0, ("HA", "VSS", "FALL", "VSS")),
     ("restore", "native", 0.42, 1.0, ("FALL", "FALL", "VSS", "VSS")),
+    ("arm", "nmos", 0.42, 0.5, ("HA", "ARM", "COMMIT", "VSS")),
+    ("commit", "native", 2.8, 1.0, ("COMMIT", "VSS", "VSS", "VSS")),
+    ("drain", "native", 0.42, 20.0, ("ARM", "VSS", "VSS", "VSS")),
     ("sink", "native", 0.42, 8.0, ("LEVEL", "VSS", "VSS", "VSS")),
     ("bias", "native", 0.42, 20.0, ("SHIFT", "VSS", "VSS", "VSS")),
     ("sensep", "pmos", 1.0, 0.5, ("SENSE", "HA", "TA", "VBAT")),
@@ -399,6 +403,7 @@ DETECTOR = [
     ("ctrip", "mim", 2.0, 2.0, ("TRIP", "VSS")),
     ("cgate", "mim", 1.4, 1.4, ("GATE", "VSS")),
     ("cfall", "mim", 14.0, 14.0, ("VBAT", "FALL")),
+    ("carm", "mim", 2.0, 2.0, ("SENSE", "ARM")),
 ]
 DETECTOR_PORTS = ["VBAT", "VSS", "TRIP", "TA", "TB", "HA", "HB"]
 
