@@ -321,8 +321,76 @@ from 3.3 V held 20 us, gave these peaks of RST against VBAT:
      - 0.7 %, no assertion
      - 99.9 %
 
-A fast sag that ends inside the window is therefore a new source of runts, which the runts row
-(dips to 0.9 V only) does not see, and it stands on the pending list.
+The waveform of the 1.95 V sag shows how a short low on TRIP becomes a runt. TRIP was low for
+3.6 us, FILT fell to 0.82 V and HYS rose to 0.84 V for about 2 us. That was enough to clear the
+keeper but not to assert, and RST then sat at about 50 mV, where the keeper enable stays
+half-way (KEEP near 0.48 V). On the return to 3.3 V the 13 pF coupling lifted the unheld RST by
+1.25 V, which is the runt.
+
+A kick now commits the detector to the rising threshold. ARM is coupled from SENSE through 8 fF
+and drained by a 0.42/20 native, and a 5 V NMOS on ARM switches a copy of the hysteresis leg
+(a 2.8/1 native) onto DET. When the kick lifts SENSE within a microsecond, ARM follows to about
+1.4 V (a 2.007 V sag at tt) and the leg stays on until ARM drains or SENSE falls again, while the
+filter and driver bring HYS up. A sag that ends below the rising threshold therefore
+stays low on DET and asserts fully, which is a conservative reset. Above the rising threshold the
+pull-up restores DET against the floor and the leg. SENSE falls at the rising trip, which takes
+ARM below VSS, so the leg never snaps there. The static trips at tt moved by 1.0 mV (rising) and
+0.1 mV (falling), so the step table was kept. The stress bench now also sags from the corner's
+vdd to 50 mV below and above the falling threshold, to the middle and the upper quarter of the
+window and to 50 mV above the rising threshold, and counts runts there (``runts_window``). The
+lowest sag is held 60 us and must assert within 50 us of the falling crossing.
+
+.. list-table:: Window sags (``signoff sim signoff/vigil.toml stress --corner C --samples 0``, extracted detector)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - RST peak, 50 mV below the falling threshold (assertion time)
+     - 100 % (7.8 us)
+     - 100 % (19.6 us)
+     - 100 % (33.5 us)
+   * - RST peak, 50 mV above the falling threshold
+     - 100 %
+     - 2.5 %
+     - 0.7 %
+   * - RST peak, middle of the window
+     - 100 %
+     - 5.5 %
+     - 0.6 %
+   * - RST peak, upper quarter of the window
+     - 100 %
+     - 0.5 %
+     - 0.6 %
+   * - RST peak, 50 mV above the rising threshold
+     - 0.5 %
+     - 0.5 %
+     - 0.5 %
+   * - runts_window
+     - 0
+     - 0
+     - 0
+
+At ss_cold the sags start from 2.2 V and are too shallow to fire the kick, and at ff_hot ARM
+drains within a few microseconds, so both keep the good state inside the window, without a
+runt. Between a full assertion and a clean good state there is always a band of levels where
+the low on TRIP ends half-way, because the outcome depends continuously on the level. With the
+commit leg the band lies just above the rising threshold. One-off sags at tt from 3.3 V held
+20 us (code 9, the new detector as schematic with the other blocks as in the stress bench) gave full pulses at 1.950, 1.970, 1.985, 1.995 and 2.005 V,
+a runt of 37.0 % at 2.007 V, and 0.5 % at 2.009 V and above. Its mechanism is that of the 1.95 V
+runt before (the keeper cleared, RST left at 50 mV, the return edge), so it stays on the pending
+list. At ss_cold, sags from 2.2 V to 2.040, 2.060, 2.075, 2.090, 2.105 and 2.130 V on the
+extracted detector peaked at 2.4, 2.1, 5.2, 0.5, 0.5 and 0.5 %, without a runt.
+
+The dips to 0.9 V also needed the output stage again. With the MOS pull-up resistor TA sits at
+0.63 V at 0.9 V and ss_cold (0.75 V before), SENSE reaches only that, and TRIP fell from 0.91 to
+0.03 V over 60 us through the 2/0.5 output NMOS in weak inversion. The 60 us dip at ss_cold did
+not assert before the return (dip_assert 62.0 us, a lower bound, ``signoff sim
+signoff/vigil.toml stress --corner ss_cold`` before this change). A native 0.42/16 beside the
+output NMOS sinks the filter's current at any SENSE above about 0.1 V. It leaks about 0.1 nA at
+tt in the good state, and its crowbar at the rising trip raised the peak current at ff_hot from
+0.868 to 0.948 uA.
 
 DET at VSS is not yet RST. At 0.9 V the sense PMOS has TA, about 0.75 V at ss_cold, as its
 source, so SENSE reaches only that level, near the threshold of a 5 V NMOS. The 0.42/8 output
@@ -364,10 +432,15 @@ counts as a full pulse.
      - 23.0 / 44.2 / 13.9 us
      - 62.1 us (lower bound, not asserted before the return)
      - ipeak 0.993 uA at ff_hot
-   * - FALL below VSS, output PMOS 0.42/16, native follower from HYS to RST (built)
+   * - FALL below VSS, output PMOS 0.42/16, native follower from HYS to RST
      - 19.5 / 36.5 / 11.8 us
-     - 38.6 us
+     - 38.6 us, and 62.0 us (lower bound) once merged with the MOS pull-up resistor
      - runts 0 at all three, ipeak 0.868 uA at ff_hot, t_assert 20.1 us at ss_cold (was 39.6 us)
+   * - Commit leg on ARM and native 0.42/16 beside the output NMOS (built)
+     - 19.4 / 35.2 / 11.8 us
+     - 35.6 us
+     - runts and runts_window 0 at all three, ipeak 0.948 uA at ff_hot, t_assert 9.6 / 20.4 /
+       6.8 us (``signoff sim signoff/vigil.toml dynamics``)
 
 Sizes
 -----
@@ -839,6 +912,20 @@ Design failures
      - At the assertion on the 1 V/ms ramp HYS rose half-way while the keeper still held RST, so
        the follower drew from VBAT into the keeper.
      - Follower 0.42/16 (0.792 uA on that edge).
+   * - A 1 V/us sag from 3.3 V to 1.95 V held 20 us gave a 39.3 % runt at tt.
+     - The kick empties DET whatever level the fall ends at, and inside the window the pull-up
+       restored DET before HYS had engaged the leg. The short HYS pulse cleared the keeper, and
+       the return edge coupled the unheld RST up.
+     - A commit leg on ARM, coupled from SENSE, holds the detector at the rising threshold while
+       HYS comes up (1.95 V then asserts fully).
+   * - A native 0.42/16 beside the output NMOS alone (one-off sags at tt, schematic detector) made
+       1.95 V clean (0.6 %) but left 1.889 and 1.912 V full.
+     - The faster TRIP only moved the band where the low on TRIP ends half-way.
+     - Kept for the 0.9 V dips, with the commit leg for the window.
+   * - The keeper enable with twelve mirror copies instead of six (schematic driver, one-off sag
+       at tt) still gave a 37.0 % runt at 2.007 V.
+     - KEEP stays near 0.47 V with RST at 50 mV whatever the copy count, so the keeper stays off.
+     - Not built. The band above the rising threshold stays on the pending list.
 
 Trim reach and drift at the process extremes
 --------------------------------------------
