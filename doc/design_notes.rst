@@ -376,10 +376,12 @@ At ss_cold the sags start from 2.2 V and are too shallow to fire the kick, and a
 drains within a few microseconds, so both keep the good state inside the window, without a
 runt. Between a full assertion and a clean good state there is always a band of levels where
 the low on TRIP ends half-way, because the outcome depends continuously on the level. With the
-commit leg the band lies just above the rising threshold. One-off sags at tt from 3.3 V held
-20 us (code 9, the new detector as schematic with the other blocks as in the stress bench) gave full pulses at 1.950, 1.970, 1.985, 1.995 and 2.005 V,
-a runt of 37.0 % at 2.007 V, and 0.5 % at 2.009 V and above. Its mechanism is that of the 1.95 V
-runt before (the keeper cleared, RST left at 50 mV, the return edge), so it stays on the pending
+commit leg the band lies just above the rising threshold (1.987 V at code 9). One-off sags at tt
+from 3.3 V held 20 us (code 9, extracted detector, the other blocks as in the stress bench) gave
+full pulses at every level from 1.950 to 1.985 V, runts of 81.4 % at 1.990 V and 43.2 % at
+1.995 V, and 0.5 % from 2.001 to 2.011 V. With the detector as schematic the band sat at 2.007 V
+(37.0 %). Its mechanism is that of the 1.95 V runt before (the keeper cleared, RST left at 50 mV,
+the return edge), so it stays on the pending
 list. At ss_cold, sags from 2.2 V to 2.040, 2.060, 2.075, 2.090, 2.105 and 2.130 V on the
 extracted detector peaked at 2.4, 2.1, 5.2, 0.5, 0.5 and 0.5 %, without a runt.
 
@@ -926,6 +928,17 @@ Design failures
        at tt) still gave a 37.0 % runt at 2.007 V.
      - KEEP stays near 0.47 V with RST at 50 mV whatever the copy count, so the keeper stays off.
      - Not built. The band above the rising threshold stays on the pending list.
+   * - A keeper clear of 0.42/4 instead of 1/0.5 made the 2.007 V sag clean at tt (0.5 %,
+       schematic driver) but raised the peak current at ff_hot to 1.052 uA and track_ms to 2.07 %.
+     - On the 1 V/ms falling ramp HYS rises slowly, and the slower clear let the keeper fight the
+       follower for longer.
+     - Not built.
+   * - With the output native at 0.42/25 (peak current 0.915 uA at ff_hot) the sag at ss_cold to
+       50 mV below the falling threshold did not assert within its 60 us (RST peak 8 %).
+     - The 0.27 V fall from 2.2 V leaves DET at about 0.67 V, at the sense inverter's switching
+       point, and with TRIP back high the pinch engaged (HB fell from 0.1 to 0.03 V) before the
+       floor took DET down. At 0.42/16 the same sag asserts in 19.6 us, so this case is a race.
+     - Output native kept at 0.42/16.
 
 Trim reach and drift at the process extremes
 --------------------------------------------
