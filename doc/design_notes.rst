@@ -330,7 +330,7 @@ half-way (KEEP near 0.48 V). On the return to 3.3 V the 13 pF coupling lifted th
 A kick now commits the detector to the rising threshold. ARM is coupled from SENSE through 8 fF
 and drained by a 0.42/20 native, and a 5 V NMOS on ARM switches a copy of the hysteresis leg
 (a 2.8/1 native) onto DET. When the kick lifts SENSE within a microsecond, ARM follows to about
-1.4 V (a 2.007 V sag at tt) and the leg stays on until ARM drains or SENSE falls again, while the
+1.4 V (a 2.007 V sag at tt, detector as schematic) and the leg stays on until ARM drains or SENSE falls again, while the
 filter and driver bring HYS up. A sag that ends below the rising threshold therefore
 stays low on DET and asserts fully, which is a conservative reset. Above the rising threshold the
 pull-up restores DET against the floor and the leg. SENSE falls at the rising trip, which takes
@@ -372,27 +372,18 @@ lowest sag is held 60 us and must assert within 50 us of the falling crossing.
      - 0
      - 0
 
-At ss_cold the sags start from 2.2 V and are too shallow to fire the kick, and at ff_hot ARM
-drains within a few microseconds, so both keep the good state inside the window, without a
-runt. Between a full assertion and a clean good state there is always a band of levels where
+At ss_cold the sags start from 2.2 V, so the kick moves DET only part of the way (from 1.27 to
+0.67 V on the lowest sag), and at ff_hot the window sags did not commit either, which we expect
+from ARM's drain, about eight times faster there than at tt (ARM was not probed at ff_hot). Both
+keep the good state inside the window, without a runt. Between a full assertion and a clean good state there is always a band of levels where
 the low on TRIP ends half-way, because the outcome depends continuously on the level. With the
 commit leg the band lies just above the rising threshold (1.987 V at code 9). One-off sags at tt
 from 3.3 V held 20 us (code 9, extracted detector, the other blocks as in the stress bench) gave
 full pulses at every level from 1.950 to 1.985 V, runts of 81.4 % at 1.990 V and 43.2 % at
 1.995 V, and 0.5 % from 2.001 to 2.011 V. With the detector as schematic the band sat at 2.007 V
 (37.0 %). Its mechanism is that of the 1.95 V runt before (the keeper cleared, RST left at 50 mV,
-the return edge), so it stays on the pending
-list. At ss_cold, sags from 2.2 V to 2.040, 2.060, 2.075, 2.090, 2.105 and 2.130 V on the
+the return edge), so it stays on the pending list. At ss_cold, sags from 2.2 V to 2.040, 2.060, 2.075, 2.090, 2.105 and 2.130 V on the
 extracted detector peaked at 2.4, 2.1, 5.2, 0.5, 0.5 and 0.5 %, without a runt.
-
-The dips to 0.9 V also needed the output stage again. With the MOS pull-up resistor TA sits at
-0.63 V at 0.9 V and ss_cold (0.75 V before), SENSE reaches only that, and TRIP fell from 0.91 to
-0.03 V over 60 us through the 2/0.5 output NMOS in weak inversion. The 60 us dip at ss_cold did
-not assert before the return (dip_assert 62.0 us, a lower bound, ``signoff sim
-signoff/vigil.toml stress --corner ss_cold`` before this change). A native 0.42/16 beside the
-output NMOS sinks the filter's current at any SENSE above about 0.1 V. It leaks about 0.1 nA at
-tt in the good state, and its crowbar at the rising trip raised the peak current at ff_hot from
-0.868 to 0.948 uA.
 
 DET at VSS is not yet RST. At 0.9 V the sense PMOS has TA, about 0.75 V at ss_cold, as its
 source, so SENSE reaches only that level, near the threshold of a 5 V NMOS. The 0.42/8 output
@@ -416,6 +407,17 @@ the 5 us dip at tt, 95.8 % at ff_hot). The stress bench counts as a runt every d
 RST rises above 10 % of VBAT without reaching 90 % and holding there until VBAT is back above the
 rising threshold (``vigil.measure.runts``). A pulse that reaches 90 % only after VBAT is back
 counts as a full pulse.
+
+The MOS pull-up resistor brought the dips back to the output stage. With it TA sits at 0.63 V at
+0.9 V and ss_cold (0.75 V before), SENSE reaches only that, and TRIP fell from 0.91 to 0.03 V
+over 60 us through the 2/0.5 output NMOS in weak inversion. The 60 us dip at ss_cold did
+not assert before the return (dip_assert 62.0 us, a lower bound, ``signoff sim
+signoff/vigil.toml stress --corner ss_cold`` before this change). A native 0.42/16 beside the
+output NMOS sinks the filter's current at any SENSE above about 0.1 V. With it and the commit
+leg the supply current at 3.3 V, tt and 27 C is 2.80 nA (``signoff sim signoff/vigil.toml iq``),
+and its crowbar at the rising trip raised the peak current at ff_hot from 0.868 to 0.948 uA
+(``signoff sim signoff/vigil.toml dynamics --corner ff_hot``, peak at VBAT = 2.028 V with TRIP
+half-way).
 
 .. list-table:: Deep drop and dips (``signoff sim signoff/vigil.toml stress`` at each corner, extracted core)
    :header-rows: 1
