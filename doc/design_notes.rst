@@ -940,7 +940,9 @@ Design failures
      - The 0.27 V fall from 2.2 V leaves DET at about 0.67 V, at the sense inverter's switching
        point, and with TRIP back high the pinch engaged (HB fell from 0.1 to 0.03 V) before the
        floor took DET down. At 0.42/16 the same sag asserts in 19.6 us, so this case is a race.
-     - Output native kept at 0.42/16.
+     - Output native kept at 0.42/16. The race remains: of three mismatch samples at ss_cold
+       (``signoff sim signoff/vigil.toml stress --corner ss_cold --samples 3``) two asserted in
+       12.5 and 12.8 us, and sample 1 did not assert within the 60 us (RST peak 7.4 %).
 
 Trim reach and drift at the process extremes
 --------------------------------------------
