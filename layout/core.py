@@ -1,6 +1,7 @@
 """Layout of the VIGIL core, drawn with gdstk."""
 
 import argparse
+import re
 from functools import partial
 from pathlib import Path
 
@@ -8,9 +9,19 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 
+
+def cell_size():
+    """W and L of the unit cell's two PMOS, read from the schematic so that the drawing follows it."""
+    text = (ROOT / "ip" / "trim_array.spice").read_text()
+    sizes = {match[1].lower(): (float(match[2]), float(match[3])) for match in
+             re.finditer(r"(?im)^(Xdiode|Xpull)\s.*?\bw=([\d.]+)\s+l=([\d.]+)", text)}
+    if set(sizes) != {"xdiode", "xpull"} or sizes["xdiode"] != sizes["xpull"]:
+        raise SystemExit(f"ip/trim_array.spice: the unit cell needs Xdiode and Xpull of one size, found {sizes}")
+    return sizes["xdiode"]
+
+
 # Unit cell and array
-PMOS_W = 0.42
-PMOS_L = 0.57
+PMOS_W, PMOS_L = cell_size()
 NMOS_W = 0.42
 NMOS_L = 0.5
 TRIM_BITS = 5
@@ -392,7 +403,7 @@ DETECTOR = [
     ("shift2", "pmos", 0.84, 2.0, ("LEVEL", "LEVEL", "SHIFT", "VBAT")),
     ("outp", "pmos", 0.42, 16.0, ("TRIP", "SENSE", "VBAT", "VBAT")),
     ("rtop", "pmos", 0.42, 1.75, ("TA", "VSS", "TOP", "VBAT")),
-    ("cta", "mim", 8.7, 8.7, ("VBAT", "TA")),
+    ("cta", "mim", 11.5, 11.5, ("VBAT", "TA")),
     ("clevel", "mim", 1.4, 1.4, ("LEVEL", "VBAT")),
     ("cshift", "mim", 2.0, 2.0, ("SHIFT", "VBAT")),
     ("cdetb", "mim", 2.0, 2.0, ("VBAT", "SENSE")),
