@@ -208,16 +208,21 @@ vbat vbat 0 {vbat:.6f} ac 1"""
 
 
 def device_sizes():
-    """W and L in um of the devices whose mismatch the model draws, from the netlists."""
+    """W and L in um of the devices whose mismatch the model draws, from the netlists. A device
+    drawn as fingers (Xdiode0, Xdiode1, ...) gives the sum of their widths."""
     texts = {name: (ROOT / "ip" / f"{name}.spice").read_text() for name in ("detector", "trim_array", "hysteresis")}
     wanted = {"head": ("detector", "xhead"), "floor": ("detector", "xfloor"), "sense": ("detector", "xsensep"),
               "leg": ("hysteresis", "xleg"), "cell": ("trim_array", "xdiode")}
     sizes = {}
     for role, (block, instance) in wanted.items():
-        match = re.search(rf"(?im)^{instance}\s.*?\s(sky130_fd_pr__\w+)\s.*?\bw=([\d.]+)\s+l=([\d.]+)", texts[block])
-        if not match:
+        fingers = re.findall(rf"(?im)^{instance}\d*\s.*?\s(sky130_fd_pr__\w+)\s.*?\bw=([\d.]+)\s+l=([\d.]+)",
+                             texts[block])
+        if not fingers:
             raise SystemExit(f"device {instance} not found in ip/{block}.spice")
-        sizes[role] = (float(match[2]), float(match[3]), match[1])
+        if len({(device, length) for device, _, length in fingers}) != 1:
+            raise SystemExit(f"the fingers of {instance} in ip/{block}.spice differ in device or length")
+        device, _, length = fingers[0]
+        sizes[role] = (round(sum(float(width) for _, width, _ in fingers), 6), float(length), device)
     return sizes
 
 

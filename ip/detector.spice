@@ -100,8 +100,8 @@ Xrestore FALL FALL VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.
 * 2 by 2 um (8 fF) each, several times the gate load of the node it holds.
 Xcdetb VBAT SENSE sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xctrip TRIP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* TA: 265 fF, four times the trim array's 63 fF to VSS, so that TA follows a falling VBAT
+* TA: 310 fF, four times the trim array's 77 fF to VSS, so that TA follows a falling VBAT
 * instead of emptying its well charge through the pull-up into DET
-Xcta VBAT TA sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+Xcta VBAT TA sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 
 .ends detector

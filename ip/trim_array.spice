@@ -6,11 +6,15 @@
 * sits on the TB side, so an off switch sees Vgs <= 0 in reset, when TB is low.
 * The 0.42/0.5 switch is the smallest device that passes the cell's nA.
 .subckt trim_unit VBAT VSS TA TB EN
-* 1.68/0.6: four times a minimum cell's area halves its mismatch, and the narrow-width effect
-* keeps its current near the 0.42/0.57 cell's, so code 9 still trips at 2.00 V at tt and 27 C.
-Xdiode middle middle TA TA sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.6 ad=0.487 as=0.487 pd=3.94 ps=3.94
-* Same size as the diode, because the layout draws both in one strip.
-Xpull drain VSS middle TA sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.6 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* Diode and pull device in three 0.42/0.84 fingers each: four times a minimum cell's area halves
+* its mismatch, while the narrow fingers keep the small cell's current density and so its
+* temperature coefficient; code 9 then trips at 2.00 V at tt and 27 C.
+Xdiode0 middle middle TA TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.84 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xdiode1 middle middle TA TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.84 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xdiode2 middle middle TA TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.84 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpull0 drain VSS middle TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.84 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpull1 drain VSS middle TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.84 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpull2 drain VSS middle TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.84 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xswitch drain EN TB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends trim_unit
 

@@ -11,17 +11,22 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def cell_size():
-    """W and L of the unit cell's two PMOS, read from the schematic so that the drawing follows it."""
+    """Finger count, W and L of the unit cell's diode and pull PMOS, read from the schematic so that
+    the drawing follows it."""
     text = (ROOT / "ip" / "trim_array.spice").read_text()
-    sizes = {match[1].lower(): (float(match[2]), float(match[3])) for match in
-             re.finditer(r"(?im)^(Xdiode|Xpull)\s.*?\bw=([\d.]+)\s+l=([\d.]+)", text)}
-    if set(sizes) != {"xdiode", "xpull"} or sizes["xdiode"] != sizes["xpull"]:
-        raise SystemExit(f"ip/trim_array.spice: the unit cell needs Xdiode and Xpull of one size, found {sizes}")
-    return sizes["xdiode"]
+    body = text[text.index(".subckt trim_unit"):text.index(".ends trim_unit")]
+    sizes = {"diode": [], "pull": []}
+    for match in re.finditer(r"(?im)^X(diode|pull)\d*\s.*?\bw=([\d.]+)\s+l=([\d.]+)", body):
+        sizes[match[1].lower()].append((float(match[2]), float(match[3])))
+    shapes = set(sizes["diode"] + sizes["pull"])
+    if not sizes["diode"] or len(sizes["diode"]) != len(sizes["pull"]) or len(shapes) != 1:
+        raise SystemExit(f"ip/trim_array.spice: the unit cell needs as many diode as pull fingers, all of one size, "
+                         f"found {sizes}")
+    return (len(sizes["diode"]), *shapes.pop())
 
 
 # Unit cell and array
-PMOS_W, PMOS_L = cell_size()
+FINGERS, PMOS_W, PMOS_L = cell_size()
 NMOS_W = 0.42
 NMOS_L = 0.5
 TRIM_BITS = 5
@@ -64,6 +69,7 @@ METAL_SPACE = 0.14
 TAP_WIDTH = 0.29
 TAP_OVER_CONTACT = 0.12
 TAP_TO_DIFF = 0.27
+DIFF_SPACE = 0.3
 IMPLANT_OVER_DIFF = 0.125
 NWELL_OVER_DIFF = 0.33
 NTAP_TO_PTAP = 0.76
@@ -231,7 +237,7 @@ def trim_array(cell, x=0.0, y=0.0):
     columns = ["dummy"] + common_centroid() + ["dummy"]
     buses = [net for _, _, net in groups()]
     gate_net = {name: net for name, _, net in groups()}
-    width = max(PMOS_W, NMOS_W)
+    width = max(FINGERS * PMOS_W + (FINGERS - 1) * DIFF_SPACE, NMOS_W)
 
     # Column pitch from the poly contact beside each gate
     contact_x = width + POLY_CONTACT_TO_DIFF + CONTACT / 2
@@ -327,22 +333,26 @@ def trim_array(cell, x=0.0, y=0.0):
 
 
 def unit(cell, x, name, net, rows, contact_x):
-    """One trim unit: diode and pull PMOS in one strip, the switch below. A dummy has every device
-    shorted, the PMOS to TA and the switch to VSS, so LVS drops it."""
+    """One trim unit: diode and pull PMOS stacked in each finger's strip, the switch below. A dummy
+    has every device shorted, the PMOS to TA and the switch to VSS, so LVS drops it."""
     dummy = name == "dummy"
     strip_x = x + CENTRE
     side_x = x + contact_x
     half = CONTACT / 2
     reach = half + LI_OVER_CONTACT
 
-    # PMOS pair: drain, pull gate, middle, diode gate, TA
-    (drain, middle, source), (pull, diode) = strip(cell, x, rows["pmos"], PMOS_W, [PMOS_L, PMOS_L], strip_x)
-    gate(cell, x, diode, PMOS_W, PMOS_L, right=contact_x - PMOS_W + half + POLY_OVER_CONTACT)
+    # PMOS fingers, each a strip of drain, pull gate, middle, diode gate and TA; li joins the middles
+    group = FINGERS * PMOS_W + (FINGERS - 1) * DIFF_SPACE
+    finger_x = [snap(x + k * (PMOS_W + DIFF_SPACE)) for k in range(FINGERS)]
+    for fx in finger_x:
+        (drain, middle, source), (pull, diode) = strip(cell, fx, rows["pmos"], PMOS_W, [PMOS_L, PMOS_L],
+                                                       fx + CENTRE)
+        box(cell, LI, fx + CENTRE - half, source, fx + CENTRE + half, rows["ntap_top"])
+        mcon(cell, fx + CENTRE, source)
+    gate(cell, x, diode, group, PMOS_L, right=contact_x - group + half + POLY_OVER_CONTACT)
     poly_contact(cell, side_x, diode)
     box(cell, LI, strip_x - half, middle - reach, side_x + half, middle + reach)
     box(cell, LI, side_x - half, middle - half, side_x + half, diode + reach)
-    box(cell, LI, strip_x - half, source, strip_x + half, rows["ntap_top"])
-    mcon(cell, strip_x, source)
 
     # Switch: TB, gate, drain
     (tb, switch_drain), (switch_gate,) = strip(cell, x, rows["switch"], NMOS_W, [NMOS_L], strip_x)
@@ -351,7 +361,7 @@ def unit(cell, x, name, net, rows, contact_x):
 
     if dummy:
         # Own pull gate, and every PMOS terminal on TA; switch terminals on the substrate bar
-        gate(cell, x, pull, PMOS_W, PMOS_L, right=contact_x - PMOS_W + half + POLY_OVER_CONTACT)
+        gate(cell, x, pull, group, PMOS_L, right=contact_x - group + half + POLY_OVER_CONTACT)
         poly_contact(cell, side_x, pull)
         box(cell, LI, strip_x - half, drain - reach, side_x + half, drain + reach)
         box(cell, LI, side_x - half, drain - reach, side_x + half, rows["ntap_top"])
@@ -360,7 +370,8 @@ def unit(cell, x, name, net, rows, contact_x):
         box(cell, LI, strip_x - half, switch_drain, strip_x + half, rows["bar_top"])
         return
 
-    # Drain strap on met1 across the n-tap and substrate bars
+    # Drains joined on li, then a met1 strap across the n-tap and substrate bars
+    box(cell, LI, strip_x - half, drain - reach, finger_x[-1] + CENTRE + half, drain + reach)
     mcon(cell, strip_x, drain)
     mcon(cell, strip_x, switch_drain)
     pad = CONTACT + 2 * MET1_OVER_MCON
@@ -403,7 +414,7 @@ DETECTOR = [
     ("shift2", "pmos", 0.84, 2.0, ("LEVEL", "LEVEL", "SHIFT", "VBAT")),
     ("outp", "pmos", 0.42, 16.0, ("TRIP", "SENSE", "VBAT", "VBAT")),
     ("rtop", "pmos", 0.42, 1.75, ("TA", "VSS", "TOP", "VBAT")),
-    ("cta", "mim", 11.5, 11.5, ("VBAT", "TA")),
+    ("cta", "mim", 12.5, 12.5, ("VBAT", "TA")),
     ("clevel", "mim", 1.4, 1.4, ("LEVEL", "VBAT")),
     ("cshift", "mim", 2.0, 2.0, ("SHIFT", "VBAT")),
     ("cdetb", "mim", 2.0, 2.0, ("VBAT", "SENSE")),

@@ -17,15 +17,15 @@ def test_grid_keeps_both_ends():
 
 def test_device_sizes_come_from_the_netlists():
     sizes = bench.device_sizes()
-    assert sizes["cell"] == (1.68, 0.6, "sky130_fd_pr__pfet_g5v0d10v5")
+    assert sizes["cell"] == (1.26, 0.84, "sky130_fd_pr__pfet_g5v0d10v5")
     assert sizes["floor"] == (2.0, 1.0, "sky130_fd_pr__nfet_05v0_nvt")
     assert sizes["leg"] == (2.8, 1.0, "sky130_fd_pr__nfet_05v0_nvt")
 
 
 def test_mismatch_follows_the_kit_constants():
     sigmas = bench.kit_mismatch()
-    # 12 mV um for the 5 V PMOS, 6 mV um for the native, and two PMOS in every cell
-    assert sigmas["cell"] == pytest.approx(math.sqrt(2) * 0.012 / math.sqrt(1.68 * 0.6), rel=1e-9)
+    # 12 mV um for the 5 V PMOS, 6 mV um for the native, and two PMOS of three fingers in every cell
+    assert sigmas["cell"] == pytest.approx(math.sqrt(2) * 0.012 / math.sqrt(3 * 0.42 * 0.84), rel=1e-9)
     assert sigmas["head"] == pytest.approx(0.006 / 2.0, rel=1e-9)
     assert sigmas["floor"] == pytest.approx(0.006 / math.sqrt(2.0), rel=1e-9)
     assert sigmas["sense"] == pytest.approx(0.012 / math.sqrt(0.5), rel=1e-9)
