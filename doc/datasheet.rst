@@ -165,16 +165,16 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
      - extracted
    * - Trim step
      - tt, 27 C, code 0 to 31
-     - 3.5
+     - 3.6
      -
      - 21.2
      - mV
      - schematic, step table
    * - Trim reach from code 9
      - tt, 27 C
-     - 119 down
+     - 122 down
      -
-     - 126 up
+     - 127 up
      - mV
      - schematic, step table
    * - Rising threshold lag
@@ -223,15 +223,18 @@ current against VBAT, and RST against VBAT on the two power-up ramps at tt.
 Threshold spread before trim
 ----------------------------
 
-Before trim, at 27 C and the nominal code 9, the rising threshold is 2.090 V at ss_cold, 1.986 V at
-tt and 1.895 V at ff_hot (extracted). Mismatch adds a sigma of 12.6 mV at each corner over the ten
-dies of the sign-off's mismatch run (extracted). The model, drawing the kit's threshold mismatch
-for every device that sets the trip, gives 18.3 mV at tt, 13.4 mV at ss_cold and 19.4 mV at
+Before trim, at 27 C and the nominal code 9, the rising threshold is 2.035 V at ss_cold, 1.999 V at
+tt and 1.970 V at ff_hot (extracted). Mismatch adds a sigma of 17.8 to 19.4 mV over the ten
+dies at each corner of the sign-off's mismatch draw (extracted). The model, drawing the kit's threshold mismatch
+for every device that sets the trip, gives 14.6 mV at tt, 12.1 mV at ss_cold and 13.2 mV at
 ff_hot. A sigma from ten dies has a 95 % range of about 0.7 to 1.8 times its value, so the two
 agree. The model's distribution of 3000 dies per corner is below, with the transistor dies marked
 under it, and the trimmed trips of the same dies over 0, 27 and 70 C on the right.
 
 .. image:: threshold_spread.png
+
+The table and plot below are from the minimum trim cells (commit bf38fd0) and were not rerun
+with the three-finger cells.
 
 .. list-table:: Model dies, 3000 at each corner (``make model-spread``, commit bf38fd0)
    :header-rows: 1
@@ -283,8 +286,8 @@ The tester trims every die once, at 27 C:
 The routine predicts the trip at every code as the measured trip plus the table's offset from
 code 9, and picks the code whose prediction lies nearest 2.000 V. A die beyond the table's reach
 by more than half an end step is refused (exit status 2), and so is a missing or garbled
-measurement. For example, a die that measures 2.0281 V at code 9 sits 42.2 mV above the table's
-1.9859 V, so it needs a code whose table entry is near 1.9578 V. Code 12 (1.9613 V) is nearest,
+measurement. For example, a die that measures 2.0281 V at code 9 sits 28.8 mV above the table's
+1.9993 V, so it needs a code whose table entry is near 1.9712 V. Code 12 (1.9742 V) is nearest,
 and the routine prints 12.
 
 The step table is ``vigil/steps.csv``, from the tt schematic at 27 C (``make steps``).
@@ -306,22 +309,22 @@ that the drawn blocks show between their drawn area and the same sum (``python3 
      - Area
      - From
    * - detector
-     - 1444 um2 (63.93 by 22.58 um)
+     - 2308 um2 (82.03 by 28.14 um)
      - drawn
    * - trim array
-     - 565 um2 (52.94 by 10.67 um)
+     - 1239 um2 (110.53 by 11.21 um)
      - drawn
    * - hysteresis pair
-     - 56 um2 (6.91 by 8.10 um)
+     - 56 um2 (6.91 by 8.09 um)
      - drawn
    * - glitch filter
-     - 5,350 um2
-     - estimate, 2,619 um2 of device footprints times 2.04
+     - 4,247 um2
+     - estimate, 2,619 um2 of device footprints times 1.62
    * - output driver
-     - 43,917 um2
-     - estimate, 21,502 um2 of device footprints times 2.04
+     - 34,924 um2
+     - estimate, 21,538 um2 of device footprints times 1.62
    * - total
-     - 51,331 um2
+     - 42,774 um2
      - the drawn blocks and the estimates, without the wiring between blocks
 
 The driver's 12.8 pF of coupling capacitance from VBAT to RST and its resistor chains take most

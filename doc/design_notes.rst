@@ -387,13 +387,14 @@ The pull-up resistor is a 0.42/1.75 PMOS with its gate on VSS under the head, 0.
 2.0 V and 27 C (see Temperature drift).
 
 The trim array holds seven base cells and the 31 fingers, each cell a PMOS diode over a PMOS with
-its gate at VSS, and a 5 V NMOS switch on the TB side. Two subthreshold drops per cell and the
+its gate at VSS, and a 5 V NMOS switch on the TB side. Each of the two PMOS is three 0.42/0.84
+fingers (see Trim cell size). Two subthreshold drops per cell and the
 head give about 150 mV of trip per e-fold of strength, where one drop gave 52 mV and only 120 mV
 of total range. The nominal code is the log middle of the range, code 9. ``make steps`` writes the
-step table of the typical die at 27 C (``vigil/steps.csv``): the largest step is 20.5 mV, from
-code 0 to 1, and the reach from code 9 is 117 mV down and 122 mV up. The pull-up resistor raised
-the sensitivity, so the first step is now above the 20 mV we designed for and within the
-specification's 25 mV. PMOS cells of 0.5 um instead of 0.57 um widened the corner spread to 214 mV.
+step table of the typical die at 27 C (``vigil/steps.csv``): the largest step is 21.2 mV, from
+code 0 to 1, and the reach from code 9 is 122 mV down and 127 mV up. The pull-up resistor raised
+the sensitivity, so the first step is above the 20 mV we designed for and within the
+specification's 25 mV.
 
 The glitch filter is one 1900 um body of res_xhigh_po (14 MOhm) and a 5.9 um square MIM
 capacitor. The driver's input gates and the FILT clamp add about 0.12 pF, so the time constant
@@ -432,7 +433,8 @@ simulate the three blocks from their extracted netlists (capacitance only). The 
 groups are counted from its schematic, so the drawing follows the netlist unit for unit.
 
 The trim array is one row of 40 columns, the 38 unit cells and a dummy at each end, in a single
-n-well on TA. The column order is symmetric about the centre, so the groups of bits 1 to 4 share
+n-well on TA. A column holds the cell's three PMOS fingers side by side, each a strip with the
+pull gate below the diode gate, and li joins the three middles and the three drains. The column order is symmetric about the centre, so the groups of bits 1 to 4 share
 the array's centroid exactly. Bit 0 (one cell) and the base (seven cells) have odd counts and
 take the two centre columns, which leaves them 0.5 and 0.07 columns off. A VSS substrate ring
 surrounds the array with a bar between the switches and the n-well, and the n-well has its own
@@ -460,13 +462,13 @@ wiring adds about 2 fF.
      - Area
      - Extracted wiring
    * - trim array
-     - 52.94 by 10.67 um
-     - 565 um2
-     - 128 fF, of which 47 fF on TA (34 fF n-well to VSS)
+     - 110.53 by 11.21 um
+     - 1239 um2
+     - 252 fF, of which 105 fF on TA (77 fF to VSS, mostly n-well)
    * - detector
-     - 63.93 by 22.58 um
-     - 1444 um2
-     - 4.7 fF on DET, 18 fF on TA, 18 fF on SENSE
+     - 82.03 by 28.14 um
+     - 2308 um2
+     - 7.9 fF on DET, 27.7 fF on TA, 21.8 fF on SENSE
    * - hysteresis pair
      - 6.91 by 8.10 um
      - 56 um2
@@ -557,7 +559,8 @@ interpolation across VBAT of the two large currents would swamp their small diff
 
 Mismatch comes from the kit's matching constants (sigma of threshold = A / sqrt(W L), with A =
 12 mV um for the 5 V PMOS and 6 mV um for the native). A cell's two PMOS each move TA one for one
-at a fixed current, so a cell draws 34.6 mV (0.42/0.57, the root of two times 24.5 mV). The head
+at a fixed current, so a cell draws 16.5 mV (two devices of three 0.42/0.84 fingers, 11.7 mV
+each). The model bench reads the cell's size from the netlist and sums the widths of its fingers. The head
 moves VBAT one for one (3.0 mV). The floor and the leg scale their currents by exp(-gm/I x
 shift), and the sense PMOS moves its switching point as a shift of TA would (17 mV). The
 trim switches, the pinch device, the leg switch and the resistors are not drawn. The model gives
@@ -839,6 +842,14 @@ Design failures
      - At the assertion on the 1 V/ms ramp HYS rose half-way while the keeper still held RST, so
        the follower drew from VBAT into the keeper.
      - Follower 0.42/16 (0.792 uA on that edge).
+   * - Trim cells of 0.84/1.14 tripped at 2.27 V at code 9, beyond the trim's reach.
+     - The longer device's threshold is about 0.1 V higher, so the cell carried a sixth of the
+       current.
+     - Three 0.42/0.84 fingers per device, which keep the current (see Trim cell size).
+   * - Trim cells of 1.68/0.6 drifted by 100 mV from 0 to 70 C at tt after trim.
+     - The wide device ran at a quarter of the current density, which makes its drops fall faster
+       with temperature.
+     - Narrow fingers, whose density stays near the minimum cell's.
 
 Trim reach and drift at the process extremes
 --------------------------------------------
@@ -881,6 +892,65 @@ The trim reach, the drift at each corner's code and the yield stay on ``signoff/
 them needs a smaller spread of V0 itself (the two PMOS thresholds) and less mismatch in the floor
 and leg, each within the assertion time at ss and 0 C and the peak current at ff and 70 C, which the
 native's 65-fold current spread between those corners sets against each other.
+
+Trim cell size
+--------------
+
+The trim cells were first minimum 0.42/0.57 PMOS, about 24.5 mV of threshold sigma each. After
+the pull-down they were the largest part of the untrimmed trip's sigma, and they also made a die's
+steps differ from the step table wherever the trim switched groups away from the nominal code,
+which the tester never measures. Every cell device now has four times that gate area, which
+halves its sigma.
+
+Area alone is not enough, because the cells must keep two things. Their current at the trip sets
+where code 9 trips, and the trim cannot move a whole die by much more than its reach. Their
+current density sets the temperature coefficient of the two drops, which grows more negative as
+the density falls, and the pull-up resistor is sized against the old coefficient. The kit's 5 V
+PMOS also has a strong narrow-width effect: in subthreshold a cell of 1.68/0.57 devices carries
+only about 1.2 times the current of a 0.42/0.57 cell. We compared cell shapes with a one-deck ``.dc`` of one
+cell (TA swept, TB at 0.4 V, switch on) at 0, 27 and 70 C, reading TA at one sixteenth of a 2/1
+native's current at Vgs = 0. That deck is not kept in the project. At tt the minimum cell's TA
+falls by 102.5 mV from 0 to 70 C. A single 1.68/0.6 device falls by 145.7 mV, because it runs at a
+quarter of the density, and cells of three 0.42 fingers fall by 115 to 117 mV (fingers of 0.76
+and 0.9 um).
+
+.. list-table:: Cell sizes tried (threshold bench, ``signoff sim signoff/vigil.toml threshold --corner C --samples 0``)
+   :header-rows: 1
+
+   * - Cell PMOS
+     - Untrimmed trip at code 9, 27 C (tt, ss_cold, ff_hot)
+     - Nominal dies after trim
+   * - 0.84/1.14, W and L doubled (schematic)
+     - 2.268, 2.266 and 2.284 V
+     - none trims, because code 31 reaches only 2.151 V
+   * - 1.68/0.6 (schematic, 1.68/0.57 gave 1.964, 2.010 and 1.923 V at 27 C)
+     - 1.999, 2.042 and 1.963 V
+     - 100 mV of drift at tt, and ss_cold at code 15 trips at 1.930 V at 70 C
+   * - three 0.42/0.84 fingers, built (extracted core)
+     - 1.999, 2.035 and 1.970 V
+     - drift of 55.6 mV at tt (code 9), 70.9 mV at ss_cold (code 13) and 26.4 mV at ff_hot
+       (code 6), hysteresis 133.3 to 225.5 mV
+
+The corner spread of the untrimmed trip fell from 192 mV (2.088 to 1.896 V) to 65 mV, because the
+longer fingers' thresholds move less between ss and ff. The slow die now trims to code 13
+instead of 23, and the fast die to code 6 instead of 1, so both stay in the middle of the table
+where the steps are small and few groups change against the nominal code. The price is 22 mV more
+drift at tt than the 33.3 mV of the minimum cells. At ss_cold the drift fell from 76.8 to 70.9 mV,
+because the lower code outweighs the lower density. The larger cells put 77 fF from TA to VSS
+(34 fF before), so Xcta grew from 8.7 to 12.5 um square (310 fF) to keep four times the well,
+and t_assert at ss_cold is 22.2 us (``signoff sim signoff/vigil.toml dynamics --corner ss_cold
+--samples 0``). The step table's largest step is 21.2 mV, and its reach from code 9 is 122 mV down
+and 127 mV up.
+
+The threshold model follows the new size through its block sweeps and the kit's matching
+constant (``signoff sim signoff/vigil.toml model --corner C --samples 0``). Its cells' term of
+the untrimmed sigma fell from 11.7 to 5.5 mV at tt, and the whole sigma from 18.3 to 14.6 mV
+(12.1 mV at ss_cold, 13.2 mV at ff_hot). The trim now serves every one of its 3000 dies at each
+corner, where it served 98.7 % at ss_cold and 90.6 % at ff_hot, and 100 %, 99.8 % and 100 % of
+them stay within 1.94 to 2.06 V at 0, 27 and 70 C (91.1 % and 84.1 % at ss_cold and ff_hot before).
+The yield is 89.0 %, 88.5 % and 91.9 % at tt, ss_cold and ff_hot, and what it loses now is the
+hysteresis window, which the floor and leg natives set. The model agrees with the transistors
+within 0.28 mV at tt, 5.62 mV at ss_cold and 2.27 mV at ff_hot.
 
 Rows left open
 --------------
@@ -958,16 +1028,49 @@ The mismatch row (ten samples at each corner, 0 and 70 C) went as follows.
   ff_hot and 27 C, code 0 lies 128.3 mV above code 9, against 133.1 mV with res_xhigh_po, and the
   tt table's reach up fell from 126 to 122 mV. With the old table sample 5 would have come
   within half a step of the target, and sample 9 would still be beyond the reach.
+* Three-finger trim cells (``signoff sim signoff/vigil.toml threshold --corner
+  tt,ss_cold,ff_hot --samples 10``, the sign-off's draw of this netlist, extracted core). Every
+  die trims, no run is refused, and all 60 runs lie in 1.9613 to 2.0403 V, so the row is met with
+  about 20 mV to spare at each end. The untrimmed sigma at 27 C is 18.3, 17.8 and 19.4 mV on this
+  draw, but the corner spread is 65 mV, so the dies trim to codes 6 to 10 at tt, 9 to 15 at
+  ss_cold and 3 to 7 at ff_hot, where no die needs much of the reach. The ends are set by drift:
+  the lowest trips are tt sample 4 at 70 C (1.9615 V, code 6) and ss_cold sample 1 at 70 C
+  (1.9613 V, code 15), and the highest is ss_cold sample 10 at 0 C (2.0403 V, code 10). The
+  hysteresis of the same dies spans 113.3 to 253.3 mV (ff_hot sample 4 at 70 C, code 3).
 
-The row was met by its ten dies per corner in that run, and the threshold model puts numbers on the tails
-(``make model-spread``, 3000 dies at each corner, commit bf38fd0). Its dies agree with the ten
+.. list-table:: Mismatch dies with the three-finger trim cells (rising trip after the 27 C trim)
+   :header-rows: 1
+
+   * - Corner
+     - Untrimmed at 27 C
+     - Codes
+     - Trip at 0 C
+     - Trip at 70 C
+   * - tt
+     - 1.9640 to 2.0111 V
+     - 6 to 10
+     - 2.0030 to 2.0336 V
+     - 1.9615 to 1.9848 V
+   * - ss_cold
+     - 2.0003 to 2.0469 V
+     - 9 to 15
+     - 2.0268 to 2.0403 V
+     - 1.9613 to 1.9757 V
+   * - ff_hot
+     - 1.9335 to 1.9827 V
+     - 3 to 7
+     - 2.0094 to 2.0356 V
+     - 1.9895 to 2.0164 V
+
+With the minimum trim cells the row was met by the ten dies per corner of the run with the
+hysteresis pair drawn, and the threshold model put numbers on the tails (``make model-spread``, 3000 dies at each corner, commit bf38fd0). Its dies agree with the ten
 transistor dies on the mean within 2.4 mV, with a sigma of 18.5 to 19.3 mV against their
 12.6 mV. The trim reach serves every tt die, 98.7 % at ss_cold and 90.6 % at ff_hot, and after
 trim 99.8 %, 91.1 % and 84.1 % stay within 1.94 to 2.06 V at 0, 27 and 70 C. The slow corner
 loses dies to its drift (up to 88 mV at high codes) and the fast corner to the reach, so a larger
 draw would fail the row with this trim array.
 
-The corner spread at code 9 is 2.089 V (ss_cold) to 1.895 V (ff_hot), and two sigma of mismatch
+With those cells the corner spread at code 9 was 2.089 V (ss_cold) to 1.895 V (ff_hot), and two sigma of mismatch
 adds 25 to 35 mV on each side, against a reach of 119 mV down and 126 mV up (117 and 122 mV with
 the MOS pull-up resistor), so the tails of the
 mismatch can still fall beyond the reach. With binary fingers on

@@ -6,9 +6,9 @@
 * sits on the TB side, so an off switch sees Vgs <= 0 in reset, when TB is low.
 * The 0.42/0.5 switch is the smallest device that passes the cell's nA.
 .subckt trim_unit VBAT VSS TA TB EN
-* Diode and pull device in three 0.42/0.84 fingers each: four times a minimum cell's area halves
-* its mismatch, while the narrow fingers keep the small cell's current density and so its
-* temperature coefficient; code 9 then trips at 2.00 V at tt and 27 C.
+* Three 0.42/0.84 fingers for each device give four times a minimum cell's area, which halves the
+* mismatch, while narrow fingers keep the minimum cell's current density, its temperature
+* coefficient and code 9's trip at 2.00 V.
 Xdiode0 middle middle TA TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.84 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xdiode1 middle middle TA TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.84 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xdiode2 middle middle TA TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.84 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -20,8 +20,8 @@ def cell_size():
         sizes[match[1].lower()].append((float(match[2]), float(match[3])))
     shapes = set(sizes["diode"] + sizes["pull"])
     if not sizes["diode"] or len(sizes["diode"]) != len(sizes["pull"]) or len(shapes) != 1:
-        raise SystemExit(f"ip/trim_array.spice: the unit cell needs as many diode as pull fingers, all of one size, "
-                         f"found {sizes}")
+        raise SystemExit("ip/trim_array.spice: the unit cell needs as many diode as pull fingers, "
+                         f"all of one size, found {sizes}")
     return (len(sizes["diode"]), *shapes.pop())
 
 
@@ -70,6 +70,7 @@ TAP_WIDTH = 0.29
 TAP_OVER_CONTACT = 0.12
 TAP_TO_DIFF = 0.27
 DIFF_SPACE = 0.3
+CELL_WIDTH = FINGERS * PMOS_W + (FINGERS - 1) * DIFF_SPACE
 IMPLANT_OVER_DIFF = 0.125
 NWELL_OVER_DIFF = 0.33
 NTAP_TO_PTAP = 0.76
@@ -237,7 +238,7 @@ def trim_array(cell, x=0.0, y=0.0):
     columns = ["dummy"] + common_centroid() + ["dummy"]
     buses = [net for _, _, net in groups()]
     gate_net = {name: net for name, _, net in groups()}
-    width = max(FINGERS * PMOS_W + (FINGERS - 1) * DIFF_SPACE, NMOS_W)
+    width = max(CELL_WIDTH, NMOS_W)
 
     # Column pitch from the poly contact beside each gate
     contact_x = width + POLY_CONTACT_TO_DIFF + CONTACT / 2
@@ -342,14 +343,13 @@ def unit(cell, x, name, net, rows, contact_x):
     reach = half + LI_OVER_CONTACT
 
     # PMOS fingers, each a strip of drain, pull gate, middle, diode gate and TA; li joins the middles
-    group = FINGERS * PMOS_W + (FINGERS - 1) * DIFF_SPACE
     finger_x = [snap(x + k * (PMOS_W + DIFF_SPACE)) for k in range(FINGERS)]
     for fx in finger_x:
         (drain, middle, source), (pull, diode) = strip(cell, fx, rows["pmos"], PMOS_W, [PMOS_L, PMOS_L],
                                                        fx + CENTRE)
         box(cell, LI, fx + CENTRE - half, source, fx + CENTRE + half, rows["ntap_top"])
         mcon(cell, fx + CENTRE, source)
-    gate(cell, x, diode, group, PMOS_L, right=contact_x - group + half + POLY_OVER_CONTACT)
+    gate(cell, x, diode, CELL_WIDTH, PMOS_L, right=contact_x - CELL_WIDTH + half + POLY_OVER_CONTACT)
     poly_contact(cell, side_x, diode)
     box(cell, LI, strip_x - half, middle - reach, side_x + half, middle + reach)
     box(cell, LI, side_x - half, middle - half, side_x + half, diode + reach)
@@ -361,7 +361,7 @@ def unit(cell, x, name, net, rows, contact_x):
 
     if dummy:
         # Own pull gate, and every PMOS terminal on TA; switch terminals on the substrate bar
-        gate(cell, x, pull, group, PMOS_L, right=contact_x - group + half + POLY_OVER_CONTACT)
+        gate(cell, x, pull, CELL_WIDTH, PMOS_L, right=contact_x - CELL_WIDTH + half + POLY_OVER_CONTACT)
         poly_contact(cell, side_x, pull)
         box(cell, LI, strip_x - half, drain - reach, side_x + half, drain + reach)
         box(cell, LI, side_x - half, drain - reach, side_x + half, rows["ntap_top"])
@@ -798,7 +798,7 @@ def plot(drawn, path):
         core.text((x0 + x1) / 2 + pair_shift, (y0 + y1) / 2, name, fontsize=5, ha="center", va="center",
                   rotation=90 if x1 - x0 < 2.5 else 0)
     for xc, name in columns:
-        core.text(xc + PMOS_W / 2, ty1 + 0.3, SHORT_NAMES.get(name, name.removeprefix("bit")),
+        core.text(xc + CELL_WIDTH / 2, ty1 + 0.3, SHORT_NAMES.get(name, name.removeprefix("bit")),
                   fontsize=5, ha="center", va="bottom")
     core.set_xlim(tx0 - 1, hx1 + pair_shift + 1)
     core.set_ylim(min(ty0, dy0, hy0) - 1, max(ty1 + 1.5, dy1, hy1) + 1)

@@ -69,8 +69,8 @@ before trim, the trim procedure and the area, each figure with its source.
 
 The drawn blocks pass Magic DRC, KLayout DRC and netgen LVS in their own configurations
 (`signoff/detector.toml`, `signoff/trim_array.toml`, `signoff/hysteresis.toml`). The trim array
-covers 565 um2, the detector 1444 um2 and the hysteresis pair 56 um2. The filter and driver are
-estimated at about 49,000 um2 together (the datasheet's area table), most of it the driver's
+covers 1239 um2, the detector 2308 um2 and the hysteresis pair 56 um2. The filter and driver are
+estimated at about 39,000 um2 together (the datasheet's area table), most of it the driver's
 coupling capacitors and resistors. The design, the threshold budget, the crossings and the failures met on the
 way are in `doc/design_notes.rst`, and the reviews with the run that covers each finding in
 `doc/design_review.rst`.
