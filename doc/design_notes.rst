@@ -903,13 +903,13 @@ which the tester never measures. Every cell device now has four times that gate 
 halves its sigma.
 
 Area alone is not enough, because the cells must keep two things. Their current at the trip sets
-where code 9 trips, and the trim cannot move a whole die by much more than its reach. Their
+where code 9 trips, which must stay near 2.000 V at tt for the reach to cover both sides. Their
 current density sets the temperature coefficient of the two drops, which grows more negative as
 the density falls, and the pull-up resistor is sized against the old coefficient. The kit's 5 V
 PMOS also has a strong narrow-width effect: in subthreshold a cell of 1.68/0.57 devices carries
-only about 1.2 times the current of a 0.42/0.57 cell. We compared cell shapes with a one-deck ``.dc`` of one
-cell (TA swept, TB at 0.4 V, switch on) at 0, 27 and 70 C, reading TA at one sixteenth of a 2/1
-native's current at Vgs = 0. That deck is not kept in the project. At tt the minimum cell's TA
+only about 1.2 times the current of a 0.42/0.57 cell. We compared cell shapes with a one-deck
+``.dc`` of one cell (TA swept, TB at 0.4 V, switch on) at 0, 27 and 70 C, reading TA at one
+sixteenth of a 2/1 native's current at Vgs = 0. That deck is not kept in the project. At tt the minimum cell's TA
 falls by 102.5 mV from 0 to 70 C. A single 1.68/0.6 device falls by 145.7 mV, because it runs at a
 quarter of the density, and cells of three 0.42 fingers fall by 115 to 117 mV (fingers of 0.76
 and 0.9 um).
@@ -929,7 +929,7 @@ and 0.9 um).
    * - three 0.42/0.84 fingers, built (extracted core)
      - 1.999, 2.035 and 1.970 V
      - drift of 55.6 mV at tt (code 9), 70.9 mV at ss_cold (code 13) and 26.4 mV at ff_hot
-       (code 6), hysteresis 133.3 to 225.5 mV
+       (code 6), the same in the drift bench, hysteresis 133.3 to 225.5 mV
 
 The corner spread of the untrimmed trip fell from 192 mV (2.088 to 1.896 V) to 65 mV, because the
 longer fingers' thresholds move less between ss and ff. The slow die now trims to code 13
@@ -938,8 +938,8 @@ where the steps are small and few groups change against the nominal code. The pr
 drift at tt than the 33.3 mV of the minimum cells. At ss_cold the drift fell from 76.8 to 70.9 mV,
 because the lower code outweighs the lower density. The larger cells put 77 fF from TA to VSS
 (34 fF before), so Xcta grew from 8.7 to 12.5 um square (310 fF) to keep four times the well,
-and t_assert at ss_cold is 22.2 us (``signoff sim signoff/vigil.toml dynamics --corner ss_cold
---samples 0``). The step table's largest step is 21.2 mV, and its reach from code 9 is 122 mV down
+and t_assert at ss_cold is 22.2 us against 40.3 us before (``signoff sim signoff/vigil.toml
+dynamics --corner ss_cold --samples 0``). The step table's largest step is 21.2 mV, and its reach from code 9 is 122 mV down
 and 127 mV up.
 
 The threshold model follows the new size through its block sweeps and the kit's matching
