@@ -4,12 +4,17 @@
 * VSS) with a 5 V NMOS switch to TB whose gate is the trim pin. Two subthreshold
 * drops in every finger double the trip shift per e-fold of strength. The switch
 * sits on the TB side, so an off switch sees Vgs <= 0 in reset, when TB is low.
-* Minimum width keeps each cell small next to its switch. At L = 0.57 um the nominal code trips
-* at 1.986 V at tt and 27 C, where 0.5 um widened the corner spread to 214 mV. The 0.42/0.5
-* switch is the smallest device that passes the cell's nA.
+* The 0.42/0.5 switch is the smallest device that passes the cell's nA.
 .subckt trim_unit VBAT VSS TA TB EN
-Xdiode middle middle TA TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.57 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpull drain VSS middle TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.57 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Three 0.42/0.84 fingers for each device give four times a minimum cell's area, which halves the
+* mismatch, while narrow fingers keep the minimum cell's current density, its temperature
+* coefficient and code 9's trip at 2.00 V.
+Xdiode0 middle middle TA TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.84 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xdiode1 middle middle TA TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.84 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xdiode2 middle middle TA TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.84 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpull0 drain VSS middle TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.84 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpull1 drain VSS middle TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.84 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xpull2 drain VSS middle TA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.84 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xswitch drain EN TB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends trim_unit
 

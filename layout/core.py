@@ -1,6 +1,7 @@
 """Layout of the VIGIL core, drawn with gdstk."""
 
 import argparse
+import re
 from functools import partial
 from pathlib import Path
 
@@ -8,9 +9,24 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 
+
+def cell_size():
+    """Finger count, W and L of the unit cell's diode and pull PMOS, read from the schematic so that
+    the drawing follows it."""
+    text = (ROOT / "ip" / "trim_array.spice").read_text()
+    body = text[text.index(".subckt trim_unit"):text.index(".ends trim_unit")]
+    sizes = {"diode": [], "pull": []}
+    for match in re.finditer(r"(?im)^X(diode|pull)\d*\s.*?\bw=([\d.]+)\s+l=([\d.]+)", body):
+        sizes[match[1].lower()].append((float(match[2]), float(match[3])))
+    shapes = set(sizes["diode"] + sizes["pull"])
+    if not sizes["diode"] or len(sizes["diode"]) != len(sizes["pull"]) or len(shapes) != 1:
+        raise SystemExit("ip/trim_array.spice: the unit cell needs as many diode as pull fingers, "
+                         f"all of one size, found {sizes}")
+    return (len(sizes["diode"]), *shapes.pop())
+
+
 # Unit cell and array
-PMOS_W = 0.42
-PMOS_L = 0.57
+FINGERS, PMOS_W, PMOS_L = cell_size()
 NMOS_W = 0.42
 NMOS_L = 0.5
 TRIM_BITS = 5
@@ -53,6 +69,8 @@ METAL_SPACE = 0.14
 TAP_WIDTH = 0.29
 TAP_OVER_CONTACT = 0.12
 TAP_TO_DIFF = 0.27
+DIFF_SPACE = 0.3
+CELL_WIDTH = FINGERS * PMOS_W + (FINGERS - 1) * DIFF_SPACE
 IMPLANT_OVER_DIFF = 0.125
 NWELL_OVER_DIFF = 0.33
 NTAP_TO_PTAP = 0.76
@@ -220,7 +238,7 @@ def trim_array(cell, x=0.0, y=0.0):
     columns = ["dummy"] + common_centroid() + ["dummy"]
     buses = [net for _, _, net in groups()]
     gate_net = {name: net for name, _, net in groups()}
-    width = max(PMOS_W, NMOS_W)
+    width = max(CELL_WIDTH, NMOS_W)
 
     # Column pitch from the poly contact beside each gate
     contact_x = width + POLY_CONTACT_TO_DIFF + CONTACT / 2
@@ -316,22 +334,25 @@ def trim_array(cell, x=0.0, y=0.0):
 
 
 def unit(cell, x, name, net, rows, contact_x):
-    """One trim unit: diode and pull PMOS in one strip, the switch below. A dummy has every device
-    shorted, the PMOS to TA and the switch to VSS, so LVS drops it."""
+    """One trim unit: diode and pull PMOS stacked in each finger's strip, the switch below. A dummy
+    has every device shorted, the PMOS to TA and the switch to VSS, so LVS drops it."""
     dummy = name == "dummy"
     strip_x = x + CENTRE
     side_x = x + contact_x
     half = CONTACT / 2
     reach = half + LI_OVER_CONTACT
 
-    # PMOS pair: drain, pull gate, middle, diode gate, TA
-    (drain, middle, source), (pull, diode) = strip(cell, x, rows["pmos"], PMOS_W, [PMOS_L, PMOS_L], strip_x)
-    gate(cell, x, diode, PMOS_W, PMOS_L, right=contact_x - PMOS_W + half + POLY_OVER_CONTACT)
+    # PMOS fingers, each a strip of drain, pull gate, middle, diode gate and TA; li joins the middles
+    finger_x = [snap(x + k * (PMOS_W + DIFF_SPACE)) for k in range(FINGERS)]
+    for fx in finger_x:
+        (drain, middle, source), (pull, diode) = strip(cell, fx, rows["pmos"], PMOS_W, [PMOS_L, PMOS_L],
+                                                       fx + CENTRE)
+        box(cell, LI, fx + CENTRE - half, source, fx + CENTRE + half, rows["ntap_top"])
+        mcon(cell, fx + CENTRE, source)
+    gate(cell, x, diode, CELL_WIDTH, PMOS_L, right=contact_x - CELL_WIDTH + half + POLY_OVER_CONTACT)
     poly_contact(cell, side_x, diode)
     box(cell, LI, strip_x - half, middle - reach, side_x + half, middle + reach)
     box(cell, LI, side_x - half, middle - half, side_x + half, diode + reach)
-    box(cell, LI, strip_x - half, source, strip_x + half, rows["ntap_top"])
-    mcon(cell, strip_x, source)
 
     # Switch: TB, gate, drain
     (tb, switch_drain), (switch_gate,) = strip(cell, x, rows["switch"], NMOS_W, [NMOS_L], strip_x)
@@ -340,7 +361,7 @@ def unit(cell, x, name, net, rows, contact_x):
 
     if dummy:
         # Own pull gate, and every PMOS terminal on TA; switch terminals on the substrate bar
-        gate(cell, x, pull, PMOS_W, PMOS_L, right=contact_x - PMOS_W + half + POLY_OVER_CONTACT)
+        gate(cell, x, pull, CELL_WIDTH, PMOS_L, right=contact_x - CELL_WIDTH + half + POLY_OVER_CONTACT)
         poly_contact(cell, side_x, pull)
         box(cell, LI, strip_x - half, drain - reach, side_x + half, drain + reach)
         box(cell, LI, side_x - half, drain - reach, side_x + half, rows["ntap_top"])
@@ -349,7 +370,8 @@ def unit(cell, x, name, net, rows, contact_x):
         box(cell, LI, strip_x - half, switch_drain, strip_x + half, rows["bar_top"])
         return
 
-    # Drain strap on met1 across the n-tap and substrate bars
+    # Drains joined on li, then a met1 strap across the n-tap and substrate bars
+    box(cell, LI, strip_x - half, drain - reach, finger_x[-1] + CENTRE + half, drain + reach)
     mcon(cell, strip_x, drain)
     mcon(cell, strip_x, switch_drain)
     pad = CONTACT + 2 * MET1_OVER_MCON
@@ -396,7 +418,7 @@ DETECTOR = [
     ("shift2", "pmos", 0.84, 2.0, ("LEVEL", "LEVEL", "SHIFT", "VBAT")),
     ("outp", "pmos", 0.42, 16.0, ("TRIP", "SENSE", "VBAT", "VBAT")),
     ("rtop", "pmos", 0.42, 1.75, ("TA", "VSS", "TOP", "VBAT")),
-    ("cta", "mim", 8.7, 8.7, ("VBAT", "TA")),
+    ("cta", "mim", 12.5, 12.5, ("VBAT", "TA")),
     ("clevel", "mim", 1.4, 1.4, ("LEVEL", "VBAT")),
     ("cshift", "mim", 2.0, 2.0, ("SHIFT", "VBAT")),
     ("cdetb", "mim", 2.0, 2.0, ("VBAT", "SENSE")),
@@ -781,7 +803,7 @@ def plot(drawn, path):
         core.text((x0 + x1) / 2 + pair_shift, (y0 + y1) / 2, name, fontsize=5, ha="center", va="center",
                   rotation=90 if x1 - x0 < 2.5 else 0)
     for xc, name in columns:
-        core.text(xc + PMOS_W / 2, ty1 + 0.3, SHORT_NAMES.get(name, name.removeprefix("bit")),
+        core.text(xc + CELL_WIDTH / 2, ty1 + 0.3, SHORT_NAMES.get(name, name.removeprefix("bit")),
                   fontsize=5, ha="center", va="bottom")
     core.set_xlim(tx0 - 1, hx1 + pair_shift + 1)
     core.set_ylim(min(ty0, dy0, hy0) - 1, max(ty1 + 1.5, dy1, hy1) + 1)
