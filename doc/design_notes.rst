@@ -1001,47 +1001,46 @@ Design failures
        with temperature.
      - Narrow fingers, whose density stays near the minimum cell's.
 
-Trim reach and drift at the process extremes
---------------------------------------------
+Threshold yield at the process extremes
+---------------------------------------
 
-Ten transistor dies per corner meet the mismatch row, but the model's dies show the tails. The
-model bench's yield (3000 dies at each corner, ``signoff sim signoff/vigil.toml model`` on commit
-c7e3d26) is 83.9 % at tt, 59.0 % at ss_cold and 79.3 % at ff_hot against the project's 99.7 %.
-The trim serves every tt die, 98.9 % at ss_cold and 90.7 % at ff_hot. After trim 99.8, 91.7 and
-84.3 % of the dies stay within 1.94 to 2.06 V at 0, 27 and 70 C, and 84.1, 63.5 and 84.7 % within
-100 to 250 mV of hysteresis. Three limits of the built scheme stand behind these numbers.
+Ten transistor dies per corner met the mismatch row with the minimum trim cells, but the model's
+dies showed the tails. Its yield (3000 dies per corner, served by the trim and inside 1.94 to
+2.06 V and 100 to 250 mV of hysteresis at 0, 27 and 70 C, ``signoff sim signoff/vigil.toml model``
+on commit c7e3d26) was 83.9 % at tt, 59.0 % at ss_cold and 79.3 % at ff_hot against the project's
+99.7 %. The trim served every tt die, 98.9 % at ss_cold and 90.7 % at ff_hot. Three limits of that
+scheme stood behind these numbers.
 
 The first is the reach. With binary groups summed on one side of the ratio, the trip is
 V0 - s ln(B + code u), so the steps shrink with the code, and the whole range is
 ln(1 + 31 x) / ln(1 + x) times the largest step, with x = u / B. At a largest step of 20 mV that ratio
-is about 13, so the range stops near 260 mV at s = 159 mV. The dies need about 333 mV: the corner
-spread of 194 mV at 27 C, three sigma of mismatch on each side, and a spare step at each end.
+is about 13, so the range stops near 260 mV at s = 159 mV. With a corner spread of 194 mV at 27 C,
+three sigma of mismatch on each side and a spare step at each end, the dies needed about 333 mV.
 
 The second is the drift. A die trimmed to 2.000 V at 27 C drifts over 0 to 70 C by the change of its
 threshold part V0, plus 0.233 (70 K over 300 K) times 2.000 V less its untrimmed V0, plus the
 difference of the temperature exponents of the two currents. The current ratio at 27 C drops out,
 so a knob that acts through a ratio and is recentred with the cell count leaves the trimmed drift
 where it was. Only a drop that grows faster than T adds a positive term, and the pull-up resistor's
-I R does that at each corner's own trip current: 28 mV over 0 to 70 C at ss_cold against 81 mV at
-ff_hot. With the resistor the model gives the nominal die at its own code -32, -72 and +14 mV of
-drift at tt, ss_cold and ff_hot. Without its I R the dies at minus three sigma, nominal and plus
-three sigma drift between -75 mV (ss_cold) and -20 mV (ff_hot). Either way the dies span 55 mV or
-more, so no correction that is the same at every corner brings every die within 30 mV.
+I R does that at each corner's own trip current (28 mV over 0 to 70 C at ss_cold against 81 mV at
+ff_hot), so the slow and fast dies' drifts stay about 45 mV apart whatever the resistor.
 
 The third is the window. Its spread under mismatch comes from the floor and leg natives (about 11 to
-14 mV of sigma), while the nominal window already spans 124 to 233 mV over the corners and 0 to
-70 C. The model reads its falling trip 12 to 16 mV high, which adds to the losses at the 100 mV end.
+14 mV of sigma), while the nominal window spans about 124 to 230 mV over the corners and 0 to 70 C.
 
-A plan that gave the floor and leg as parallel 0.42/2 native fingers, removed the pull-up resistor
-and kept the trim on the pull-up was read by a reviewer before any design work (Review of the trim
-and drift plan, in the design review). The reading showed that the narrow fingers' smaller spread
-comes from exactly the floor current that assertion needs at ss and 0 C (-35 %, with t_assert
-reaching 64 to 71 us), that the planned uniform drift term cancels once the die is recentred, and
-that the plan's reach missed the fast die at minus three sigma. The plan was therefore not built.
-The trim reach, the drift at each corner's code and the yield stay on ``signoff/pending``. Closing
-them needs a smaller spread of V0 itself (the two PMOS thresholds) and less mismatch in the floor
-and leg, each within the assertion time at ss and 0 C and the peak current at ff and 70 C, which the
-native's 65-fold current spread between those corners sets against each other.
+Two plans were read by a reviewer before any design work (the design review's reviews of the trim
+and drift plan and of the second trim plan). The first made the floor and leg from narrow native
+fingers, which narrow the spread by weakening exactly the floor current that assertion needs at ss
+and 0 C. The second added a pull-up resistance switched with the code and a boost bit for the
+reach, which the switched chain could not follow above code 16, and whose boost was not the
+binary-weighted array of the specification. Neither was built.
+
+What was built instead attacks the spread at its source, the PMOS cells. Longer, larger cells
+move less between ss and ff, and the native pull-down's opposite shift then cancels more of the
+spread (Trim cell size, below). With cells of three 0.42/0.84 fingers the corner spread at 27 C fell
+from 192 to 65 mV and the cells' mismatch by half, so every model die trims and the reach is no
+longer a limit. What the yield still loses is the hysteresis window and, at the slow corner, the
+drift (Rows left open).
 
 Trim cell size
 --------------
@@ -1076,10 +1075,20 @@ and 0.9 um).
    * - 1.68/0.6 (schematic, 1.68/0.57 gave 1.964, 2.010 and 1.923 V at 27 C)
      - 1.999, 2.042 and 1.963 V
      - 100 mV of drift at tt, and ss_cold at code 15 trips at 1.930 V at 70 C
+   * - two 0.88/0.55 in series for each device, eight base cells (extracted core)
+     - 2.016, 2.072 and 1.963 V (seven base cells)
+     - drift of 54.6, 84.3 and 16.0 mV at tt, ss_cold and ff_hot, and the sign-off's draw of ten
+       dies per corner lies in 1.9519 to 2.0591 V, 0.9 mV inside the limit, set by the slow
+       corner's drift
    * - three 0.42/0.84 fingers, built (extracted core)
      - 1.999, 2.035 and 1.970 V
      - drift of 55.6 mV at tt (code 9), 70.9 mV at ss_cold (code 13) and 26.4 mV at ff_hot
        (code 6), the same in the drift bench, hysteresis 133.3 to 225.5 mV
+
+Longer cells recentred by width do not work in this kit. At L = 1 um, cells of 0.96, 2 and 4 um
+trip at 2.228, 2.256 and 2.229 V at tt (schematic, code 9), because the wider device's higher
+threshold cancels its strength, and recentring with five or six copies per device made the drift
+-110 to -126 mV at every corner, since the ratio it adds scales with absolute temperature.
 
 The corner spread of the untrimmed trip fell from 192 mV (2.088 to 1.896 V) to 65 mV, because the
 longer fingers' thresholds move less between ss and ff. The slow die now trims to code 13
