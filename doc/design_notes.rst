@@ -372,6 +372,13 @@ lowest sag is held 60 us and must assert within 50 us of the falling crossing.
      - 0
      - 0
 
+The table is from the commit-leg branch, before the larger trim cells. With those cells (the
+``.ci/run`` of commit c6cbbfe) the ss_cold sag to 50 mV below the falling threshold (1.878 V) no
+longer asserts within its 60 us (RST peaks at 9.7 % of VBAT), so runts_window reads 1 at ss_cold
+and stands on the pending list, while tt and ff_hot read 0 and the lowest sags assert in 7.8 us
+at tt and 34.7 us at ff_hot. It is the race described below for the 0.42/25 output native, which
+the nominal die now loses.
+
 At ss_cold the sags start from 2.2 V, so the kick moves DET only part of the way (from 1.27 to
 0.67 V on the lowest sag), and at ff_hot the window sags did not commit either, which we expect
 from ARM's drain, about eight times faster there than at tt (ARM was not probed at ff_hot). Both
@@ -445,6 +452,11 @@ half-way).
      - 35.6 us
      - runts and runts_window 0 at all three, ipeak 0.948 uA at ff_hot, t_assert 9.6 / 20.4 /
        6.8 us (``signoff sim signoff/vigil.toml dynamics``)
+   * - The same with the three-finger trim cells (the ``.ci/run`` of commit c6cbbfe)
+     - 19.4 / 35.2 / 11.8 us
+     - 35.3 us
+     - runts 0 at all three, runts_window 1 at ss_cold (pending), ipeak 0.853 uA at ff_hot,
+       t_assert 10.2 / 22.8 / 7.0 us
 
 Sizes
 -----
