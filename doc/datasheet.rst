@@ -5,7 +5,7 @@ VIGIL holds RST high while VBAT is too low for the microcontroller, releases it 
 a rising threshold trimmed to 2.00 V, and asserts it again when VBAT falls below the falling
 threshold. It has no reference, divider or bias branch. A PMOS pull-up chain and a native
 pull-down meet on one node, and once RST is released and VBAT is above the pinch onset (near
-2.0 V) the pull-down is pinched off, so the macro draws only leakage in the good state (2.6 nA at
+2.0 V) the pull-down is pinched off, so the macro draws only leakage in the good state (2.8 nA at
 3.3 V, typical corner and 27 C). It runs from VBAT alone and needs no clock, enable or start-up
 circuit.
 
@@ -18,7 +18,7 @@ the detector, trim array and hysteresis pair simulated from their extracted layo
 only) and the filter and driver from their schematics with estimated wire loads. A schematic
 figure is from the schematics alone, and a model figure is from the threshold model with its
 parameters from block simulations at the same corner. The sign-off run is ``signoff run signoff/vigil.toml`` in the
-``.ci/run`` of commit bc53fdc. Corners are tt (3.3 V, 27 C), ss_cold (slow, 2.2 V, 0 C, res and cap high)
+``.ci/run`` of commit c6cbbfe. Corners are tt (3.3 V, 27 C), ss_cold (slow, 2.2 V, 0 C, res and cap high)
 and ff_hot (fast, 3.6 V, 70 C, res and cap low).
 
 Pins
@@ -81,74 +81,88 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
      - Source
    * - Rising threshold
      - after trim, 0, 27 and 70 C
-     - 1.965
-     - 1.995
-     - 2.042
+     - 1.966
+     - 2.000
+     - 2.037
      - V
      - extracted
    * - Rising threshold under mismatch
      - after trim, ten dies per corner, 0 and 70 C
-     - 1.951
+     - 1.960
      -
-     - 2.048
+     - 2.038
      - V
      - extracted, 60 runs
    * - Hysteresis
      - after trim, 0, 27 and 70 C
-     - 123.8
-     - 149.0
-     - 232.5
+     - 134.3
+     - 154.4
+     - 226.2
      - mV
      - extracted
    * - Post-trim drift
      - 0 to 70 C
-     - 24.4
-     - 35.3
-     - 77.1
+     - 27.1
+     - 56.2
+     - 71.5
      - mV
      - extracted
    * - Supply current, good state
      - 3.3 V, tt, 27 C
      -
-     - 2.59
+     - 2.79
      -
      - nA
      - extracted
    * - Supply current, good state
      - 3.6 V, 70 C
-     - 5.26
-     - 11.4
-     - 24.3
+     - 5.63
+     - 12.3
+     - 26.9
      - nA
      - extracted
    * - Supply current, good state
      - largest from 2.1 to 3.6 V, tt at 27 C and ff_hot at 70 C
      -
-     - 4.57
-     - 27.0
+     - 4.75
+     - 29.5
      - nA
      - extracted
    * - Peak supply current
      - 1 V/ms ramp up and down through the window
-     - 0.27
-     - 0.42
-     - 0.82
+     - 0.39
+     - 0.58
+     - 0.85
      - uA
      - extracted
    * - RST assertion delay
      - 1 us step from 100 mV above to 100 mV below the falling threshold
-     - 7.8
-     - 12.1
-     - 39.6
+     - 7.0
+     - 10.2
+     - 22.8
      - us
      - extracted
    * - RST assertion delay
      - 1 V/us fall from 3.6 V to 0.9 V, from the falling threshold
-     - 19.3
-     - 68.3
-     - 240.7
+     - 11.8
+     - 19.4
+     - 35.2
      - us
-     - extracted, not met (the project's limit is 50 us)
+     - extracted
+   * - RST assertion delay
+     - dip from vdd to 0.9 V at 1 V/us, held 60 us, from the falling threshold
+     - 11.8
+     - 19.5
+     - 35.3
+     - us
+     - extracted
+   * - Runt pulses on RST
+     - dips to 0.9 V of 5, 20 and 60 us from vdd, 1 V/us edges
+     -
+     - 0
+     - 0
+     -
+     - extracted
    * - RST error against VBAT
      - 1 V/us power-up, 0.9 V to the rising threshold
      - 6.7
@@ -160,7 +174,7 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
      - 1 V/ms power-up, 0.9 V to the rising threshold
      -
      - 0.08
-     - 0.11
+     - 0.80
      - %
      - extracted
    * - Trim step
@@ -180,29 +194,29 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
    * - Rising threshold lag
      - 1 V/s ramp
      - 0.09
-     - 0.10
-     - 0.13
+     - 0.11
+     - 0.14
      - mV
      - model
    * - Rising threshold lag
      - 1 V/ms ramp
      - 88
      - 105
-     - 134
+     - 140
      - mV
      - model
    * - Threshold noise, referred to VBAT
      - 1 Hz to the filter's bandwidth, at the trip
-     - 72
-     - 72
-     - 155
+     - 68
+     - 68
+     - 99
      - uV rms
      - model, an estimate from .noise
    * - Model against transistors
      - rising threshold after trim
-     - 1.56
-     - 1.56
-     - 7.97
+     - 0.78
+     - 0.78
+     - 5.34
      - mV
      - model and extracted
 
@@ -223,10 +237,10 @@ current against VBAT, and RST against VBAT on the two power-up ramps at tt.
 Threshold spread before trim
 ----------------------------
 
-Before trim, at 27 C and the nominal code 9, the rising threshold is 2.035 V at ss_cold, 1.999 V at
-tt and 1.970 V at ff_hot (extracted). Mismatch adds a sigma of 17.8 to 19.4 mV over the ten
+Before trim, at 27 C and the nominal code 9, the rising threshold is 2.036 V at ss_cold, 2.000 V at
+tt and 1.971 V at ff_hot (extracted). Mismatch adds a sigma of 16.1 to 17.7 mV over the ten
 dies at each corner of the sign-off's mismatch draw (extracted). The model, drawing the kit's threshold mismatch
-for every device that sets the trip, gives 14.6 mV at tt, 12.1 mV at ss_cold and 13.2 mV at
+for every device that sets the trip, gives 19.2 mV at tt, 12.2 mV at ss_cold and 13.8 mV at
 ff_hot. A sigma from ten dies has a 95 % range of about 0.7 to 1.8 times its value, so the two
 agree. The model's distribution of 3000 dies per corner is below, with the transistor dies marked
 under it, and the trimmed trips of the same dies over 0, 27 and 70 C on the right.
