@@ -429,3 +429,92 @@ with the production routine's own rules at the codes the hardware can set, and r
 
 Neither plan was built. The trim array stays as it is, and the reach, the drift at each corner's code
 and the model's yield stay on ``signoff/pending`` with the figures of the built circuit.
+
+Threshold yield and brown-outs
+------------------------------
+
+A review of the built macro (clean clone of commit 848f943) found the faults below. Each line
+names the change and the run that now covers it. Figures marked extracted come from
+``signoff run signoff/vigil.toml`` in the ``.ci/run`` of commit c6cbbfe on a clean clone, with the
+detector, trim array and hysteresis pair extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by, and status
+   * - Y1
+     - The mismatch row was met by its draw, not by margin. The model put 99.8, 91.1 and 84.1 % of
+       its dies inside 1.94 to 2.06 V over 0 to 70 C at tt, ss_cold and ff_hot, and a second draw
+       of 20 dies per process extreme found one fast die beyond the reach and two at 2.062 and
+       2.066 V.
+     - The model bench prints the yield of 3000 dies (served by the trim, inside both windows at 0,
+       27 and 70 C), held by the project row model_yield. The model's trips are the folds of the DET
+       balance, so its hysteresis agrees with the transistors. ``make mismatch-wide`` draws 30 dies
+       per corner on another seed.
+     - ``model`` (model_yield, model_hyst_agreement) and ``make mismatch-wide`` (design notes).
+       Open: 99.47, 96.77 and 87.70 % at tt, ss_cold and ff_hot; every die trims and at most 0.07 %
+       leave the threshold window, so the losses are the hysteresis window. Hysteresis agreement
+       0.06, 4.20 and 1.83 mV (extracted).
+   * - Y2
+     - Five bits on a base at 21 mV reach about 245 mV against 194 mV of corner spread and
+       3 sigma of mismatch, so fast dies fall beyond the reach.
+     - Trim cells of three 0.42/0.84 fingers per device. The corner spread at 27 C fell from 192 to
+       65 mV and the cells' mismatch by half. Two reviewed plans for a wider trim were not built
+       (the two reviews above).
+     - ``threshold`` (vth_rise_mismatch): 60 runs in 1.960 to 2.038 V, every die trimmed at codes 6
+       to 15 (extracted). The model's trim serves all 3000 dies at every corner. The largest step is
+       21.2 mV against the 20 mV design target (pending).
+   * - Y3
+     - The trip's slope moves with the code, so the slow die trimmed to code 23 drifted 77 mV over
+       0 to 70 C.
+     - The slow die now trims to code 13, but the larger cells' lower current density made the
+       slope more negative at every code.
+     - ``drift``. Open: 56.2, 71.5 and 27.1 mV at tt, ss_cold and ff_hot against the 30 mV target
+       (drift_corners on the pending list). The design notes give the analysis that bounds it.
+   * - Y4
+     - After a 1 V/us fall from 3.6 V to 0.9 V at ss_cold DET was stranded 0.8 V above VBAT and
+       RST asserted after 240 us.
+     - FALL, coupled to VBAT, goes below VSS on a fast fall and a native empties DET and TB into
+       it. The output stage sinks the filter's current at 0.9 V (2/0.5 NMOS and a native beside
+       it), and a native follower lifts RST as soon as HYS rises.
+     - ``stress`` (t_assert_deep). Met: 19.4, 35.2 and 11.8 us (extracted).
+   * - Y5
+     - A dip to 0.9 V held 100 us at ss and 0 C never asserted, and on the return RST rose to 66 %
+       of VBAT, a runt.
+     - The repairs of Y4, and the stress bench's dips of 5, 20 and 60 us with the runt measurement
+       ``vigil.measure.runts`` (pytest cases for a clean pulse, no pulse, a runt and a missing
+       waveform).
+     - ``stress`` (dip_assert, runts). Met: dip_assert 19.5, 35.3 and 11.8 us, no runt at any
+       corner (extracted).
+   * - Y6
+     - The fast-fall discharge of Y4 empties DET whatever level a fall ends at, so a sag into the
+       window gave a 39 % runt at tt.
+     - A commit leg, switched by ARM coupled from SENSE, holds the detector at the rising threshold
+       while HYS comes up, so a sag below the rising threshold asserts fully.
+     - ``stress`` (runts_window). Open: 0 at tt and ff_hot, 1 at ss_cold, where the sag to 50 mV
+       below the falling threshold does not assert within 50 us (extracted); a band 3 to 8 mV above
+       the rising threshold still gives runts at tt in one-off transients (pending).
+   * - Y7
+     - The 35 um res_xhigh_po above the head reached its false state on one draw (TOP at -100 V).
+     - A 0.42/1.75 PMOS with its gate on VSS under the head, whose model has no false branch.
+     - ``threshold`` and ``drift`` at every corner. The drift it sets stays as it was (33.3, 76.8
+       and 23.9 mV with the minimum cells), and no run of the sign-off was refused (extracted).
+   * - Y8
+     - ff with res and cap high at 70 C gave 2.0618 V and 253.2 mV, and mismatch samples reached
+       95.2 and 253.5 mV of hysteresis.
+     - The MOS resistor's drop at the hot, fast end is smaller. The yield row judges the window on
+       every model die.
+     - ``make crossings`` (design notes, Crossings) and model_yield (Y1).
+   * - Y9
+     - CI took 1332 s on a shared machine against the 835 s on record and the 30-minute aim.
+     - Each bench prints its ngspice runs and CPU time, and ``.ci/run`` prints its wall time.
+     - The ``.ci/run`` of commit c6cbbfe took 2320 s of wall time on 8 cores while a wide mismatch
+       draw shared the machine, with 1521 s in the specification's benches.
+   * - Y10
+     - Good-state current of 2.59 nA against the 2 nA stretch row.
+     - No change to the pinch. The natives added for the brown-outs leak a few tenths of a nA.
+     - ``iq``. Stretch row missed: 2.79 nA at tt (extracted).

@@ -78,8 +78,8 @@ Xrpull PULL RST VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 Xfast RST DRIVE VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Native follower from HYS: at 0.9 V the output PMOS only starts once DRIVE has fallen and then
-* runs in weak inversion, while this native lifts RST as soon as HYS rises. 0.42/8 leaks 0.24 nA
-* at tt and 2.6 nA at ff and 70 C into the keeper in the good state (HYS and RST at VSS).
+* runs in weak inversion, while this native lifts RST as soon as HYS rises. 0.42/16 keeps it
+* from fighting the keeper while HYS is half-way on a 1 V/ms fall.
 Xfollow VBAT HYS RST VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output pull-down, current-limited
