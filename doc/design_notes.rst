@@ -775,7 +775,10 @@ Crossings
 the specification's ranges allow: threshold for the detector, trim array and hysteresis pair, and
 function for the filter and driver. The first three go through ``signoff sim`` with the
 detector and trim array extracted, and the two passive crossings through ``benches/crossings.py``
-on the schematic with the kit's header. The run below was made with the MOS pull-up resistor.
+on the schematic with the kit's header. The run below was made with the MOS pull-up resistor,
+before the fast-fall discharge, the commit leg and the three-finger trim cells. A rerun on the
+built circuit was started and stopped unfinished to leave the machine to the sign-off, so it
+stands on the pending list.
 
 .. list-table:: Crossings (``make crossings CROSSING_CORES=1``, one target at a time)
    :header-rows: 1
