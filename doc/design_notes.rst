@@ -1259,7 +1259,13 @@ at 0 and 70 C. ``python3 -m vigil.wide`` then lists every die's trim code, untri
 hysteresis, and the counts inside both windows, judged as the model's yield judges its dies. A die
 that the bench refused (a non-physical waveform or a failed run), that is missing, or that lies
 beyond the trim's reach is listed with its reason, and a refused or missing die makes the target
-fail. The draw is meant for the final circuit, so its figures are not given here yet.
+fail. On the built circuit (``make mismatch-wide``, seed 7, 30 dies per corner, commit c6cbbfe,
+extracted core) no die was refused and every die trimmed (codes 4 to 11 at tt, 7 to 16 at
+ss_cold and 2 to 8 at ff_hot). All 180 trips lie in 1.9577 to 2.0390 V, so every die is inside
+1.94 to 2.06 V at 0 and 70 C. The hysteresis spans 118.8 to 224.3 mV at tt, 111.1 to 206.0 mV at
+ss_cold and 127.8 to 257.3 mV at ff_hot, and two ff_hot dies leave the window at 70 C (die 70015 at
+251.5 mV and die 70030 at 257.3 mV), so 88 of the 90 dies are inside both windows. Those two dies
+stand on the pending list.
 
 A planted fault that cuts the hysteresis pair's control (its control tied to VBAT) was tried
 first as the second circuit fault. Without hysteresis the detector chatters at its trip on the
