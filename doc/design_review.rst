@@ -512,8 +512,10 @@ detector, trim array and hysteresis pair extracted.
    * - Y9
      - CI took 1332 s on a shared machine against the 835 s on record and the 30-minute aim.
      - Each bench prints its ngspice runs and CPU time, and ``.ci/run`` prints its wall time.
-     - The ``.ci/run`` of commit c6cbbfe took 2320 s of wall time on 8 cores while a wide mismatch
-       draw shared the machine, with 1521 s in the specification's benches.
+     - Open. The ``.ci/run`` of commit e7a5385 on a clean clone printed 2786 s of wall time on
+       8 cores (1948 s in the specification's benches, 500 s in the faults), while the wide
+       mismatch draw ran beside it on the same machine, so the time alone was not measured
+       (ci_time on the pending list).
    * - Y10
      - Good-state current of 2.59 nA against the 2 nA stretch row.
      - No change to the pinch. The natives added for the brown-outs leak a few tenths of a nA.
