@@ -6,6 +6,21 @@ import numpy as np
 from die import Die
 from vigil import measure
 
+
+def dips(vdd, levels, holds, settle, recovery):
+    """PWL stimulus of dips from vdd with 1 V/us edges after a 1 V/ms power-up and a settle, with
+    each dip's window (its start to the end of its recovery) and bottom time."""
+    points, windows, bottoms = [(0, 0), (vdd * 1e-3, vdd), (vdd * 1e-3 + settle, vdd)], [], []
+    for level, hold in zip(levels, holds):
+        start = points[-1][0]
+        bottoms.append(start + (vdd - level) * 1e-6)
+        points += [(bottoms[-1], level), (bottoms[-1] + hold, level), (bottoms[-1] + hold + (vdd - level) * 1e-6, vdd)]
+        points.append((points[-1][0] + recovery, vdd))
+        windows.append((start, points[-1][0]))
+    stimulus = "pwl(" + " ".join(f"{t:.7g} {v:.6g}" for t, v in points) + ")"
+    return stimulus, points[-1][0], windows, bottoms
+
+
 die = Die()
 rising, falling = die.thresholds("static")
 print(f"vrise_static = {rising:.5f}")
@@ -31,15 +46,8 @@ print(f"t_assert_deep = {delay * 1e6:.3f}")
 
 # Dips to 0.9 V of 5, 20 and 60 us with 1 V/us edges, each with 2 ms of recovery
 vdd = die.vdd
-points, windows, bottoms = [(0, 0), (vdd * 1e-3, vdd), (vdd * 1e-3 + 3e-3, vdd)], [], []
-for hold in (5e-6, 20e-6, 60e-6):
-    start = points[-1][0]
-    bottoms.append(start + (vdd - 0.9) * 1e-6)
-    points += [(bottoms[-1], 0.9), (bottoms[-1] + hold, 0.9), (bottoms[-1] + hold + (vdd - 0.9) * 1e-6, vdd)]
-    points.append((points[-1][0] + 2e-3, vdd))
-    windows.append((start, points[-1][0]))
-stimulus = "pwl(" + " ".join(f"{t:.7g} {v:.6g}" for t, v in points) + ")"
-wave = die.run("dips", stimulus, f"tran 1u {points[-1][0]:.7g} 0 1u")
+stimulus, stop, windows, bottoms = dips(vdd, (0.9, 0.9, 0.9), (5e-6, 20e-6, 60e-6), 3e-3, 2e-3)
+wave = die.run("dips", stimulus, f"tran 1u {stop:.7g} 0 1u")
 for hold, (begin, end) in zip((5, 20, 60), windows):
     inside = (wave["time"] >= begin) & (wave["time"] <= end) & (wave["vbat"] >= 0.9)
     peak = np.max(wave["rst"][inside] / wave["vbat"][inside]) * 100
@@ -66,15 +74,8 @@ print(f"dip_assert = {delay * 1e6:.3f}")
 window = rising - falling
 levels = (falling - 0.05, falling + 0.05, falling + window / 2, falling + 0.75 * window, rising + 0.05)
 holds = (60e-6, 20e-6, 20e-6, 20e-6, 20e-6)
-points, windows = [(0, 0), (vdd * 1e-3, vdd), (vdd * 1e-3 + 1e-3, vdd)], []
-for level, hold in zip(levels, holds):
-    start = points[-1][0]
-    bottom = start + (vdd - level) * 1e-6
-    points += [(bottom, level), (bottom + hold, level), (bottom + hold + (vdd - level) * 1e-6, vdd)]
-    points.append((points[-1][0] + 1e-3, vdd))
-    windows.append((start, points[-1][0]))
-stimulus = "pwl(" + " ".join(f"{t:.7g} {v:.6g}" for t, v in points) + ")"
-wave = die.run("sags", stimulus, f"tran 1u {points[-1][0]:.7g} 0 1u")
+stimulus, stop, windows, _ = dips(vdd, levels, holds, 1e-3, 1e-3)
+wave = die.run("sags", stimulus, f"tran 1u {stop:.7g} 0 1u")
 for name, (begin, end) in zip(("below", "above", "middle", "upper", "over"), windows):
     inside = (wave["time"] >= begin) & (wave["time"] <= end)
     peak = np.max(wave["rst"][inside] / wave["vbat"][inside]) * 100
