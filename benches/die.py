@@ -24,6 +24,26 @@ class SimulationError(RuntimeError):
     pass
 
 
+def add_sags(points, levels, holds, recovery, rate=1e6):
+    """Append sags from the last PWL point's level to each level and back, with edges of rate V/s,
+    each held at its bottom and followed by a recovery. Returns each sag's window (its start to the
+    end of its recovery) and the time at which it reaches its bottom."""
+    start = points[-1][1]
+    windows, bottoms = [], []
+    for level, hold in zip(levels, holds):
+        begin = points[-1][0]
+        edge = abs(start - level) / rate
+        bottoms.append(begin + edge)
+        points += [(bottoms[-1], level), (bottoms[-1] + hold, level), (bottoms[-1] + hold + edge, start)]
+        points.append((points[-1][0] + recovery, start))
+        windows.append((begin, points[-1][0]))
+    return windows, bottoms
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.7g} {v:.6g}" for t, v in points) + ")"
+
+
 def _report(kind, error, trace):
     """A refused or failed run ends the bench with its reason as the last line."""
     if issubclass(kind, (SimulationError, measure.MeasureError)):

@@ -3,22 +3,16 @@ rise after release. Nominal trim code, with this die's own static thresholds."""
 
 import numpy as np
 
-from die import Die
+from die import Die, add_sags, pwl
 from vigil import measure
 
 
 def dips(vdd, levels, holds, settle, recovery):
     """PWL stimulus of dips from vdd with 1 V/us edges after a 1 V/ms power-up and a settle, with
     each dip's window (its start to the end of its recovery) and bottom time."""
-    points, windows, bottoms = [(0, 0), (vdd * 1e-3, vdd), (vdd * 1e-3 + settle, vdd)], [], []
-    for level, hold in zip(levels, holds):
-        start = points[-1][0]
-        bottoms.append(start + (vdd - level) * 1e-6)
-        points += [(bottoms[-1], level), (bottoms[-1] + hold, level), (bottoms[-1] + hold + (vdd - level) * 1e-6, vdd)]
-        points.append((points[-1][0] + recovery, vdd))
-        windows.append((start, points[-1][0]))
-    stimulus = "pwl(" + " ".join(f"{t:.7g} {v:.6g}" for t, v in points) + ")"
-    return stimulus, points[-1][0], windows, bottoms
+    points = [(0, 0), (vdd * 1e-3, vdd), (vdd * 1e-3 + settle, vdd)]
+    windows, bottoms = add_sags(points, levels, holds, recovery)
+    return pwl(points), points[-1][0], windows, bottoms
 
 
 die = Die()

@@ -540,3 +540,53 @@ def test_runts_refuse_bad_input(defect):
         rise = 0.5
     with pytest.raises(MeasureError):
         measure.runts(t, vbat, rst, windows, rise)
+
+
+# false resets
+
+def sag_wave(percent_in_sag, sags=(1,)):
+    """Two sags from 3.3 V to 1.9 V with 1 V/us edges, each 20 us long, 300 us apart, with RST from
+    percent_in_sag(time since the window's start) in percent of VBAT in the sags listed."""
+    knots_t = [0, 50e-6, 51.4e-6, 71.4e-6, 72.8e-6, 300e-6, 301.4e-6, 321.4e-6, 322.8e-6, 600e-6]
+    knots_v = [3.3, 3.3, 1.9, 1.9, 3.3, 3.3, 1.9, 1.9, 3.3, 3.3]
+    t, vbat = ramp(knots_t, knots_v, 0.1e-6)
+    percent = np.zeros_like(t)
+    for sag in sags:
+        inside = (t >= 300e-6 * sag) & (t < 300e-6 * (sag + 1))
+        percent[inside] = percent_in_sag(t[inside] - 300e-6 * sag)
+    return t, vbat, vbat * percent / 100, [(0, 300e-6), (300e-6, 600e-6)]
+
+
+def reset_pulse(t):
+    return np.where((t >= 60e-6) & (t < 200e-6), 100.0, 0.0)
+
+
+def test_false_resets_count_each_sag_with_a_pulse():
+    for sags, count in (((), 0), ((1,), 1), ((0,), 1), ((0, 1), 2)):
+        t, vbat, rst, windows = sag_wave(reset_pulse, sags)
+        assert measure.false_resets(t, vbat, rst, windows) == count
+
+
+def test_false_resets_edges_of_the_level():
+    t, vbat, rst, windows = sag_wave(lambda t: np.where((t > 60e-6) & (t < 70e-6), 9.0, 0.0))
+    assert measure.false_resets(t, vbat, rst, windows) == 0
+    t, vbat, rst, windows = sag_wave(lambda t: np.where((t > 60e-6) & (t < 70e-6), 11.0, 0.0))
+    assert measure.false_resets(t, vbat, rst, windows) == 1
+
+
+@pytest.mark.parametrize("defect", ["missing", "garbled", "no windows", "empty window", "high start"])
+def test_false_resets_refuse_bad_input(defect):
+    t, vbat, rst, windows = sag_wave(reset_pulse)
+    if defect == "missing":
+        rst = None
+    elif defect == "garbled":
+        rst = rst.astype(object)
+        rst[5] = "0,1"
+    elif defect == "no windows":
+        windows = []
+    elif defect == "empty window":
+        windows = [(700e-6, 800e-6)]
+    else:
+        rst = vbat.copy()
+    with pytest.raises(MeasureError):
+        measure.false_resets(t, vbat, rst, windows)

@@ -378,3 +378,28 @@ def runts(t, vbat, rst, windows, v_rise, vmin=0.9):
         if np.any(ratio[held] < 0.9):
             count += 1
     return count
+
+
+def false_resets(t, vbat, rst, windows, vmin=0.9):
+    """Number of supply sags after which RST rises above 10 % of VBAT.
+
+    Each window holds one sag that never reaches the falling threshold, and its recovery. RST must
+    be low where the window begins, and is judged against VBAT wherever VBAT is at least vmin.
+    """
+    t, vbat, rst = _time(t, vbat=vbat, rst=rst)
+    vmin = _number("vmin", vmin)
+    if not windows:
+        raise MeasureError("no sag windows given")
+
+    count = 0
+    for begin, end in windows:
+        begin, end = _number("window start", begin), _number("window end", end)
+        inside = np.flatnonzero((t >= begin) & (t <= end) & (vbat >= vmin))
+        if begin >= end or inside.size < 2:
+            raise MeasureError(f"sag window {begin:.6g} to {end:.6g} s holds no powered samples")
+        ratio = rst[inside] / vbat[inside]
+        if ratio[0] >= 0.1:
+            raise MeasureError(f"RST is at {ratio[0] * 100:.0f} % of VBAT where the sag at {begin:.6g} s begins")
+        if np.max(ratio) >= 0.1:
+            count += 1
+    return count
