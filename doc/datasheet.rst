@@ -224,6 +224,15 @@ RST releases about 100 mV above the static threshold on a 1 V/ms power-up, becau
 last stage is current-limited to keep the release's supply current low (about 100 us from TRIP to
 RST). On a 1 V/us power-up RST follows VBAT to its final level and is released afterwards.
 
+A supply sag that stays above the falling threshold leaves RST low, whatever its slew. A fast sag
+from the good state to 100 mV below the falling threshold asserts RST within about 20 us at tt and
+10 us at ff_hot, but at the slow corner and 0 C only after 90 to 100 us, because the detector
+starts from its good-state level and the pinch releases slowly there (one-off 1 V/us sags from
+3.3 V and 2.2 V on the extracted detector). The assertion delay of the table holds for a step
+from a settled VBAT 100 mV above the falling threshold. Within about 2 ms of a release at the slow
+corner and 0 C the output keeper has not latched yet, and the return of a sag of 0.8 V or more
+at 0.1 V/us lifts RST to about 20 % of VBAT for a few tens of microseconds (one-off sags).
+
 The three plots below are drawn by ``doc/figures.py`` (``make figures``) from the run folders of
 that sign-off run: the trimmed trip against temperature at the three corners, the settled supply
 current against VBAT, and RST against VBAT on the two power-up ramps at tt.

@@ -287,110 +287,114 @@ up, because the trim switches hold TB, and with it DET, a 5 V NMOS threshold bel
 1 nA while the pinch gate climbs back, can move that charge. Once DET passes below VBAT the
 cascode joins TB to it, so the floor has to empty both. The assertion then took 240.7 us.
 
-The detector now has a fast-fall discharge. FALL is a node with 196 fF of MIM to VBAT and a native
-diode to VSS, so it rests at VSS and is pulled below VSS, down to a junction drop, whenever VBAT
-falls quickly. A native 0.42/8 from DET to FALL, with its gate at VSS, then empties DET and TB
-into FALL within the fall itself. With VBAT steady FALL is at VSS and the kick native only leaks
-at Vgs = 0. With the follower below, the supply current rose from 2.59 to 2.75 nA at tt and 27 C
-and from 24.3 to 26.0 nA at ff_hot and 70 C (``signoff sim signoff/vigil.toml iq``), and the
-untrimmed static trips at tt moved by 1.7 mV (rising) and 1.2 mV (falling), together with the
-output inverter's new sizes. On a rise FALL is pushed up and the diode returns it at once. After
-a fall the diode's own leakage brings it back, and at ss_cold its 0.6 nA outruns the 0.2 nA that
-a 1 V/ms fall draws through 196 fF, so slow falls leave the kick off.
+The detector has a fast-fall discharge. FALL is a node with 112 fF of MIM (7.5 um square) to
+VBAT and a native diode to VSS, so it rests at VSS and is pulled below VSS whenever VBAT falls
+quickly. A native 0.42/8 from DET to FALL, with its gate at VSS, then takes charge from DET and TB
+into FALL during the fall. The capacitor is about the capacitance of DET and TB together, so DET
+follows a fast fall roughly volt for volt and lands near its good-state level at the new VBAT,
+a few hundred mV above the sense inverter's switching point. From there the pull-up and the
+floor decide as they do on a slow ramp. Inside the window DET climbs back, below the falling
+threshold the floor takes it through the switching point, and a deep drop to 0.9 V carries it
+below the switching point within the fall. With VBAT steady FALL is at VSS and the kick native
+only leaks at Vgs = 0. On a rise FALL is pushed up and the diode returns it at once. After a fall
+the diode's own leakage brings it back, and at ss_cold its 0.6 nA outruns the 0.1 nA that a
+1 V/ms fall draws through 112 fF, so slow falls leave the kick off.
 
-Every fast fall of more than a few hundred mV fires the kick, also one that stays above the
-falling threshold, because nothing in the detector knows the level except DET itself. Where the
-fall ends above the rising threshold, the pull-up restores DET before the filter lets the low
-TRIP through. Inside the hysteresis window it does not, and the detector then latches in reset
-while the sag lasts. One-off transients of the extracted core at tt and code 9, sags at 1 V/us
-from 3.3 V held 20 us, gave these peaks of RST against VBAT:
+The level sink has its source on FALL as well. A fast fall therefore empties LEVEL and the drop
+lets go of GATE. At tt SHIFT follows, the mirror lifts GATE to VBAT within a microsecond and the
+pinch lets go at once, while at ss and 0 C the mirror is weak and GATE climbs through the load
+native alone. Where VBAT is still above the pinch onset the two diodes restore LEVEL within a few
+microseconds, and the drop pinches the pull-down again. Without this path LEVEL followed only about a third of the fall, the drop held GATE at VSS
+for 20 to 60 us, and a sag to 50 mV below the falling threshold at tt waited that long for the
+floor. With VBAT steady the sink is the same native at Vgs = 0 as before, so the onset and the
+supply current did not move (2.78 nA at tt and 27 C, 26.6 nA at ff_hot and 70 C,
+``signoff sim signoff/vigil.toml iq``).
 
-.. list-table:: Sags from 3.3 V at tt (1 V/us edges, 20 us)
-   :header-rows: 1
+The capacitor is a balance between the two ends of the window at ss_cold, where the pull-up and
+the floor carry about a nA and need tens of microseconds to move DET by a few hundred mV. Too much
+charge leaves DET below the switching point after a sag inside the window, and the filter passes
+TRIP before the pull-up can lift it. Too little leaves DET so far above the switching point after
+a sag to just below the falling threshold that the floor needs more than 50 us. One-off sags on
+the project's netlists (schematic detector, the other blocks as in sign-off, each corner's trimmed
+code) placed the first limit between 9 and 9.5 um at ss_cold and near 12 um at tt, and the second
+between 8.5 and 9 um at ss_cold. No size meets both at ss_cold with margin, so the capacitor is
+7.5 um, well inside the first limit, and the sag to 50 mV below the falling threshold at ss_cold
+stays on the pending list, as it was before.
 
-   * - Bottom
-     - Built before (commit 848f943)
-     - With the kick
-   * - 2.00 V, above the rising threshold
-     - 0.5 %
-     - 0.5 %
-   * - 1.95 V, inside the window
-     - 0.6 %
-     - 39.3 %, a runt
-   * - 1.80 V, below the falling threshold
-     - 0.7 %, no assertion
-     - 99.9 %
+The sags bench (``false_resets``) sags the trimmed die from the top of the battery's range (3.6 V
+at ff_hot) and from the corner's vdd to 50 mV above the rising threshold, to the middle of the
+window and to 30 mV above the falling threshold, with 1 V/us and 0.1 V/us edges, held 20 us and
+300 us, and counts every sag in which RST rises above 10 % of VBAT. The stress bench's window
+sags go from vdd to 50 mV below and above the falling threshold, to the middle and the upper
+quarter of the window and to 50 mV above the rising threshold. The lowest is held 60 us and must
+assert within 50 us of the falling crossing (``runts_window``).
 
-The waveform of the 1.95 V sag shows how a short low on TRIP becomes a runt. TRIP was low for
-3.6 us, FILT fell to 0.82 V and HYS rose to 0.84 V for about 2 us. That was enough to clear the
-keeper but not to assert, and RST then sat at about 50 mV, where the keeper enable stays
-half-way (KEEP near 0.48 V). On the return to 3.3 V the 13 pF coupling lifted the unheld RST by
-1.25 V, which is the runt.
-
-A kick now commits the detector to the rising threshold. ARM is coupled from SENSE through 8 fF
-and drained by a 0.42/20 native, and a 5 V NMOS on ARM switches a copy of the hysteresis leg
-(a 2.8/1 native) onto DET. When the kick lifts SENSE within a microsecond, ARM follows to about
-1.4 V (a 2.007 V sag at tt, detector as schematic) and the leg stays on until ARM drains or SENSE falls again, while the
-filter and driver bring HYS up. A sag that ends below the rising threshold therefore
-stays low on DET and asserts fully, which is a conservative reset. Above the rising threshold the
-pull-up restores DET against the floor and the leg. SENSE falls at the rising trip, which takes
-ARM below VSS, so the leg never snaps there. The static trips at tt moved by 1.0 mV (rising) and
-0.1 mV (falling), so the step table was kept. The stress bench now also sags from the corner's
-vdd to 50 mV below and above the falling threshold, to the middle and the upper quarter of the
-window and to 50 mV above the rising threshold, and counts runts there (``runts_window``). The
-lowest sag is held 60 us and must assert within 50 us of the falling crossing.
-
-.. list-table:: Window sags (``signoff sim signoff/vigil.toml stress --corner C --samples 0``, extracted detector)
+.. list-table:: Sags (``signoff sim signoff/vigil.toml sags`` and ``stress`` at each corner, extracted detector)
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
-   * - RST peak, 50 mV below the falling threshold (assertion time)
-     - 100 % (7.8 us)
-     - 100 % (19.6 us)
-     - 100 % (33.5 us)
-   * - RST peak, 50 mV above the falling threshold
-     - 100 %
-     - 2.5 %
-     - 0.7 %
-   * - RST peak, middle of the window
-     - 100 %
-     - 5.5 %
-     - 0.6 %
-   * - RST peak, upper quarter of the window
-     - 100 %
-     - 0.5 %
-     - 0.6 %
-   * - RST peak, 50 mV above the rising threshold
-     - 0.5 %
-     - 0.5 %
-     - 0.5 %
+   * - false_resets, before (kick of 14 um and commit leg)
+     - 11
+     - 12
+     - 0
+   * - false_resets
+     - 0
+     - 0
+     - 0
+   * - RST peak, window sags of the stress bench (50 mV above the falling threshold to 50 mV above
+       the rising one)
+     - 0.5 to 0.6 %
+     - 0.5 to 8 %
+     - 0.5 to 0.6 %
+   * - Assertion of the sag to 50 mV below the falling threshold
+     - 22.7 us
+     - none within 60 us (RST peak 9.7 %)
+     - 11.1 us
    * - runts_window
      - 0
-     - 0
+     - 1
      - 0
 
-The table is from the commit-leg branch, before the larger trim cells. With those cells (the
-``.ci/run`` of commit c6cbbfe) the ss_cold sag to 50 mV below the falling threshold (1.878 V) no
-longer asserts within its 60 us (RST peaks at 9.7 % of VBAT), so runts_window reads 1 at ss_cold
-and stands on the pending list, while tt and ff_hot read 0 and the lowest sags assert in 7.8 us
-at tt and 34.7 us at ff_hot. It is the race described below for the 0.42/25 output native, which
-the nominal die now loses.
+At ss_cold the stress bench runs the nominal code (static thresholds 2.066 and 1.928 V), and its
+sags start from 2.2 V, so a fall of 0.3 V hardly fires the kick and the floor alone has to carry
+DET down against a pull-up only 30 % weaker. One-off sags from 3.3 V at tt with 20 us at the
+bottom, at every level from 150 mV below to 20 mV above the rising threshold (code 9, extracted
+detector), peaked at 0.5 to 0.6 % of VBAT, so the band of runts just above the rising threshold
+that the commit leg left is gone.
 
-At ss_cold the sags start from 2.2 V, so the kick moves DET only part of the way (from 1.27 to
-0.67 V on the lowest sag), and at ff_hot the window sags did not commit either, which we expect
-from ARM's drain, about eight times faster there than at tt (ARM was not probed at ff_hot). Both
-keep the good state inside the window, without a runt. Between a full assertion and a clean good state there is always a band of levels where
-the low on TRIP ends half-way, because the outcome depends continuously on the level. With the
-commit leg the band lies just above the rising threshold (1.987 V at code 9). One-off sags at tt
-from 3.3 V held 20 us (code 9, extracted detector, the other blocks as in the stress bench) gave
-full pulses at every level from 1.950 to 1.985 V, runts of 81.4 % at 1.990 V and 43.2 % at
-1.995 V, and 0.5 % from 2.001 to 2.011 V. With the detector as schematic the band sat at 2.007 V
-(37.0 %). Its mechanism is that of the 1.95 V runt before (the keeper cleared, RST left at 50 mV,
-the return edge), so it stays on the pending list. At ss_cold, sags from 2.2 V to 2.040, 2.060, 2.075, 2.090, 2.105 and 2.130 V on the
-extracted detector peaked at 2.4, 2.1, 5.2, 0.5, 0.5 and 0.5 %, without a runt.
+What the level decides at ss_cold it decides slowly. A fast sag from the good state to just below
+the falling threshold leaves DET at its good-state level, and two things hold it there. TA follows
+only about 80 % of the fall through its capacitor, so the pull-up stays strong until TA's excess
+has drained through the cells, and the pinch gate is coupled below VSS by the fall and climbs back
+only through the load native's 0.12 nA. One-off sags held 100 us (code 13, extracted detector,
+the other blocks as in sign-off) asserted RST after these delays from the falling crossing:
+
+.. list-table:: Fast sags to below the falling threshold at ss_cold (1 V/us)
+   :header-rows: 1
+
+   * - Sag
+     - Kick of 14 um and commit leg
+     - Built
+   * - 3.3 V to 100 mV below the falling threshold
+     - 10.3 us
+     - 89.4 us
+   * - 2.2 V to 100 mV below
+     - 10.3 us
+     - 100.9 us
+   * - 3.3 V to 50 mV below
+     - 10.0 us
+     - none within 100 us
+
+The same sags at tt assert in 19.8 and 22.8 us (100 and 50 mV below) and at ff_hot in 9.5 and
+10.8 us. The old kick asserted them quickly only because it emptied DET on every fast fall, which
+is what reset the die on sags inside the window. The specification's step, which starts from a
+settled VBAT 100 mV above the falling threshold where the pinch has already let go, asserts in
+39.9 us at ss_cold (``signoff sim signoff/vigil.toml dynamics --corner ss_cold``, 22.8 us with the
+old kick). Three attempts at the slow sags are in the table of design failures, and the case
+stays on the pending list under runts_window.
 
 DET at VSS is not yet RST. At 0.9 V the sense PMOS has TA, about 0.75 V at ss_cold, as its
 source, so SENSE reaches only that level, near the threshold of a 5 V NMOS. The 0.42/8 output
@@ -420,9 +424,7 @@ The MOS pull-up resistor brought the dips back to the output stage. With it TA s
 over 60 us through the 2/0.5 output NMOS in weak inversion. The 60 us dip at ss_cold did
 not assert before the return (dip_assert 62.0 us, a lower bound, ``signoff sim
 signoff/vigil.toml stress --corner ss_cold`` before this change). A native 0.42/16 beside the
-output NMOS sinks the filter's current at any SENSE above about 0.1 V. With it and the commit
-leg the supply current at 3.3 V, tt and 27 C is 2.80 nA (``signoff sim signoff/vigil.toml iq``),
-and its crowbar at the rising trip raised the peak current at ff_hot from 0.868 to 0.948 uA
+output NMOS sinks the filter's current at any SENSE above about 0.1 V. Its crowbar at the rising trip raised the peak current at ff_hot from 0.868 to 0.948 uA
 (``signoff sim signoff/vigil.toml dynamics --corner ff_hot``, peak at VBAT = 2.028 V with TRIP
 half-way).
 
@@ -457,6 +459,12 @@ half-way).
      - 35.3 us
      - runts 0 at all three, runts_window 1 at ss_cold (pending), ipeak 0.853 uA at ff_hot,
        t_assert 10.2 / 22.8 / 7.0 us
+   * - Kick capacitor 7.5 um square, level sink on FALL, no commit leg (built; ``signoff sim``
+       of stress and dynamics at each corner)
+     - 19.4 / 35.0 / 12.0 us
+     - 35.2 us
+     - runts 0 at all three, runts_window 1 at ss_cold (pending), false_resets 0 at all three,
+       ipeak 0.871 uA at ff_hot, t_assert 11.6 / 39.9 / 7.1 us
 
 Sizes
 -----
@@ -555,9 +563,10 @@ wiring adds about 2 fF.
      - 1239 um2
      - 252 fF, of which 105 fF on TA (77 fF to VSS, mostly n-well)
    * - detector
-     - 82.03 by 28.14 um
-     - 2308 um2
-     - 7.9 fF on DET, 27.7 fF on TA, 21.8 fF on SENSE
+     - 84.50 by 26.64 um
+     - 2251 um2
+     - 9.9 fF on DET, 27.7 fF on TA, 24.3 fF on SENSE (``signoff extract``, the sum of the
+       wiring capacitors on each net)
    * - hysteresis pair
      - 6.91 by 8.10 um
      - 56 um2
@@ -1007,6 +1016,39 @@ Design failures
      - Output native kept at 0.42/16. The race remains: of three mismatch samples at ss_cold
        (``signoff sim signoff/vigil.toml stress --corner ss_cold --samples 3``) two asserted in
        12.5 and 12.8 us, and sample 1 did not assert within the 60 us (RST peak 7.4 %).
+   * - Every sag from 3.3 V that stayed above the falling threshold reset the trimmed die at
+       ss_cold, and all but one at tt, with 1 V/us and 0.1 V/us edges (false_resets 12 and 11).
+     - The 14 um kick capacitor held twice the charge of DET and TB, so any fall of more than
+       about 1 V emptied DET, and the commit leg then held the detector at the rising threshold.
+     - Kick capacitor 7.5 um square, so that DET lands near its good-state level and the level
+       decides. The commit leg was removed.
+   * - With the 7.5 um kick alone a sag from 3.3 V to 50 mV below the falling threshold at tt did
+       not assert within its 60 us.
+     - LEVEL followed a third of the fall, so the drop held the pinch for tens of microseconds
+       while the floor waited.
+     - The level sink's source on FALL, so a fast fall empties LEVEL and the pinch lets go (22.7 us).
+   * - A kick capacitor of 8 um, with the level sink still on VSS (schematic detector), reset the die at ss_cold on the sags from
+       3.3 V to 30 mV above the falling threshold, the middle of the window and 50 mV above the
+       rising threshold, and 7 um left the sag to 50 mV below the falling threshold unasserted.
+     - At ss_cold the pull-up and floor move DET by only a few hundred mV in 50 us, so the charge
+       the kick moves must land DET within that of the switching point.
+     - 7.5 um, with the level sink on FALL. The ss_cold assertion of that sag stays pending.
+   * - A fast sag at ss_cold from 3.3 V to 100 mV below the falling threshold asserted after
+       89 us, and one from 2.2 V after 101 us (extracted detector, one-off sags).
+     - TA's excess after the fall keeps the pull-up strong, and the pinch gate, coupled below VSS,
+       climbs back at 0.12 nA.
+     - Not closed. Pending under runts_window.
+   * - A TA spill (a node like FALL with 7 by 7 um to VBAT, a native into it and a 0.42/20 PMOS
+       with its gate on VSS above the native) brought the sag from 3.3 V to 61 us, left the one
+       from 2.2 V at 104 us, and added 0.1 nA at tt. With a native alone TA fell to 0.67 V on the
+       deep drop and the sense PMOS could not lift SENSE at 0.9 V.
+     - A fall of 0.4 V hardly moves TA or FALL, so only the large sags gained.
+     - Not built.
+   * - SHIFT's bias native with its source on FALL, to lift GATE through the mirror after a fall,
+       on top of the TA spill (schematic detector), slowed the deep drop at ss_cold from 35 to 46 us and the sag to
+       100 mV below from 35 to 48 us.
+     - The kick's charge was shared with SHIFT, so DET moved less.
+     - Not built.
    * - Trim cells of 0.84/1.14 tripped at 2.27 V at code 9, beyond the trim's reach.
      - The longer device's threshold is about 0.1 V higher, so the cell carried a sixth of the
        current.

@@ -491,13 +491,9 @@ detector, trim array and hysteresis pair extracted.
      - ``stress`` (dip_assert, runts). Met: dip_assert 19.5, 35.3 and 11.8 us, no runt at any
        corner (extracted).
    * - Y6
-     - The fast-fall discharge of Y4 empties DET whatever level a fall ends at, so a sag into the
-       window gave a 39 % runt at tt.
-     - A commit leg, switched by ARM coupled from SENSE, holds the detector at the rising threshold
-       while HYS comes up, so a sag below the rising threshold asserts fully.
-     - ``stress`` (runts_window). Open: 0 at tt and ff_hot, 1 at ss_cold, where the sag to 50 mV
-       below the falling threshold does not assert within 50 us (extracted); a band 3 to 8 mV above
-       the rising threshold still gives runts at tt in one-off transients (pending).
+     - Fast falls emptied DET, so sags inside the window reset the die.
+     - A 7.5 um kick capacitor leaves DET near its good-state level, and LEVEL's sink on FALL releases the pinch.
+     - ``sags`` (false_resets) 0 at every corner, was 12.
    * - Y7
      - The 35 um res_xhigh_po above the head reached its false state on one draw (TOP at -100 V).
      - A 0.42/1.75 PMOS with its gate on VSS under the head, whose model has no false branch.

@@ -57,7 +57,11 @@ Xshift1 SHIFT SHIFT VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.244 a
 Xshift2 LEVEL LEVEL SHIFT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * Sink 0.42/8, about 12 pA at ss and 0 C: outruns the charging current of LEVEL's
 * capacitance on a 1 V/ms ramp, so LEVEL stays at its DC level on slow ramps.
-Xsink LEVEL VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Its source is FALL, which rests at VSS, so a fast fall empties LEVEL too and the drop lets go of
+* GATE. At tt SHIFT follows and the mirror lifts GATE within a microsecond. Where VBAT is still
+* above the onset the diodes restore LEVEL within a few us. With LEVEL's coupled charge holding
+* the drop on, a sag to 50 mV below the falling threshold at tt waited over 60 us for the floor.
+Xsink LEVEL VSS FALL VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * Keeps SHIFT, and so the mirror, biased down to VBAT = 0.9 V, where the two diodes starve.
 Xbias SHIFT VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * LEVEL and SHIFT have their capacitors to VBAT, so both fall with VBAT and the drop lets go
@@ -88,25 +92,18 @@ Xoutnative TRIP SENSE VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=16 ad=0.122 a
 * fast-fall discharge
 * After a fast fall DET is left near or above the new VBAT, the floor sinks under 1 nA, and TB
 * joins DET through the cascode. FALL rests at VSS and its capacitor pulls it below VSS when VBAT
-* falls, so the kick native empties DET and TB into it during the fall.
+* falls, so the kick native takes charge from DET and TB into it during the fall.
 * 0.42/8: leaks only 0.24 nA at tt and 2.6 nA at ff and 70 C at Vgs = 0 in the good state, and
 * still carries about 0.2 uA at ss and 0 C with FALL half a volt down.
 Xkick HA VSS FALL VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 196 fF holds the charge of DET and TB at a junction drop below VSS.
-Xcfall VBAT FALL sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* 7.5 by 7.5 um, about the capacitance of DET and TB together, so that DET follows a fast fall
+* volt for volt and lands near its good-state level at the new VBAT, where the pull-up and the
+* floor decide. At ss and 0 C 9.5 um left DET below the sense switching point after sags inside
+* the window, and the macro reset.
+Xcfall VBAT FALL sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 * Native diode 0.42/1: returns FALL at once after a rise, and its 0.6 nA of leakage at ss and 0 C
-* outruns the 0.2 nA that a 1 V/ms fall draws through the capacitor.
+* outruns the 0.1 nA that a 1 V/ms fall draws through the capacitor.
 Xrestore FALL FALL VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* commit leg
-* A kick that lifts SENSE fast couples ARM up, which switches a copy of the hysteresis leg onto DET
-* until ARM drains. The detector then compares at the rising threshold while the filter and driver
-* bring HYS up, so a sag that ends inside the window asserts fully instead of restoring DET half-way.
-* SENSE falls at the rising trip, which takes ARM below VSS, so the leg never snaps there.
-Xcarm SENSE ARM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Xdrain ARM VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xarm HA ARM COMMIT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xcommit COMMIT VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=2.8 l=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * start-up capacitors, each to the rail its node starts at
 * DET has none beyond its junctions, to keep its charge and the assertion time down.

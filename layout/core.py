@@ -407,10 +407,7 @@ DETECTOR = [
     ("outnative", "native", 0.42, 16.0, ("TRIP", "SENSE", "VSS", "VSS")),
     ("kick", "native", 0.42, 8.0, ("HA", "VSS", "FALL", "VSS")),
     ("restore", "native", 0.42, 1.0, ("FALL", "FALL", "VSS", "VSS")),
-    ("arm", "nmos", 0.42, 0.5, ("HA", "ARM", "COMMIT", "VSS")),
-    ("commit", "native", 2.8, 1.0, ("COMMIT", "VSS", "VSS", "VSS")),
-    ("drain", "native", 0.42, 20.0, ("ARM", "VSS", "VSS", "VSS")),
-    ("sink", "native", 0.42, 8.0, ("LEVEL", "VSS", "VSS", "VSS")),
+    ("sink", "native", 0.42, 8.0, ("LEVEL", "VSS", "FALL", "VSS")),
     ("bias", "native", 0.42, 20.0, ("SHIFT", "VSS", "VSS", "VSS")),
     ("sensep", "pmos", 1.0, 0.5, ("SENSE", "HA", "TA", "VBAT")),
     ("source", "pmos", 0.42, 2.0, ("GATE", "SHIFT", "VBAT", "VBAT")),
@@ -424,8 +421,7 @@ DETECTOR = [
     ("cdetb", "mim", 2.0, 2.0, ("VBAT", "SENSE")),
     ("ctrip", "mim", 2.0, 2.0, ("TRIP", "VSS")),
     ("cgate", "mim", 1.4, 1.4, ("GATE", "VSS")),
-    ("cfall", "mim", 14.0, 14.0, ("VBAT", "FALL")),
-    ("carm", "mim", 2.0, 2.0, ("SENSE", "ARM")),
+    ("cfall", "mim", 7.5, 7.5, ("VBAT", "FALL")),
 ]
 DETECTOR_PORTS = ["VBAT", "VSS", "TRIP", "TA", "TB", "HA", "HB"]
 
