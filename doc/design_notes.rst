@@ -358,6 +358,15 @@ assert within 50 us of the falling crossing (``runts_window``).
      - 1
      - 0
 
+The sags bench also gave 0 at the crossings of temperature, tt at 0 and 70 C, ss_cold at 27 and
+70 C and ff_hot at 0 and 27 C (``signoff sim signoff/vigil.toml sags --corner C --at temp=...``).
+One-off sags at ss and 0 C with code 13 from 3.3 V to 2.2 V peaked at 0.48 % with 1 V/us edges,
+held 20 or 300 us. With 0.1 V/us edges, as the first sag 1 ms after VBAT reached 3.3 V, they
+peaked at 25.6 and 26.3 %, although the detector did not trip. KEEP was still at 0.9 V, short of
+the latch, and the return lifted the unheld RST through the coupling capacitor. The same sag 2 ms
+after reaching 3.3 V peaked at 0.05 %, and the sags bench, whose 0.1 V/us sags come later, does
+not see it. The keeper's slow re-arm after a release is on the pending list (keeper_rearm).
+
 At ss_cold the stress bench runs the nominal code (static thresholds 2.066 and 1.928 V), and its
 sags start from 2.2 V, so a fall of 0.3 V hardly fires the kick and the floor alone has to carry
 DET down against a pull-up only 30 % weaker. One-off sags from 3.3 V at tt with 20 us at the
