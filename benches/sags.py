@@ -30,7 +30,7 @@ for start in starts:
     for name, count in zip(cases, resets):
         if count:
             print(f"note: RST rose above 10 % of VBAT on the sag from {start:g} V, {name}")
-    print(f"false_resets_from_{start:g}v = {sum(resets)}")
+    print(f"false_resets_from_{round(start * 1000)}mv = {sum(resets)}")
     total += sum(resets)
 print(f"false_resets = {total}")
 die.report_time()

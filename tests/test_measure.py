@@ -463,11 +463,13 @@ def test_average_window_must_lie_inside(window):
 DIP_RISE = 2.0
 
 
-def dip_wave(rst_shape, dips=(1,)):
-    """Two dips from 3.3 V to 0.9 V with 1 V/us edges, each 20 us long, 300 us apart, with RST from
+def dip_wave(rst_shape, dips=(1,), bottom=0.9):
+    """Two dips from 3.3 V to bottom with 1 V/us edges, each 20 us long, 300 us apart, with RST from
     rst_shape(time since the dip's start) in percent of VBAT in the dips listed."""
-    knots_t = [0, 50e-6, 52.4e-6, 72.4e-6, 74.8e-6, 300e-6, 302.4e-6, 322.4e-6, 324.8e-6, 600e-6]
-    knots_v = [3.3, 3.3, 0.9, 0.9, 3.3, 3.3, 0.9, 0.9, 3.3, 3.3]
+    edge = (3.3 - bottom) * 1e-6
+    knots_t = [0, 50e-6, 50e-6 + edge, 70e-6 + edge, 70e-6 + 2 * edge, 300e-6, 300e-6 + edge, 320e-6 + edge,
+               320e-6 + 2 * edge, 600e-6]
+    knots_v = [3.3, 3.3, bottom, bottom, 3.3, 3.3, bottom, bottom, 3.3, 3.3]
     t, vbat = ramp(knots_t, knots_v, 0.1e-6)
     percent = np.zeros_like(t)
     for dip in dips:
@@ -518,11 +520,8 @@ def test_a_release_before_the_return_is_a_runt():
     assert measure.runts(t, vbat, rst, windows, 3.0) == 1
 
 
-@pytest.mark.parametrize("defect", ["missing", "garbled", "no windows", "empty window", "high start",
-                                    "no return", "threshold"])
-def test_runts_refuse_bad_input(defect):
-    t, vbat, rst, windows = dip_wave(clean_pulse)
-    rise = DIP_RISE
+def damaged(defect, rst, windows, vbat):
+    """RST and the windows with one defect that every event measurement must refuse."""
     if defect == "missing":
         rst = None
     elif defect == "garbled":
@@ -534,59 +533,43 @@ def test_runts_refuse_bad_input(defect):
         windows = [(700e-6, 800e-6)]
     elif defect == "high start":
         rst = vbat.copy()
-    elif defect == "no return":
-        rise = 3.5
-    else:
-        rise = 0.5
+    return rst, windows
+
+
+EVENT_DEFECTS = ["missing", "garbled", "no windows", "empty window", "high start"]
+
+
+@pytest.mark.parametrize("defect", EVENT_DEFECTS + ["no return", "threshold"])
+def test_runts_refuse_bad_input(defect):
+    t, vbat, rst, windows = dip_wave(clean_pulse)
+    rst, windows = damaged(defect, rst, windows, vbat)
+    rise = {"no return": 3.5, "threshold": 0.5}.get(defect, DIP_RISE)
     with pytest.raises(MeasureError):
         measure.runts(t, vbat, rst, windows, rise)
 
 
 # false resets
 
-def sag_wave(percent_in_sag, sags=(1,)):
-    """Two sags from 3.3 V to 1.9 V with 1 V/us edges, each 20 us long, 300 us apart, with RST from
-    percent_in_sag(time since the window's start) in percent of VBAT in the sags listed."""
-    knots_t = [0, 50e-6, 51.4e-6, 71.4e-6, 72.8e-6, 300e-6, 301.4e-6, 321.4e-6, 322.8e-6, 600e-6]
-    knots_v = [3.3, 3.3, 1.9, 1.9, 3.3, 3.3, 1.9, 1.9, 3.3, 3.3]
-    t, vbat = ramp(knots_t, knots_v, 0.1e-6)
-    percent = np.zeros_like(t)
-    for sag in sags:
-        inside = (t >= 300e-6 * sag) & (t < 300e-6 * (sag + 1))
-        percent[inside] = percent_in_sag(t[inside] - 300e-6 * sag)
-    return t, vbat, vbat * percent / 100, [(0, 300e-6), (300e-6, 600e-6)]
-
-
 def reset_pulse(t):
-    return np.where((t >= 60e-6) & (t < 200e-6), 100.0, 0.0)
+    return np.where((t >= 10e-6) & (t < 150e-6), 100.0, 0.0)
 
 
 def test_false_resets_count_each_sag_with_a_pulse():
     for sags, count in (((), 0), ((1,), 1), ((0,), 1), ((0, 1), 2)):
-        t, vbat, rst, windows = sag_wave(reset_pulse, sags)
+        t, vbat, rst, windows = dip_wave(reset_pulse, sags, bottom=1.9)
         assert measure.false_resets(t, vbat, rst, windows) == count
 
 
 def test_false_resets_edges_of_the_level():
-    t, vbat, rst, windows = sag_wave(lambda t: np.where((t > 60e-6) & (t < 70e-6), 9.0, 0.0))
+    t, vbat, rst, windows = dip_wave(lambda t: np.where((t > 10e-6) & (t < 20e-6), 9.0, 0.0), bottom=1.9)
     assert measure.false_resets(t, vbat, rst, windows) == 0
-    t, vbat, rst, windows = sag_wave(lambda t: np.where((t > 60e-6) & (t < 70e-6), 11.0, 0.0))
+    t, vbat, rst, windows = dip_wave(lambda t: np.where((t > 10e-6) & (t < 20e-6), 11.0, 0.0), bottom=1.9)
     assert measure.false_resets(t, vbat, rst, windows) == 1
 
 
-@pytest.mark.parametrize("defect", ["missing", "garbled", "no windows", "empty window", "high start"])
+@pytest.mark.parametrize("defect", EVENT_DEFECTS)
 def test_false_resets_refuse_bad_input(defect):
-    t, vbat, rst, windows = sag_wave(reset_pulse)
-    if defect == "missing":
-        rst = None
-    elif defect == "garbled":
-        rst = rst.astype(object)
-        rst[5] = "0,1"
-    elif defect == "no windows":
-        windows = []
-    elif defect == "empty window":
-        windows = [(700e-6, 800e-6)]
-    else:
-        rst = vbat.copy()
+    t, vbat, rst, windows = dip_wave(reset_pulse, bottom=1.9)
+    rst, windows = damaged(defect, rst, windows, vbat)
     with pytest.raises(MeasureError):
         measure.false_resets(t, vbat, rst, windows)

@@ -336,6 +336,23 @@ def physical(t, vbat, ivbat, nodes, margin=JUNCTION_DROP, capacitance=MACRO_CAPA
                            f"{capacitance * 1e12:g} pF can have released {np.sum(released[:k]) * 1e12:.4g} pC")
 
 
+def _event_ratios(t, vbat, rst, windows, vmin, event):
+    """RST over VBAT in each window, where VBAT is at least vmin, with the samples' indices. Each
+    window holds one supply event and its recovery, and RST must be under 10 % of VBAT where it
+    begins."""
+    if not windows:
+        raise MeasureError(f"no {event} windows given")
+    for begin, end in windows:
+        begin, end = _number("window start", begin), _number("window end", end)
+        inside = np.flatnonzero((t >= begin) & (t <= end) & (vbat >= vmin))
+        if begin >= end or inside.size < 2:
+            raise MeasureError(f"{event} window {begin:.6g} to {end:.6g} s holds no powered samples")
+        ratio = rst[inside] / vbat[inside]
+        if ratio[0] >= 0.1:
+            raise MeasureError(f"RST is at {ratio[0] * 100:.0f} % of VBAT where the {event} at {begin:.6g} s begins")
+        yield begin, end, inside, ratio
+
+
 def runts(t, vbat, rst, windows, v_rise, vmin=0.9):
     """Number of supply dips after which RST gives a runt pulse.
 
@@ -349,19 +366,9 @@ def runts(t, vbat, rst, windows, v_rise, vmin=0.9):
     v_rise, vmin = _number("rising threshold", v_rise), _number("vmin", vmin)
     if not 0 < vmin < v_rise:
         raise MeasureError(f"rising threshold {v_rise} V must lie above vmin {vmin} V")
-    if not windows:
-        raise MeasureError("no dip windows given")
 
     count = 0
-    for begin, end in windows:
-        begin, end = _number("window start", begin), _number("window end", end)
-        inside = np.flatnonzero((t >= begin) & (t <= end) & (vbat >= vmin))
-        if begin >= end or inside.size < 2:
-            raise MeasureError(f"dip window {begin:.6g} to {end:.6g} s holds no powered samples")
-        ratio = rst[inside] / vbat[inside]
-        if ratio[0] >= 0.1:
-            raise MeasureError(f"RST is at {ratio[0] * 100:.0f} % of VBAT where the dip at {begin:.6g} s begins")
-
+    for begin, end, inside, ratio in _event_ratios(t, vbat, rst, windows, vmin, "dip"):
         # Return of VBAT through the rising threshold, after the dip's bottom
         bottom = inside[int(np.argmin(vbat[inside]))]
         back = np.flatnonzero((np.arange(t.size) > bottom) & (t <= end) & (vbat >= v_rise))
@@ -388,18 +395,4 @@ def false_resets(t, vbat, rst, windows, vmin=0.9):
     """
     t, vbat, rst = _time(t, vbat=vbat, rst=rst)
     vmin = _number("vmin", vmin)
-    if not windows:
-        raise MeasureError("no sag windows given")
-
-    count = 0
-    for begin, end in windows:
-        begin, end = _number("window start", begin), _number("window end", end)
-        inside = np.flatnonzero((t >= begin) & (t <= end) & (vbat >= vmin))
-        if begin >= end or inside.size < 2:
-            raise MeasureError(f"sag window {begin:.6g} to {end:.6g} s holds no powered samples")
-        ratio = rst[inside] / vbat[inside]
-        if ratio[0] >= 0.1:
-            raise MeasureError(f"RST is at {ratio[0] * 100:.0f} % of VBAT where the sag at {begin:.6g} s begins")
-        if np.max(ratio) >= 0.1:
-            count += 1
-    return count
+    return int(sum(np.max(ratio) >= 0.1 for *_, ratio in _event_ratios(t, vbat, rst, windows, vmin, "sag")))
