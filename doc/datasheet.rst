@@ -18,7 +18,7 @@ the detector, trim array and hysteresis pair simulated from their extracted layo
 only) and the filter and driver from their schematics with estimated wire loads. A schematic
 figure is from the schematics alone, and a model figure is from the threshold model with its
 parameters from block simulations at the same corner. The sign-off run is ``signoff run signoff/vigil.toml`` in the
-``.ci/run`` of commit c6cbbfe. Corners are tt (3.3 V, 27 C), ss_cold (slow, 2.2 V, 0 C, res and cap high)
+``.ci/run`` of commit e45ba96. Corners are tt (3.3 V, 27 C), ss_cold (slow, 2.2 V, 0 C, res and cap high)
 and ff_hot (fast, 3.6 V, 70 C, res and cap low).
 
 Pins
@@ -88,76 +88,84 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
      - extracted
    * - Rising threshold under mismatch
      - after trim, ten dies per corner, 0 and 70 C
-     - 1.960
+     - 1.954
      -
-     - 2.038
+     - 2.057
      - V
      - extracted, 60 runs
    * - Hysteresis
      - after trim, 0, 27 and 70 C
-     - 134.3
-     - 154.4
-     - 226.2
+     - 134.9
+     - 154.6
+     - 226.3
      - mV
      - extracted
    * - Post-trim drift
      - 0 to 70 C
-     - 27.1
+     - 27.2
      - 56.2
-     - 71.5
+     - 71.4
      - mV
      - extracted
    * - Supply current, good state
      - 3.3 V, tt, 27 C
      -
-     - 2.79
+     - 2.78
      -
      - nA
      - extracted
    * - Supply current, good state
      - 3.6 V, 70 C
-     - 5.63
+     - 5.60
      - 12.3
-     - 26.9
+     - 26.6
      - nA
      - extracted
    * - Supply current, good state
      - largest from 2.1 to 3.6 V, tt at 27 C and ff_hot at 70 C
      -
-     - 4.75
-     - 29.5
+     - 4.42
+     - 28.9
      - nA
      - extracted
    * - Peak supply current
      - 1 V/ms ramp up and down through the window
-     - 0.39
+     - 0.41
      - 0.58
-     - 0.85
+     - 0.87
      - uA
      - extracted
    * - RST assertion delay
      - 1 us step from 100 mV above to 100 mV below the falling threshold
-     - 7.0
-     - 10.2
-     - 22.8
+     - 7.1
+     - 11.6
+     - 39.9
      - us
      - extracted
    * - RST assertion delay
      - 1 V/us fall from 3.6 V to 0.9 V, from the falling threshold
-     - 11.8
+     - 12.0
      - 19.4
-     - 35.2
+     - 35.0
      - us
      - extracted
    * - RST assertion delay
      - dip from vdd to 0.9 V at 1 V/us, held 60 us, from the falling threshold
-     - 11.8
-     - 19.5
-     - 35.3
+     - 12.0
+     - 19.4
+     - 35.2
      - us
      - extracted
    * - Runt pulses on RST
      - dips to 0.9 V of 5, 20 and 60 us from vdd, 1 V/us edges
+     -
+     - 0
+     - 0
+     -
+     - extracted
+   * - False resets on RST
+     - sags from 3.3 V (3.6 V at ff_hot) and from vdd that stay above the falling threshold,
+       1 V/us and 0.1 V/us edges, held 20 and 300 us
      -
      - 0
      - 0
@@ -172,9 +180,9 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
      - extracted
    * - RST error against VBAT
      - 1 V/ms power-up, 0.9 V to the rising threshold
-     -
+     - 0.05
      - 0.08
-     - 0.80
+     - 0.11
      - %
      - extracted
    * - Trim step
@@ -202,7 +210,7 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
      - 1 V/ms ramp
      - 88
      - 105
-     - 140
+     - 138
      - mV
      - model
    * - Threshold noise, referred to VBAT
@@ -214,8 +222,8 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
      - model, an estimate from .noise
    * - Model against transistors
      - rising threshold after trim
-     - 0.78
-     - 0.78
+     - 0.80
+     - 0.80
      - 5.34
      - mV
      - model and extracted
@@ -247,9 +255,9 @@ Threshold spread before trim
 ----------------------------
 
 Before trim, at 27 C and the nominal code 9, the rising threshold is 2.036 V at ss_cold, 2.000 V at
-tt and 1.971 V at ff_hot (extracted). Mismatch adds a sigma of 16.1 to 17.7 mV over the ten
+tt and 1.971 V at ff_hot (extracted). Mismatch adds a sigma of 16.1 to 19.3 mV over the ten
 dies at each corner of the sign-off's mismatch draw (extracted). The model, drawing the kit's threshold mismatch
-for every device that sets the trip, gives 19.2 mV at tt, 12.2 mV at ss_cold and 13.8 mV at
+for every device that sets the trip, gives 19.0 mV at tt, 12.1 mV at ss_cold and 13.8 mV at
 ff_hot. A sigma from ten dies has a 95 % range of about 0.7 to 1.8 times its value, so the two
 agree. The model's distribution of 3000 dies per corner is below, with the transistor dies marked
 under it, and the trimmed trips of the same dies over 0, 27 and 70 C on the right.
@@ -332,7 +340,7 @@ that the drawn blocks show between their drawn area and the same sum (``python3 
      - Area
      - From
    * - detector
-     - 2308 um2 (82.03 by 28.14 um)
+     - 2251 um2 (84.50 by 26.64 um)
      - drawn
    * - trim array
      - 1239 um2 (110.53 by 11.21 um)
@@ -341,13 +349,13 @@ that the drawn blocks show between their drawn area and the same sum (``python3 
      - 56 um2 (6.91 by 8.09 um)
      - drawn
    * - glitch filter
-     - 4,247 um2
-     - estimate, 2,619 um2 of device footprints times 1.62
+     - 4,411 um2
+     - estimate, 2,619 um2 of device footprints times 1.68
    * - output driver
-     - 34,924 um2
-     - estimate, 21,538 um2 of device footprints times 1.62
+     - 36,267 um2
+     - estimate, 21,538 um2 of device footprints times 1.68
    * - total
-     - 42,774 um2
+     - 44,224 um2
      - the drawn blocks and the estimates, without the wiring between blocks
 
 The driver's 12.8 pF of coupling capacitance from VBAT to RST and its resistor chains take most

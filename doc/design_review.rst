@@ -435,7 +435,7 @@ Threshold yield and brown-outs
 
 A review of the built macro (clean clone of commit 848f943) found the faults below. Each line
 names the change and the run that now covers it. Figures marked extracted come from
-``signoff run signoff/vigil.toml`` in the ``.ci/run`` of commit c6cbbfe on a clean clone, with the
+``signoff run signoff/vigil.toml`` in the ``.ci/run`` of commit e45ba96 on a clean clone, with the
 detector, trim array and hysteresis pair extracted.
 
 .. list-table::
@@ -456,24 +456,24 @@ detector, trim array and hysteresis pair extracted.
        balance, so its hysteresis agrees with the transistors. ``make mismatch-wide`` draws 30 dies
        per corner on another seed.
      - ``model`` (model_yield, model_hyst_agreement) and ``make mismatch-wide`` (design notes).
-       Open: 99.47, 96.77 and 87.70 % at tt, ss_cold and ff_hot; every die trims and at most 0.07 %
+       Open: 99.37, 96.73 and 87.30 % at tt, ss_cold and ff_hot; every die trims and at most 0.10 %
        leave the threshold window, so the losses are the hysteresis window. Hysteresis agreement
-       0.06, 4.20 and 1.83 mV (extracted).
+       0.32, 4.72 and 1.86 mV (extracted).
    * - Y2
      - Five bits on a base at 21 mV reach about 245 mV against 194 mV of corner spread and
        3 sigma of mismatch, so fast dies fall beyond the reach.
      - Trim cells of three 0.42/0.84 fingers per device. The corner spread at 27 C fell from 192 to
        65 mV and the cells' mismatch by half. Two reviewed plans for a wider trim were not built
        (the two reviews above).
-     - ``threshold`` (vth_rise_mismatch): 60 runs in 1.960 to 2.038 V, every die trimmed at codes 6
-       to 15 (extracted). The model's trim serves all 3000 dies at every corner. The largest step is
+     - ``threshold`` (vth_rise_mismatch): 60 runs in 1.954 to 2.057 V, every die trimmed at codes 4
+       to 16 (extracted). The model's trim serves all 3000 dies at every corner. The largest step is
        21.2 mV against the 20 mV design target (pending).
    * - Y3
      - The trip's slope moves with the code, so the slow die trimmed to code 23 drifted 77 mV over
        0 to 70 C.
      - The slow die now trims to code 13, but the larger cells' lower current density made the
        slope more negative at every code.
-     - ``drift``. Open: 56.2, 71.5 and 27.1 mV at tt, ss_cold and ff_hot against the 30 mV target
+     - ``drift``. Open: 56.2, 71.4 and 27.2 mV at tt, ss_cold and ff_hot against the 30 mV target
        (drift_corners on the pending list). The design notes give the analysis that bounds it.
    * - Y4
      - After a 1 V/us fall from 3.6 V to 0.9 V at ss_cold DET was stranded 0.8 V above VBAT and
@@ -481,14 +481,14 @@ detector, trim array and hysteresis pair extracted.
      - FALL, coupled to VBAT, goes below VSS on a fast fall and a native empties DET and TB into
        it. The output stage sinks the filter's current at 0.9 V (2/0.5 NMOS and a native beside
        it), and a native follower lifts RST as soon as HYS rises.
-     - ``stress`` (t_assert_deep). Met: 19.4, 35.2 and 11.8 us (extracted).
+     - ``stress`` (t_assert_deep). Met: 19.4, 35.0 and 12.0 us (extracted).
    * - Y5
      - A dip to 0.9 V held 100 us at ss and 0 C never asserted, and on the return RST rose to 66 %
        of VBAT, a runt.
      - The repairs of Y4, and the stress bench's dips of 5, 20 and 60 us with the runt measurement
        ``vigil.measure.runts`` (pytest cases for a clean pulse, no pulse, a runt and a missing
        waveform).
-     - ``stress`` (dip_assert, runts). Met: dip_assert 19.5, 35.3 and 11.8 us, no runt at any
+     - ``stress`` (dip_assert, runts). Met: dip_assert 19.4, 35.2 and 12.0 us, no runt at any
        corner (extracted).
    * - Y6
      - Fast falls emptied DET, so sags inside the window reset the die.
@@ -508,11 +508,10 @@ detector, trim array and hysteresis pair extracted.
    * - Y9
      - CI took 1332 s on a shared machine against the 835 s on record and the 30-minute aim.
      - Each bench prints its ngspice runs and CPU time, and ``.ci/run`` prints its wall time.
-     - Open. The ``.ci/run`` of commit e7a5385 on a clean clone printed 2786 s of wall time on
-       8 cores (1948 s in the specification's benches, 500 s in the faults), while the wide
-       mismatch draw ran beside it on the same machine, so the time alone was not measured
-       (ci_time on the pending list).
+     - Open. The ``.ci/run`` of commit e45ba96 on a clean clone printed 1920 s of wall time on
+       8 cores with nothing else running (1175 s in the specification's benches, 457 s in the
+       faults), against the 1800 s aim (ci_time on the pending list).
    * - Y10
      - Good-state current of 2.59 nA against the 2 nA stretch row.
      - No change to the pinch. The natives added for the brown-outs leak a few tenths of a nA.
-     - ``iq``. Stretch row missed: 2.79 nA at tt (extracted).
+     - ``iq``. Stretch row missed: 2.78 nA at tt (extracted).
