@@ -1212,8 +1212,8 @@ The pinch now releases within 8 us of the crossing at every corner. What is left
 output inverters at 0.9 V. TA collapses to about 0.8 V, so the sense PMOS cannot lift SENSE past
 the threshold of the 5 V output NMOS at ss and 0 C, and the filter and driver add about 30 us at
 that supply. A native beside the output NMOS brought the deep drop at ss_cold to 65 us but added a
-0.4 uA crowbar at the rising trip, 1.28 uA of peak current at ff_hot. The built circuit empties
-DET into FALL during the fall and gives the output stage a 2/0.5 NMOS with a 0.42/16 PMOS, which
+0.4 uA crowbar at the rising trip, 1.28 uA of peak current at ff_hot. The built circuit takes
+DET's charge into FALL during the fall and gives the output stage a 2/0.5 NMOS with a 0.42/16 PMOS, which
 keeps the peak current at 0.868 uA at ff_hot (see Deep brown-out).
 
 The mismatch row (ten samples at each corner, 0 and 70 C) went as follows.
