@@ -46,6 +46,7 @@ GOOD_V = np.linspace(0, 3, 11)
     lambda t, v: measure.trip_rise(t, v, v),
     lambda t, v: measure.trip_fall(t, v, v),
     lambda t, v: measure.tracking_error(t, v, v, 2.0),
+    lambda t, v: measure.held_error(t, v, v),
     lambda t, v: measure.assert_delay(t, v, v, 0.5),
     lambda t, v: measure.peak_current(t, v, 0.0, 1.0),
 ])
@@ -375,6 +376,45 @@ def test_tracking_refuses_an_empty_window():
         measure.tracking_error(t, vbat, vbat, 0.8)
     with pytest.raises(MeasureError):
         measure.tracking_error(t, vbat, vbat, None)
+
+
+# power-up that holds below the rising threshold
+
+def plateau(release_at=None, level=1.95):
+    """VBAT 0 to level at 1 V/ms and held 5 ms, RST 2 % under VBAT, released at release_at."""
+    t, vbat = ramp([0, level * 1e-3, level * 1e-3 + 5e-3], [0, level, level], 1e-6)
+    rst = 0.98 * vbat
+    if release_at is not None:
+        rst[t >= release_at] = 0.0
+    return t, vbat, rst
+
+
+def test_held_error_reads_the_whole_hold():
+    t, vbat, rst = plateau()
+    assert measure.held_error(t, vbat, rst) == pytest.approx(2.0, abs=1e-6)
+    # a release at the end of the hold counts, however late
+    t, vbat, rst = plateau(release_at=6.9e-3)
+    assert measure.held_error(t, vbat, rst) == pytest.approx(100.0)
+
+
+def test_held_error_starts_at_v_start():
+    t, vbat, rst = plateau()
+    rst[vbat < 0.85] = 0.0
+    assert measure.held_error(t, vbat, rst) == pytest.approx(2.0, abs=1e-6)
+    assert measure.held_error(t, vbat, rst, v_start=0.8) == pytest.approx(100.0)
+
+
+def test_held_error_refuses_a_second_power_up():
+    t, vbat = ramp([0, 2e-3, 3e-3, 5e-3], [0, 2.0, 0.5, 2.0], 1e-6)
+    with pytest.raises(MeasureError, match="not one power-up"):
+        measure.held_error(t, vbat, vbat)
+
+
+@pytest.mark.parametrize("v_start", [3.5, 0.0, None])
+def test_held_error_refuses_an_empty_window(v_start):
+    t, vbat, rst = plateau()
+    with pytest.raises(MeasureError):
+        measure.held_error(t, vbat, rst, v_start=v_start)
 
 
 # assertion delay

@@ -253,6 +253,26 @@ def tracking_error(t, vbat, rst, v_end, v_start=0.9):
     return float(np.max(np.abs(error)))
 
 
+def held_error(t, vbat, rst, v_start=0.9):
+    """Worst |VBAT - RST| in percent of VBAT from VBAT's first rise through v_start to the end of
+    the waveform, for a power-up that stops below the rising threshold and holds there. VBAT must
+    stay at or above v_start once it has reached it."""
+    t, vbat, rst = _time(t, vbat=vbat, rst=rst)
+    v_start = _number("v_start", v_start)
+    if v_start <= 0:
+        raise MeasureError(f"v_start {v_start} V must lie above zero")
+    above = np.flatnonzero(vbat >= v_start)
+    if above.size == 0:
+        raise MeasureError(f"VBAT never reaches {v_start} V")
+    window = slice(above[0], vbat.size)
+    if np.any(vbat[window] < v_start):
+        raise MeasureError(f"VBAT falls below {v_start} V after reaching it, so the hold is not one power-up")
+    if window.stop - window.start < 2:
+        raise MeasureError(f"{window.stop - window.start} samples at or above {v_start} V, at least 2 are needed")
+    error = 100 * (vbat[window] - rst[window]) / vbat[window]
+    return float(np.max(np.abs(error)))
+
+
 def assert_delay(t, vbat, rst, t_step):
     """Time from t_step until RST first rises through VBAT/2."""
     t, vbat, rst = _time(t, vbat=vbat, rst=rst)
