@@ -185,6 +185,14 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
      - 0.11
      - %
      - extracted
+   * - RST error against VBAT
+     - 1 V/us and 1 V/ms power-ups to 1.8 V, 1.95 V and 30 mV below the rising threshold, 0.9 V
+       to the end of a 20 ms hold
+     - 6.7
+     - 7.5
+     - 8.4
+     - %
+     - extracted, ``signoff sim`` of the plateau bench
    * - Trim step
      - tt, 27 C, code 0 to 31
      - 3.6
@@ -230,7 +238,9 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
 
 RST releases about 100 mV above the static threshold on a 1 V/ms power-up, because the driver's
 last stage is current-limited to keep the release's supply current low (about 100 us from TRIP to
-RST). On a 1 V/us power-up RST follows VBAT to its final level and is released afterwards.
+RST). On a 1 V/us power-up RST follows VBAT to its final level and is released afterwards. A
+power-up that stops below the rising threshold holds RST high for as long as VBAT stays there,
+at 1 V/us as at 1 V/ms.
 
 A supply sag that stays above the falling threshold leaves RST low, whatever its slew. A fast sag
 from the good state to 100 mV below the falling threshold asserts RST within about 20 us at tt and
@@ -346,16 +356,16 @@ that the drawn blocks show between their drawn area and the same sum (``python3 
      - 1239 um2 (110.53 by 11.21 um)
      - drawn
    * - hysteresis pair
-     - 56 um2 (6.91 by 8.09 um)
+     - 136 um2 (8.89 by 15.26 um)
      - drawn
    * - glitch filter
-     - 4,411 um2
-     - estimate, 2,619 um2 of device footprints times 1.68
+     - 4,444 um2
+     - estimate, 2,619 um2 of device footprints times 1.70
    * - output driver
-     - 36,267 um2
-     - estimate, 21,538 um2 of device footprints times 1.68
+     - 36,543 um2
+     - estimate, 21,538 um2 of device footprints times 1.70
    * - total
-     - 44,224 um2
+     - 44,613 um2
      - the drawn blocks and the estimates, without the wiring between blocks
 
 The driver's 12.8 pF of coupling capacitance from VBAT to RST and its resistor chains take most

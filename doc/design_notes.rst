@@ -475,6 +475,56 @@ half-way).
      - runts 0 at all three, runts_window 1 at ss_cold (pending), false_resets 0 at all three,
        ipeak 0.871 uA at ff_hot, t_assert 11.6 / 39.9 / 7.1 us
 
+Power-up below the rising threshold
+-----------------------------------
+
+A battery that comes up fast and settles below the rising threshold must keep RST high for as long
+as it stays there. On a fast rise the detector node is not at its level: the trim switches'
+gates (at VBAT, or the trim pins at VBAT levels) and the cascode's gate couple TB and DET up with
+VBAT, about 0.45 V per volt at ss and 0 C, where the floor and the leg sink only about 3 nA, and
+the pinch gate lags the ramp. On the earlier circuit a 1 V/us power-up to 1.95 V left DET at
+0.9 V, over the sense switching point; TRIP rose, the drop pinched the pull-down while LEVEL was
+still coupled up, the leg went off with HYS, and the false good state held for the whole hold.
+
+The leg's gate is now RISE, a node with a 4 um square capacitor to VBAT and a native diode to VSS.
+While VBAT rises fast RISE sits at about 0.14 V (1 V/us, ss and 0 C), and the leg sinks 130 nA
+instead of 2.2 nA, so it takes DET's coupled charge as it arrives: DET ends the 1 V/us ramp to
+2.007 V at 0.03 V and climbs to its settled 0.62 V, below the switching point, within 100 us
+(one-off ramp with the extracted detector). When VBAT stops RISE returns to VSS within a few us,
+and at 1 V/ms it moves by under a mV, so the settled leg and the thresholds are those of a leg
+with its gate on VSS. The leg only acts while HYS holds its switch on, so a fast rise in the good
+state (a sag's return) is not touched. The plateau bench holds the die at 1.8 V, 1.95 V and 30 mV
+below its own rising threshold for 20 ms after power-ups at 1 V/us and 1 V/ms.
+
+.. list-table:: RST error against VBAT from 0.9 V to the end of each 20 ms hold, worst of the six power-ups (``signoff sim signoff/vigil.toml plateau``, extracted core)
+   :header-rows: 1
+
+   * - Circuit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss, 70 C
+     - ff, 0 C
+   * - Leg gate on VSS (before)
+     - 7.5 %
+     - 100 % (released after each 1 V/us power-up)
+     - 8.4 %
+     - 6.7 %
+     - 8.4 %
+   * - Leg gate on RISE (built)
+     - 7.5 %
+     - 6.7 %
+     - 8.4 %
+     - 6.7 %
+     - 8.4 %
+
+The figures left are the 1 V/us ramp's own tracking near 0.9 V; the 1 V/ms power-ups stay within
+0.11 %. With the schematic detector and pair (``signoff sim`` of the dynamics, stress, sags and
+function benches at the three corners, before and after), every count stayed, the delays moved
+by at most 0.03 us, ipeak at ff_hot went from 0.862 to 0.835 uA and track_ms from 0.26 to
+0.14 %, and RST rose higher in the short dips to 0.9 V (the 5 us dip at ss_cold from 96.9 to
+99.8 % of VBAT).
+
 Sizes
 -----
 
@@ -550,13 +600,11 @@ The detector places its natives and NMOS in one row inside a VSS ring, with the 
 pinch device side by side and the two stacked sense NMOS under the sense PMOS. Its PMOS sit in
 one n-well on VBAT, the pull-up resistor among them.
 
-The hysteresis pair is drawn with the detector's machinery: its two natives in one substrate row
-inside a VSS ring, with a met2 track for each net. VBAT and HB reach no device in the pair, so
-each gets a short piece of met2 with its label, which LVS matches as an unconnected port. Its row
-holds the leg's current out of HA at 0.7 V with HYS on, 19.2 nA at tt, 2.45 nA at ss_cold and
-160.9 nA at ff_hot, between 0.82 and 480 nA. With the pair extracted, the tt threshold bench gives
-the same trips at 27 C to the last printed digit (vrise 1.99520 V, vfall 1.84619 V), because its
-wiring adds about 2 fF.
+The hysteresis pair is drawn with the detector's machinery: its three natives in one substrate
+row inside a VSS ring and RISE's capacitor above them, with a met2 track for each net. HB reaches
+no device in the pair, so it gets a short piece of met2 with its label, which LVS matches as an
+unconnected port. Its row holds the leg's current out of HA at 0.7 V with HYS on, between 0.82
+and 480 nA (2.45 nA at ss_cold, ``signoff run signoff/hysteresis.toml``).
 
 .. image:: core_layout.png
 
@@ -577,9 +625,9 @@ wiring adds about 2 fF.
      - 9.9 fF on DET, 27.7 fF on TA, 24.3 fF on SENSE (``signoff extract``, the sum of the
        wiring capacitors on each net)
    * - hysteresis pair
-     - 6.91 by 8.10 um
-     - 56 um2
-     - 2.1 fF
+     - 8.89 by 15.26 um
+     - 136 um2
+     - 7.5 fF
 
 Simulation settings
 -------------------
@@ -1057,6 +1105,18 @@ Design failures
        on top of the TA spill (schematic detector), slowed the deep drop at ss_cold from 35 to 46 us and the sag to
        100 mV below from 35 to 48 us.
      - The kick's charge was shared with SHIFT, so DET moved less.
+     - Not built.
+   * - After a 1 V/us power-up to 1.8 V, 1.95 V or 30 mV below the rising threshold RST fell to
+       VSS at ss_cold, for 1.4 ms at 1.8 V and for the whole 20 ms hold above (plateau 100 %).
+     - The trim switches' and cascode's gates coupled DET up with VBAT to 0.9 V, over the sense
+       switching point, against about 3 nA of floor and leg; TRIP then let the drop pinch the
+       pull-down while LEVEL was still coupled up.
+     - The leg's gate on RISE, lifted by a 4 um capacitor while VBAT rises fast (plateau 6.7 %).
+   * - A 6 um capacitor from DET to TRIP (schematic detector), which holds DET down in reset and
+       adds positive feedback at the trips, met the plateau at ss_cold but drew 7.8 uA of peak
+       current at ff_hot and slowed t_assert at ss_cold from 32 to 45 us.
+     - The falling trip kicked DET below VSS and the sense PMOS drew from TA at full drive, and in
+       the good state the capacitor is DET's load to VBAT.
      - Not built.
    * - Trim cells of 0.84/1.14 tripped at 2.27 V at code 9, beyond the trim's reach.
      - The longer device's threshold is about 0.1 V higher, so the cell carried a sixth of the

@@ -515,3 +515,7 @@ detector, trim array and hysteresis pair extracted.
      - Good-state current of 2.59 nA against the 2 nA stretch row.
      - No change to the pinch. The natives added for the brown-outs leak a few tenths of a nA.
      - ``iq``. Stretch row missed: 2.78 nA at tt (extracted).
+   * - Y11
+     - A 1 V/us power-up to 1.95 V released RST at ss_cold.
+     - The leg's gate rises with VBAT through a capacitor, and the leg takes DET's coupled charge.
+     - ``plateau``: 6.7 to 8.4 %, was 100 % (extracted).

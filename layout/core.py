@@ -425,10 +425,12 @@ DETECTOR = [
 ]
 DETECTOR_PORTS = ["VBAT", "VSS", "TRIP", "TA", "TB", "HA", "HB"]
 
-# Hysteresis pair, whose VBAT and HB ports reach no device
+# Hysteresis pair, whose HB port reaches no device
 HYSTERESIS = [
     ("on", "native", 0.42, 2.0, ("HA", "HYS", "LEG", "VSS")),
-    ("leg", "native", 2.8, 1.0, ("LEG", "VSS", "VSS", "VSS")),
+    ("leg", "native", 2.8, 1.0, ("LEG", "RISE", "VSS", "VSS")),
+    ("settle", "native", 0.42, 1.0, ("RISE", "RISE", "VSS", "VSS")),
+    ("crise", "mim", 4.0, 4.0, ("RISE", "VBAT")),
 ]
 HYSTERESIS_PORTS = ["VBAT", "VSS", "HYS", "HA", "HB"]
 

@@ -68,6 +68,7 @@ each figure with its source.
 | false_resets (project): sags from 3.3 V (3.6 V at ff_hot) and vdd that stay above the falling threshold, 1 V/us and 0.1 V/us edges, RST above 10 % of VBAT | 0 | 0 | 0 at every corner | met | extracted |
 | track_restart (project): tracking after 10 us to 1 ms at 0 V | at most 10 % | 7.5 % | 8.5 % (ff_hot) | met | extracted |
 | rst_bump (project): RST after a 1 V/us rise to 3.6 V | at most 10 % | 0.60 % | 0.60 % (tt) | met | extracted |
+| plateau (project): RST error from 0.9 V to the end of 20 ms holds at 1.8 V, 1.95 V and 30 mV below the rising threshold, after 1 V/us and 1 V/ms power-ups | at most 10 % | 7.5 % | 8.4 % (ff_hot) | met | extracted, `signoff sim` |
 | iq_good_sweep (project): settled current from 2.1 V to 3.6 V | at most 10 nA | 4.42 nA | (typical only) | met | extracted |
 | iq_good_sweep_hot (project): the same at ff_hot, 70 C | at most 60 nA | | 28.9 nA (ff_hot) | met | extracted |
 | model_hyst_agreement (project, stretch): hysteresis, model against transistors | at most 10 mV | 0.32 mV | 4.72 mV (ss_cold) | met | model and extracted |
@@ -75,8 +76,8 @@ each figure with its source.
 
 The drawn blocks pass Magic DRC, KLayout DRC and netgen LVS in their own configurations
 (`signoff/detector.toml`, `signoff/trim_array.toml`, `signoff/hysteresis.toml`). The trim array
-covers 1239 um2, the detector 2251 um2 and the hysteresis pair 56 um2 in that run. The filter and
-driver are still schematic, estimated at about 40,700 um2 together (the datasheet's area table),
+covers 1239 um2, the detector 2251 um2 and the hysteresis pair 136 um2. The filter and
+driver are still schematic, estimated at about 41,000 um2 together (the datasheet's area table),
 most of it the driver's coupling capacitors and resistors. The design, the threshold budget and
 yield, the brown-out paths, the crossings and the failures met on the way are in
 `doc/design_notes.rst`, and the reviews with the run that covers each finding in
