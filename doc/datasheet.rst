@@ -18,7 +18,7 @@ the detector, trim array and hysteresis pair simulated from their extracted layo
 only) and the filter and driver from their schematics with estimated wire loads. A schematic
 figure is from the schematics alone, and a model figure is from the threshold model with its
 parameters from block simulations at the same corner. The sign-off run is ``signoff run signoff/vigil.toml`` in the
-``.ci/run`` of commit e45ba96. Corners are tt (3.3 V, 27 C), ss_cold (slow, 2.2 V, 0 C, res and cap high)
+``.ci/run`` of commit c0d665f. Corners are tt (3.3 V, 27 C), ss_cold (slow, 2.2 V, 0 C, res and cap high)
 and ff_hot (fast, 3.6 V, 70 C, res and cap low).
 
 Pins
@@ -88,9 +88,9 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
      - extracted
    * - Rising threshold under mismatch
      - after trim, ten dies per corner, 0 and 70 C
-     - 1.954
+     - 1.956
      -
-     - 2.057
+     - 2.053
      - V
      - extracted, 60 runs
    * - Hysteresis
@@ -192,7 +192,7 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
      - 7.5
      - 8.4
      - %
-     - extracted, ``signoff sim`` of the plateau bench
+     - extracted
    * - Trim step
      - tt, 27 C, code 0 to 31
      - 3.6
@@ -223,9 +223,9 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
      - model
    * - Threshold noise, referred to VBAT
      - 1 Hz to the filter's bandwidth, at the trip
-     - 68
-     - 68
-     - 99
+     - 71
+     - 71
+     - 109
      - uV rms
      - model, an estimate from .noise
    * - Model against transistors
@@ -265,9 +265,9 @@ Threshold spread before trim
 ----------------------------
 
 Before trim, at 27 C and the nominal code 9, the rising threshold is 2.036 V at ss_cold, 2.000 V at
-tt and 1.971 V at ff_hot (extracted). Mismatch adds a sigma of 16.1 to 19.3 mV over the ten
+tt and 1.971 V at ff_hot (extracted). Mismatch adds a sigma of 18.2 to 21.2 mV over the ten
 dies at each corner of the sign-off's mismatch draw (extracted). The model, drawing the kit's threshold mismatch
-for every device that sets the trip, gives 19.0 mV at tt, 12.1 mV at ss_cold and 13.8 mV at
+for every device that sets the trip, gives 19.0 mV at tt, 14.4 mV at ss_cold and 17.6 mV at
 ff_hot. A sigma from ten dies has a 95 % range of about 0.7 to 1.8 times its value, so the two
 agree. The model's distribution of 3000 dies per corner is below, with the transistor dies marked
 under it, and the trimmed trips of the same dies over 0, 27 and 70 C on the right.

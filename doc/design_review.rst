@@ -435,7 +435,7 @@ Threshold yield and brown-outs
 
 A review of the built macro (clean clone of commit 848f943) found the faults below. Each line
 names the change and the run that now covers it. Figures marked extracted come from
-``signoff run signoff/vigil.toml`` in the ``.ci/run`` of commit e45ba96 on a clean clone, with the
+``signoff run signoff/vigil.toml`` in the ``.ci/run`` of commit c0d665f on a clean clone, with the
 detector, trim array and hysteresis pair extracted.
 
 .. list-table::
@@ -465,7 +465,7 @@ detector, trim array and hysteresis pair extracted.
      - Trim cells of three 0.42/0.84 fingers per device. The corner spread at 27 C fell from 192 to
        65 mV and the cells' mismatch by half. Two reviewed plans for a wider trim were not built
        (the two reviews above).
-     - ``threshold`` (vth_rise_mismatch): 60 runs in 1.954 to 2.057 V, every die trimmed at codes 4
+     - ``threshold`` (vth_rise_mismatch): 60 runs in 1.956 to 2.053 V, every die trimmed at codes 4
        to 16 (extracted). The model's trim serves all 3000 dies at every corner. The largest step is
        21.2 mV against the 20 mV design target (pending).
    * - Y3
@@ -508,9 +508,9 @@ detector, trim array and hysteresis pair extracted.
    * - Y9
      - CI took 1332 s on a shared machine against the 835 s on record and the 30-minute aim.
      - Each bench prints its ngspice runs and CPU time, and ``.ci/run`` prints its wall time.
-     - Open. The ``.ci/run`` of commit e45ba96 on a clean clone printed 1920 s of wall time on
-       8 cores with nothing else running (1175 s in the specification's benches, 457 s in the
-       faults), against the 1800 s aim (ci_time on the pending list).
+     - Met. The ``.ci/run`` of commit c0d665f on a clean clone printed 1371 s of wall time on
+       8 cores with nothing else running (902 s in the specification's benches, 306 s in the
+       faults), against the 1800 s aim; the run of commit e45ba96 had printed 1920 s.
    * - Y10
      - Good-state current of 2.59 nA against the 2 nA stretch row.
      - No change to the pinch. The natives added for the brown-outs leak a few tenths of a nA.

@@ -35,7 +35,7 @@ driver stay schematic.
 
 ## Results
 
-Figures from `signoff run signoff/vigil.toml` in the `.ci/run` of commit e45ba96 on a clean clone,
+Figures from `signoff run signoff/vigil.toml` in the `.ci/run` of commit c0d665f on a clean clone,
 at all three corners (tt at 3.3 V and 27 C, ss_cold at 2.2 V and 0 C, ff_hot at 3.6 V and 70 C),
 with each trimmed bench running its own 27 C trim first. The detector, trim array and hysteresis
 pair are simulated from their extracted layouts (capacitance only), and the filter and driver from
@@ -54,7 +54,7 @@ each figure with its source.
 | iq_3v6_hot: supply current at 3.6 V, 70 C | at most 60 nA | 12.3 nA | 26.6 nA (ff_hot) | met | extracted |
 | ipeak_ramp: peak current, 1 V/ms up and down | at most 1 uA | 0.58 uA | 0.87 uA (ff_hot) | met | extracted |
 | vth_rise: rising threshold after trim, 0, 27, 70 C | 1.94 to 2.06 V | 1.975 to 2.031 V | 1.966 to 2.037 V | met | extracted |
-| vth_rise_mismatch: 10 samples at 0 and 70 C | 1.94 to 2.06 V | | 60 runs in 1.954 to 2.057 V | met | extracted |
+| vth_rise_mismatch: 10 samples at 0 and 70 C | 1.94 to 2.06 V | | 60 runs in 1.956 to 2.053 V | met | extracted |
 | hysteresis: after trim, 0, 27, 70 C | 100 to 250 mV | 141 to 196 mV | 135 to 226 mV | met | extracted |
 | t_assert: assertion after the 1 us step | at most 50 us | 11.6 us | 39.9 us (ss_cold) | met | extracted |
 | track_us: RST error, 1 V/us | at most 10 % | 7.5 % | 8.4 % (ff_hot) | met | extracted |
@@ -68,7 +68,7 @@ each figure with its source.
 | false_resets (project): sags from 3.3 V (3.6 V at ff_hot) and vdd that stay above the falling threshold, 1 V/us and 0.1 V/us edges, RST above 10 % of VBAT | 0 | 0 | 0 at every corner | met | extracted |
 | track_restart (project): tracking after 10 us to 1 ms at 0 V | at most 10 % | 7.5 % | 8.5 % (ff_hot) | met | extracted |
 | rst_bump (project): RST after a 1 V/us rise to 3.6 V | at most 10 % | 0.60 % | 0.60 % (tt) | met | extracted |
-| plateau (project): RST error from 0.9 V to the end of 20 ms holds at 1.8 V, 1.95 V and 30 mV below the rising threshold, after 1 V/us and 1 V/ms power-ups | at most 10 % | 7.5 % | 8.4 % (ff_hot) | met | extracted, `signoff sim` |
+| plateau (project): RST error from 0.9 V to the end of 20 ms holds at 1.8 V, 1.95 V and 30 mV below the rising threshold, after 1 V/us and 1 V/ms power-ups | at most 10 % | 7.5 % | 8.4 % (ff_hot) | met | extracted |
 | iq_good_sweep (project): settled current from 2.1 V to 3.6 V | at most 10 nA | 4.42 nA | (typical only) | met | extracted |
 | iq_good_sweep_hot (project): the same at ff_hot, 70 C | at most 60 nA | | 28.9 nA (ff_hot) | met | extracted |
 | model_hyst_agreement (project, stretch): hysteresis, model against transistors | at most 10 mV | 0.32 mV | 4.72 mV (ss_cold) | met | model and extracted |
