@@ -525,6 +525,10 @@ by at most 0.03 us, ipeak at ff_hot went from 0.862 to 0.835 uA and track_ms fro
 0.14 %, and RST rose higher in the short dips to 0.9 V (the 5 us dip at ss_cold from 96.9 to
 99.8 % of VBAT).
 
+In the sign-off runs the model's noise estimate went from 68 to 71 uV rms at tt and from 99 to
+109 uV rms at the worst corner (the ``.ci/run`` of commits e45ba96 and c0d665f), and the chatter
+estimate stayed at zero.
+
 Sizes
 -----
 
