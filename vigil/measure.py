@@ -245,10 +245,14 @@ def tracking_error(t, vbat, rst, v_end, v_start=0.9):
             break
     if window is None:
         raise MeasureError(f"VBAT never rises from {v_start} V to {v_end} V")
-    if window.stop - window.start < 2:
-        raise MeasureError(f"{window.stop - window.start} samples between {v_start} V and "
-                           f"{v_end} V, at least 2 are needed to judge tracking")
+    return _worst_error(vbat, rst, window, f"between {v_start} V and {v_end} V")
 
+
+def _worst_error(vbat, rst, window, where):
+    """Worst |VBAT - RST| in percent of VBAT over a slice of samples, of which at least 2 are needed."""
+    count = window.stop - window.start
+    if count < 2:
+        raise MeasureError(f"{count} samples {where}, at least 2 are needed to judge tracking")
     error = 100 * (vbat[window] - rst[window]) / vbat[window]
     return float(np.max(np.abs(error)))
 
@@ -267,10 +271,7 @@ def held_error(t, vbat, rst, v_start=0.9):
     window = slice(above[0], vbat.size)
     if np.any(vbat[window] < v_start):
         raise MeasureError(f"VBAT falls below {v_start} V after reaching it, so the hold is not one power-up")
-    if window.stop - window.start < 2:
-        raise MeasureError(f"{window.stop - window.start} samples at or above {v_start} V, at least 2 are needed")
-    error = 100 * (vbat[window] - rst[window]) / vbat[window]
-    return float(np.max(np.abs(error)))
+    return _worst_error(vbat, rst, window, f"at or above {v_start} V")
 
 
 def assert_delay(t, vbat, rst, t_step):
