@@ -490,9 +490,10 @@ The leg's gate is now RISE, a node with a 4 um square capacitor to VBAT and a na
 While VBAT rises fast RISE sits at about 0.14 V (1 V/us, ss and 0 C), and the leg sinks 130 nA
 instead of 2.2 nA, so it takes DET's coupled charge as it arrives: DET ends the 1 V/us ramp to
 2.007 V at 0.03 V and climbs to its settled 0.62 V, below the switching point, within 100 us
-(one-off ramp with the extracted detector). When VBAT stops RISE returns to VSS within a few us,
-and at 1 V/ms it moves by under a mV, so the settled leg and the thresholds are those of a leg
-with its gate on VSS. The leg only acts while HYS holds its switch on, so a fast rise in the good
+(one-off ramp with the extracted detector). When VBAT stops RISE returns to VSS within a few us.
+At 1 V/ms it rises by only 1.4 mV at ss and 0 C (4 % more leg current, a one-deck bench of the
+pair, which can only delay the release), so the settled leg and the 1 V/s thresholds are those of
+a leg with its gate on VSS. The leg only acts while HYS holds its switch on, so a fast rise in the good
 state (a sag's return) is not touched. The plateau bench holds the die at 1.8 V, 1.95 V and 30 mV
 below its own rising threshold for 20 ms after power-ups at 1 V/us and 1 V/ms.
 

@@ -26,8 +26,8 @@ Xleg LEG RISE VSS VSS sky130_fd_pr__nfet_05v0_nvt w=2.8 l=1 ad=0.812 as=0.812 pd
 * 130 nA, sixty times its settled current.
 Xcrise RISE VBAT sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * Native diode 0.42/1: leaks about 0.6 nA at ss and 0 C at Vgs = 0, so a 1 V/ms ramp lifts RISE by
-* under a mV and the rising threshold stays that of the settled leg, and it returns RISE within a
-* few us after a fast rise.
+* only 1.4 mV there (4 % more leg current, which can only delay the release) and a 1 V/s ramp by
+* microvolts, and it returns RISE within a few us after a fast rise.
 Xsettle RISE RISE VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends hysteresis
