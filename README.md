@@ -56,7 +56,7 @@ each figure with its source.
 | vth_rise: rising threshold after trim, 0, 27, 70 C | 1.94 to 2.06 V | 1.975 to 2.031 V | 1.966 to 2.037 V | met | extracted |
 | vth_rise_mismatch: 10 samples at 0 and 70 C | 1.94 to 2.06 V | | 60 runs in 1.956 to 2.053 V | met | extracted |
 | hysteresis: after trim, 0, 27, 70 C | 100 to 250 mV | 141 to 196 mV | 135 to 226 mV | met | extracted |
-| t_assert: assertion after the 1 us step | at most 50 us | 11.6 us | 39.9 us (ss_cold) | met | extracted |
+| t_assert: assertion after the 1 us step, 10 us, 100 us and 3 ms after a 1 V/ms descent | at most 50 us | 12.2 us | 123 us (ss_cold, 10 us hold) | open | extracted |
 | track_us: RST error, 1 V/us | at most 10 % | 7.5 % | 8.4 % (ff_hot) | met | extracted |
 | track_ms: RST error, 1 V/ms | at most 10 % | 0.08 % | 0.11 % (ss_cold) | met | extracted |
 | model_agreement: post-trim rising threshold, model against transistors | at most 15 mV | 0.80 mV | 5.34 mV (ss_cold, for the record) | met | model and extracted |
