@@ -5,7 +5,7 @@ VIGIL holds RST high while VBAT is too low for the microcontroller, releases it 
 a rising threshold trimmed to 2.00 V, and asserts it again when VBAT falls below the falling
 threshold. It has no reference, divider or bias branch. A PMOS pull-up chain and a native
 pull-down meet on one node, and once RST is released and VBAT is above the pinch onset (near
-2.0 V) the pull-down is pinched off, so the macro draws only leakage in the good state (2.8 nA at
+2.07 V) the pull-down is pinched off, so the macro draws only leakage in the good state (3.7 nA at
 3.3 V, typical corner and 27 C). It runs from VBAT alone and needs no clock, enable or start-up
 circuit.
 
@@ -136,7 +136,8 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
      - uA
      - extracted
    * - RST assertion delay
-     - 1 us step from 100 mV above to 100 mV below the falling threshold
+     - 1 us step from 100 mV above to 100 mV below the falling threshold, 10 us to 3 ms after a
+       1 V/ms descent
      - 7.1
      - 11.6
      - 39.9
@@ -244,10 +245,11 @@ at 1 V/us as at 1 V/ms.
 
 A supply sag that stays above the falling threshold leaves RST low, whatever its slew. A fast sag
 from the good state to 100 mV below the falling threshold asserts RST within about 20 us at tt and
-10 us at ff_hot, but at the slow corner and 0 C only after 90 to 100 us, because the detector
+10 us at ff_hot, but at the slow corner and 0 C only after 68 to 82 us, because the detector
 starts from its good-state level and the pinch releases slowly there (one-off 1 V/us sags from
 3.3 V and 2.2 V on the extracted detector). The assertion delay of the table holds for a step
-from a settled VBAT 100 mV above the falling threshold. Within about 2 ms of a release at the slow
+that comes 10 us, 100 us or 3 ms after VBAT has come down at 1 V/ms to 100 mV above the falling
+threshold, the slowest of the three. Within about 2 ms of a release at the slow
 corner and 0 C the output keeper has not latched yet, and the return of a sag of 0.8 V or more
 at 0.1 V/us lifts RST to about 20 % of VBAT for a few tens of microseconds (one-off sags).
 

@@ -75,26 +75,30 @@ a fast fall for hundreds of microseconds.
 The pinch that is built now works as follows.
 
 * LEVEL sits two PMOS diodes (0.84/2) below VBAT over a 0.42/8 native sink. Once it passes a
-  5 V NMOS threshold, the drop device pulls GATE to VSS. That puts the onset near 2.0 V at tt and
-  27 C, 120 to 170 mV above the falling threshold at every corner from 0 to 70 C. Both PMOS are
-  of the same type as the pull-up's, so the onset moves with the trip over process and
+  5 V NMOS threshold, the drop device (0.63/2) pulls GATE to VSS. On a slow fall (100 V/s,
+  extracted detector) GATE passes 0.2 V at 2.07 V at tt, 2.06 V at ss_cold and 2.02 V at ff_hot,
+  160 to 245 mV above each corner's falling threshold; that level is the onset here. Both PMOS
+  are of the same type as the pull-up's, so the onset moves with the trip over process and
   temperature.
 * TRIP enables the drop device. While RST is asserted the pinch is released whatever LEVEL does,
   so the rising trip never sees the pinch and a fast power-up that lifts LEVEL cannot pinch the
   pull-down early.
-* In the window a native load (gate on its source) and a mirror of the upper diode hold GATE
-  near VBAT, so the pinch device is fully on and the floor gets its whole current. This alone
+* In the window a native load (1.68/4, gate on its source) and a mirror of the upper diode lift
+  GATE, so the pinch device is fully on and the floor gets its whole current. This alone
   brought assertion at ss_cold from 49.7 us to 31.8 us in our runs.
 * LEVEL and SHIFT have their capacitors to VBAT rather than VSS. On a fast fall both follow VBAT
   down and the drop device lets go at once, which was the cause of the slow deep-drop assertion
   of the first cut (LEVEL stayed near 0.97 V for milliseconds with 8 fF to VSS).
-* The enable device sits on GATE, above the drop device, and GATE has 3.9 fF to VSS. With the
-  enable below, TRIP's falling edge pulled the node between the two under VSS, which turned the
-  drop device on hard, and a falling trip close to the onset made the pinch chatter.
+* The enable device sits on GATE, above the drop device. With the enable below, TRIP's falling
+  edge pulled the node between the two under VSS, which turned the drop device on hard, and a
+  falling trip close to the onset made the pinch chatter.
+* GATE has no capacitor of its own, and its devices are drawn together with its track the
+  lowest of the channel (Layout), so that it releases within microseconds of a step after a
+  descent (Assertion).
 
 In the good state the pull-down is the leakage of the floor and the pinch device in series
-(0.4 nA at tt, 5 nA at ff and 70 C), and the pinch's own paths draw the load's current (0.9 nA at
-tt, 7 nA at ff and 70 C) and a few pA in the level chain. The attempts that led there, with the
+(0.4 nA at tt, 5 nA at ff and 70 C), and the pinch's own paths draw the load's current (1.9 nA at
+tt, 13 nA at ff and 70 C) and a few pA in the level chain. The attempts that led there, with the
 failure of each, are in the table of design failures below.
 
 Threshold budget
@@ -278,6 +282,52 @@ DET sits only about 1 V below VBAT in the good state. Switching the hysteresis l
 instead of HYS gave 31.4 us, but its local snap at the rising trip drew 1.27 uA at ff_hot against
 the peak-current limit of 1 uA, so the leg stays on HYS.
 
+The row names no settling time before its step, so the dynamics bench brings VBAT down from vdd
+at 1 V/ms to 100 mV above the falling threshold and steps after holds of 10 us, 100 us and 3 ms;
+t_assert is the slowest. At ss_cold that hold lies just below the onset, where the drop device
+lets go of GATE by one e-fold per 33 mV or so, and after the step only the load lifts GATE. The
+load's current falls to a fifth by the time GATE reaches the 0.2 V at which the pinch device
+passes the floor (body effect), so the release is set by the load against GATE's capacitance. In
+the first drawing GATE's track ran the detector's whole length between TRIP's and FALL's tracks,
+18.3 fF of wiring with 6.3 fF of it to TRIP. GATE stood at 0.10 V when the step came 10 us after
+the descent, and the step coupled it down to 0.02 V through TRIP and FALL. The extracted detector
+asserted in 123.0 us; the schematic detector, in a one-off run of the same stimulus, in 36.4 us.
+
+.. list-table:: t_assert at ss_cold after a 1 V/ms descent, holds of 10 us / 100 us / 3 ms (``signoff sim signoff/vigil.toml dynamics --corner ss_cold``, extracted detector)
+   :header-rows: 1
+
+   * - Detector
+     - t_assert
+     - Current at 2.1 V, tt (``iq_sweep``)
+   * - first drawing, 0.84/4 load, 0.42/2 drop, 3.9 fF from GATE to VSS
+     - 123.0 / 95.1 / 39.9 us
+     - 4.42 nA
+   * - GATE's devices together and its track the channel's lowest (4.5 fF of wiring, 0.26 fF of
+       it to TRIP)
+     - 76.8 / 53.0 / 38.5 us
+     - 4.42 nA
+   * - and the 1.68/4 load, 0.84/2 drop
+     - 53.5 / 43.2 / 38.1 us
+     - 7.25 nA
+   * - and no capacitor on GATE
+     - 48.4 / 42.1 / 38.1 us
+     - 7.25 nA
+   * - and a 0.63/2 drop (built)
+     - 44.4 / 40.2 / 37.8 us
+     - 9.03 nA
+
+The rows between the first drawing and the built one ran the same benches on the project, or on
+copies of it whose drawn detector differed only in the named devices.
+
+Every variant run lies near one line: a higher onset gives GATE more time on the descent and
+costs current between the rising threshold and the onset, and a stronger load costs current at
+every VBAT (1.9 nA at tt in the good state, against 0.9 nA). A 2.52/4 load with a 0.84/2 drop gave
+42.1 us and 11.1 nA at 2.1 V, over the iq_good_sweep row. Drawing the level chain together as
+well halved the wiring on LEVEL and SHIFT and gained 2 us, so it was not kept. Four mismatch
+samples of the built detector at ss_cold (``--samples 4``) gave 43.0 to 48.8 us, and their 3 ms
+holds 36.6 to 42.3 us. On a plain 1 V/ms fall at ss_cold, RST now passes half of VBAT 70 mV below
+the falling threshold, against 107 mV in the first drawing (one-off falls from 2.2 V).
+
 Deep brown-out
 --------------
 
@@ -378,24 +428,29 @@ What the level decides at ss_cold it decides slowly. A fast sag from the good st
 the falling threshold leaves DET at its good-state level, and two things hold it there. TA follows
 only about 80 % of the fall through its capacitor, so the pull-up stays strong until TA's excess
 has drained through the cells, and the pinch gate is coupled below VSS by the fall and climbs back
-only through the load native's 0.12 nA. One-off sags held 100 us (code 13, extracted detector,
-the other blocks as in sign-off) asserted RST after these delays from the falling crossing:
+only through the load native (0.29 nA, 0.12 nA before it was widened for the assertion after a
+descent). One-off sags held 100 us (code 13, extracted detector, the other blocks as in sign-off)
+asserted RST after these delays from the falling crossing:
 
 .. list-table:: Fast sags to below the falling threshold at ss_cold (1 V/us)
    :header-rows: 1
 
    * - Sag
      - Kick of 14 um and commit leg
+     - 0.84/4 load, GATE's track along the detector
      - Built
    * - 3.3 V to 100 mV below the falling threshold
      - 10.3 us
      - 89.4 us
+     - 81.8 us
    * - 2.2 V to 100 mV below
      - 10.3 us
      - 100.9 us
+     - 68.5 us
    * - 3.3 V to 50 mV below
      - 10.0 us
      - none within 100 us
+     - 102.5 us
 
 The same sags at tt assert in 19.8 and 22.8 us (100 and 50 mV below) and at ff_hot in 9.5 and
 10.8 us. The old kick asserted them quickly only because it emptied DET on every fast fall, which
@@ -603,7 +658,9 @@ tap ring on TA.
 
 The detector places its natives and NMOS in one row inside a VSS ring, with the floor and the
 pinch device side by side and the two stacked sense NMOS under the sense PMOS. Its PMOS sit in
-one n-well on VBAT, the pull-up resistor among them.
+one n-well on VBAT, the pull-up resistor among them. GATE carries a few tenths of a nA at ss and
+0 C, so its devices (pinch, load, enable and the mirror at the n-well's end) sit together, and
+its track is the channel's lowest, beside the substrate ring and away from TRIP and FALL.
 
 The hysteresis pair is drawn with the detector's machinery: its three natives in one substrate
 row inside a VSS ring and RISE's capacitor above them, with a met2 track for each net. HB reaches
@@ -627,8 +684,8 @@ and 480 nA (2.45 nA at ss_cold, ``signoff run signoff/hysteresis.toml``).
    * - detector
      - 84.50 by 26.64 um
      - 2251 um2
-     - 9.9 fF on DET, 27.7 fF on TA, 24.3 fF on SENSE (``signoff extract``, the sum of the
-       wiring capacitors on each net)
+     - 10.1 fF on DET, 27.9 fF on TA, 24.8 fF on SENSE, 4.5 fF on GATE (``signoff extract``, the
+       sum of the wiring capacitors on each net)
    * - hysteresis pair
      - 8.89 by 15.26 um
      - 136 um2
@@ -992,7 +1049,8 @@ Design failures
        pinched the pull-down again.
      - 3.9 fF from GATE to VSS and the enable moved onto GATE. The points at ss_cold then ran in
        12 to 53 s, but tt and ff_hot at 70 C still chatter for minutes without hysteresis, so
-       that fault stays open (see Rows left open).
+       that fault stays open (see Rows left open). The capacitor went again with GATE's short
+       track (below).
    * - One mismatch run at ff_hot and 0 C refused, with TOP at -100 V.
      - The 35 um res_xhigh_po above the head settled into its false state.
      - 258 um of res_high_po cured that sample, but slowed another to minutes, so it was not
@@ -1096,9 +1154,10 @@ Design failures
        the kick moves must land DET within that of the switching point.
      - 7.5 um, with the level sink on FALL. The ss_cold assertion of that sag stays pending.
    * - A fast sag at ss_cold from 3.3 V to 100 mV below the falling threshold asserted after
-       89 us, and one from 2.2 V after 101 us (extracted detector, one-off sags).
+       89 us, and one from 2.2 V after 101 us (extracted detector, one-off sags); 82 and 69 us
+       with the 1.68/4 load.
      - TA's excess after the fall keeps the pull-up strong, and the pinch gate, coupled below VSS,
-       climbs back at 0.12 nA.
+       climbs back on the load alone.
      - Not closed. Pending under runts_window.
    * - A TA spill (a node like FALL with 7 by 7 um to VBAT, a native into it and a 0.42/20 PMOS
        with its gate on VSS above the native) brought the sag from 3.3 V to 61 us, left the one
@@ -1122,6 +1181,17 @@ Design failures
        current at ff_hot and slowed t_assert at ss_cold from 32 to 45 us.
      - The falling trip kicked DET below VSS and the sense PMOS drew from TA at full drive, and in
        the good state the capacitor is DET's load to VBAT.
+     - Not built.
+   * - The step of the assertion row asserted RST after 123.0 us at ss_cold when VBAT had come
+       down at 1 V/ms and held 10 us above the falling threshold (95.1 us after 100 us).
+     - GATE's track ran the drawn detector's length beside TRIP's and FALL's (18.3 fF), and the
+       load lifts GATE at 0.13 nA, a fifth of that by 0.2 V; the step coupled GATE down.
+     - GATE's devices together and its track lowest (4.5 fF), a 1.68/4 load, a 0.63/2 drop and no
+       capacitor on GATE: 44.4 us (see Assertion).
+   * - The pinch device's source on FALL, so that a fast fall opens it whatever GATE does (one-off
+       netlist, extracted detector).
+     - The floor's current lifted FALL 20 mV over VSS, which starved the sink and the pinch; RST
+       never asserted after the step at ss_cold.
      - Not built.
    * - Trim cells of 0.84/1.14 tripped at 2.27 V at code 9, beyond the trim's reach.
      - The longer device's threshold is about 0.1 V higher, so the cell carried a sixth of the

@@ -144,11 +144,10 @@ sink currents within 15 %.
        and more after the fall has coupled the gate below VSS. A brown-out to 100 mV below the
        falling threshold then takes 60 to 88 us.
      - At least 0.2 nA of gate pull-up at ss and 0 C, and at most 0.4 fF from the gate to VBAT.
-     - GATE is lifted by a native load with its gate on its source (0.12 nA at ss and 0 C at any
-       VBAT), with the mirror only for the window. After a fall the pinch released within 8 us at
-       ss_cold in the study decks, before GATE got its 3.9 fF to VSS, which adds about 5 us.
-       ``dynamics`` (t_assert) 39.4 us at ss_cold, met. ``stress`` (t_assert_deep) open, see
-       repair 4.
+     - GATE is lifted by a native load with its gate on its source (1.68/4, 0.29 nA at ss and 0 C
+       at any VBAT), with the mirror only for the window, and has no capacitor of its own (see Y12).
+       ``dynamics`` (t_assert, after 10 us, 100 us and 3 ms holds that follow a 1 V/ms descent)
+       44.4 us at ss_cold, met. ``stress`` (t_assert_deep) open, see repair 4.
    * - P2
      - medium
      - The two-diode onset lies at 2.19 V at tt with a 0.42/20 drop device, where the floor still
@@ -156,10 +155,10 @@ sink currents within 15 %.
        of the assertion row.
      - Size the drop device for an onset near 2.04 V at tt, above the falling threshold at every
        corner (lowest at ss and 70 C).
-     - Two 0.84/2 diodes and a 0.42/2 drop put the onset near 2.00 V at tt and 27 C and 90 to
-       170 mV above the falling threshold over the corners and 0 to 70 C. The drop is enabled
-       only once TRIP is high, so an onset at the rising trip no longer matters. ``iq_sweep``
-       4.57 nA at tt (iq_good_sweep), met.
+     - Two 0.84/2 diodes and a 0.63/2 drop against the 1.68/4 load put the onset (GATE through
+       0.2 V on a 100 V/s fall) at 2.07 V at tt, 2.06 V at ss_cold and 2.02 V at ff_hot, 160 to
+       245 mV above the falling threshold. The drop is enabled only once TRIP is high, so an onset
+       at the rising trip no longer matters. ``iq_sweep`` 9.03 nA at tt (iq_good_sweep), met.
    * - P3
      - medium
      - In the good state at 3.6 V, DET and TB sit near 2.8 V. After a fall to 1.8 V nothing
@@ -519,3 +518,7 @@ detector, trim array and hysteresis pair extracted.
      - A 1 V/us power-up to 1.95 V released RST at ss_cold.
      - The leg's gate rises with VBAT through a capacitor, and the leg takes DET's coupled charge.
      - ``plateau``: 6.7 to 8.4 %, was 100 % (extracted).
+   * - Y12
+     - After a 1 V/ms descent and a 10 us hold, the step asserted RST in 123 us at ss_cold.
+     - GATE drawn short and lowest, a 1.68/4 load, a 0.63/2 drop, no GATE capacitor.
+     - ``dynamics``: t_assert 44.4 us (extracted).

@@ -28,11 +28,13 @@ Xfloor HA VSS HB VSS sky130_fd_pr__nfet_05v0_nvt w=2 l=1 ad=0.58 as=0.58 pd=4.58
 Xpinch HB GATE VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * pinch gate
-* Load, a native with its gate on its source: about 0.12 nA at ss and 0 C whatever VBAT is
-* (0.9 nA at tt, 7 nA at ff and 70 C), which lifts GATE by 0.1 V within about 5 us after a
-* fall and pulls it back when a fall couples it below VSS. At L = 4 it varies by 6 % from
-* 0.9 to 3.6 V, where L = 1 drew ten times more at 3.6 V.
-Xload VBAT GATE GATE VSS sky130_fd_pr__nfet_05v0_nvt w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Load, a native with its gate on its source: about 0.29 nA at ss and 0 C whatever VBAT is
+* (1.9 nA at tt, 13 nA at ff and 70 C), and it pulls GATE back when a fall couples it below VSS.
+* Its current falls to a fifth by the time GATE reaches 0.2 V (body effect), where the pinch
+* device passes the floor. 1.68 wide: at 0.84 the step 10 us after a 1 V/ms descent asserted in
+* 77 us at ss and 0 C, GATE having risen only to 0.13 V. At L = 4 it varies by 6 % from 0.9 to
+* 3.6 V, where L = 1 drew ten times more at 3.6 V.
+Xload VBAT GATE GATE VSS sky130_fd_pr__nfet_05v0_nvt w=1.68 l=4 ad=0.487 as=0.487 pd=3.94 ps=3.94
 * Mirror of the upper level diode, a few pA: takes GATE to VBAT in the window, which keeps the
 * onset sharp.
 Xsource GATE SHIFT VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -42,17 +44,21 @@ Xsource GATE SHIFT VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as
 * TRIP's falling edge pulled the node between them under VSS, which turned the drop on hard
 * and pinched the pull-down again at every trip near the onset.
 Xenable GATE TRIP DROP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* Drop 0.42/2: outweighs load and mirror once LEVEL passes its threshold. A short gate keeps
-* LEVEL's capacitance to VSS small, so that LEVEL follows a falling VBAT.
-Xdrop DROP LEVEL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* GATE: 3.9 fF to VSS. Without it TRIP's edges coupled through the enable and drop devices into
-* GATE, and a trip close to the onset set the pinch chattering (a 0.2 ms relaxation at ff and
-* 70 C with the hysteresis control cut). It adds about 5 us to the release at ss and 0 C.
-Xcgate GATE VSS sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+* Drop 0.63/2: outweighs load and mirror once LEVEL passes its threshold. That puts the onset
+* (GATE through 0.2 V on a slow fall) at 2.07 V at tt, 2.06 V at ss and 0 C and 2.02 V at ff and
+* 70 C, 160 to 245 mV above the falling threshold. A wider drop lowers the onset and leaves GATE
+* less time to rise on a descent before the assertion row's step (0.84: 48.4 us at ss and 0 C
+* against 44.4 us); a narrower one raises the current between the rising threshold and the onset
+* (0.84: 7.2 nA at 2.1 V at tt against 9.0 nA). A short gate keeps LEVEL's capacitance to VSS
+* small, so that LEVEL follows a falling VBAT.
+Xdrop DROP LEVEL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.63 l=2 ad=0.183 as=0.183 pd=1.84 ps=1.84
+* GATE has no capacitor of its own. Its devices sit together and its track is the channel's
+* lowest: 4.5 fF of wiring, 0.26 fF of it to TRIP (18.3 and 6.3 fF when its track ran the
+* detector's length). A 3.9 fF capacitor to VSS, added while the enable still sat below the drop,
+* slowed the step after a descent by 5 us at ss and 0 C.
 
 * level, LEVEL two PMOS diodes below VBAT
-* Diodes 0.84/2 over a 0.42/8 sink put the onset near 2.00 V at tt and 27 C and 120 to
-* 170 mV above the falling threshold at every corner from 0 to 70 C.
+* Diodes 0.84/2 over a 0.42/8 sink set LEVEL for the drop's onset.
 Xshift1 SHIFT SHIFT VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xshift2 LEVEL LEVEL SHIFT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * Sink 0.42/8, about 12 pA at ss and 0 C: outruns the charging current of LEVEL's

@@ -397,33 +397,37 @@ DETECTOR = [
     ("sensen1", "nmos", 0.42, 0.5, ("SENSE", "HA", "SENSEMID", "VSS")),
     ("sensen2", "nmos", 0.42, 0.5, ("SENSEMID", "HA", "VSS", "VSS")),
     ("casc", "native", 0.42, 1.0, ("TB", "VBAT", "HA", "VSS")),
-    ("floor", "native", 2.0, 1.0, ("HA", "VSS", "HB", "VSS")),
-    ("pinch", "native", 0.42, 2.0, ("HB", "GATE", "VSS", "VSS")),
     ("head", "native", 2.0, 2.0, ("VBAT", "VBAT", "TOP", "VSS")),
-    ("load", "native", 0.84, 4.0, ("VBAT", "GATE", "GATE", "VSS")),
-    ("drop", "nmos", 0.42, 2.0, ("DROP", "LEVEL", "VSS", "VSS")),
-    ("enable", "nmos", 0.42, 0.5, ("GATE", "TRIP", "DROP", "VSS")),
     ("outn", "nmos", 2.0, 0.5, ("TRIP", "SENSE", "VSS", "VSS")),
     ("outnative", "native", 0.42, 16.0, ("TRIP", "SENSE", "VSS", "VSS")),
+    # The pinch gate's devices sit together below the end of the n-well, where its mirror is, so
+    # that GATE's track is short
+    ("floor", "native", 2.0, 1.0, ("HA", "VSS", "HB", "VSS")),
+    ("pinch", "native", 0.42, 2.0, ("HB", "GATE", "VSS", "VSS")),
+    ("load", "native", 1.68, 4.0, ("VBAT", "GATE", "GATE", "VSS")),
+    ("enable", "nmos", 0.42, 0.5, ("GATE", "TRIP", "DROP", "VSS")),
+    ("drop", "nmos", 0.63, 2.0, ("DROP", "LEVEL", "VSS", "VSS")),
     ("kick", "native", 0.42, 8.0, ("HA", "VSS", "FALL", "VSS")),
     ("restore", "native", 0.42, 1.0, ("FALL", "FALL", "VSS", "VSS")),
     ("sink", "native", 0.42, 8.0, ("LEVEL", "VSS", "FALL", "VSS")),
     ("bias", "native", 0.42, 20.0, ("SHIFT", "VSS", "VSS", "VSS")),
     ("sensep", "pmos", 1.0, 0.5, ("SENSE", "HA", "TA", "VBAT")),
-    ("source", "pmos", 0.42, 2.0, ("GATE", "SHIFT", "VBAT", "VBAT")),
     ("shift1", "pmos", 0.84, 2.0, ("SHIFT", "SHIFT", "VBAT", "VBAT")),
     ("shift2", "pmos", 0.84, 2.0, ("LEVEL", "LEVEL", "SHIFT", "VBAT")),
     ("outp", "pmos", 0.42, 16.0, ("TRIP", "SENSE", "VBAT", "VBAT")),
     ("rtop", "pmos", 0.42, 1.75, ("TA", "VSS", "TOP", "VBAT")),
+    ("source", "pmos", 0.42, 2.0, ("GATE", "SHIFT", "VBAT", "VBAT")),
     ("cta", "mim", 12.5, 12.5, ("VBAT", "TA")),
     ("clevel", "mim", 1.4, 1.4, ("LEVEL", "VBAT")),
     ("cshift", "mim", 2.0, 2.0, ("SHIFT", "VBAT")),
     ("cdetb", "mim", 2.0, 2.0, ("VBAT", "SENSE")),
     ("ctrip", "mim", 2.0, 2.0, ("TRIP", "VSS")),
-    ("cgate", "mim", 1.4, 1.4, ("GATE", "VSS")),
     ("cfall", "mim", 7.5, 7.5, ("VBAT", "FALL")),
 ]
 DETECTOR_PORTS = ["VBAT", "VSS", "TRIP", "TA", "TB", "HA", "HB"]
+# GATE carries a few tenths of a nA at ss and 0 C, so its track is the channel's lowest, beside the
+# substrate ring and away from TRIP and FALL, which move with VBAT
+DETECTOR_QUIET = ["GATE"]
 
 # Hysteresis pair, whose HB port reaches no device
 HYSTERESIS = [
@@ -486,9 +490,9 @@ def slide(x, offsets, blocked):
     raise RuntimeError(f"no free pin column within {SLIDES * SLIDE:.1f} um of x = {x:.2f}")
 
 
-def track_order(devices, ports):
-    """Nets in the order of their tracks from the substrate row upwards: nets mostly wired below
-    come first, so that few stubs from the two sides have to pass each other."""
+def track_order(devices, ports, quiet=()):
+    """Nets in the order of their tracks from the substrate row upwards: the quiet nets first, then
+    nets mostly wired below, so that few stubs from the two sides have to pass each other."""
     below, above = {}, {}
     for _, kind, _, _, terminals in devices:
         if kind in ("native", "nmos"):
@@ -499,7 +503,8 @@ def track_order(devices, ports):
             if net != tie:
                 row[net] = row.get(net, 0) + 1
     nets = list(dict.fromkeys(list(below) + list(above) + ports))
-    return sorted(nets, key=lambda net: above.get(net, 0) / max(1, above.get(net, 0) + below.get(net, 0)))
+    return sorted(nets, key=lambda net: (net not in quiet,
+                                         above.get(net, 0) / max(1, above.get(net, 0) + below.get(net, 0))))
 
 
 def mos_columns(length):
@@ -669,14 +674,14 @@ def mim(cell, x, y, side, nets):
     return [(bottom_x, y, bottom_net), (top_x, y, top_net)], outline
 
 
-def channel_block(cell, devices, ports):
+def channel_block(cell, devices, ports, quiet=()):
     """Substrate row at the bottom, n-wells and passives at the top, and between them one met2 track
     for each net, reached by met1 stubs from both sides."""
     lower = [device for device in devices if device[1] in ("native", "nmos")]
     wired = [device for device in lower if device[4][3] != "VSS"]
     if wired:
         raise ValueError(f"{wired[0][0]} has its body on {wired[0][4][3]}, but the substrate is VSS")
-    nets = track_order(devices, ports)
+    nets = track_order(devices, ports, quiet)
     tracks = {net: k for k, net in enumerate(nets)}
 
     # Lower row, drawn in place
@@ -742,7 +747,7 @@ def build(folder):
     folder.mkdir(parents=True, exist_ok=True)
     drawn = {}
     blocks = [("trim_array", trim_array),
-              ("detector", partial(channel_block, devices=DETECTOR, ports=DETECTOR_PORTS)),
+              ("detector", partial(channel_block, devices=DETECTOR, ports=DETECTOR_PORTS, quiet=DETECTOR_QUIET)),
               ("hysteresis", partial(channel_block, devices=HYSTERESIS, ports=HYSTERESIS_PORTS))]
     for name, draw in blocks:
         library = gdstk.Library("vigil_core", unit=1e-6, precision=1e-9)

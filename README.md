@@ -5,8 +5,8 @@ our low-power microcontrollers. It holds RST high while VBAT is too low, release
 passes a rising threshold trimmed to 2.00 V on the production tester, and asserts it again when
 VBAT falls below the falling threshold. It has no reference, divider or bias branch. DET is set
 by a PMOS pull-up chain that turns on near two PMOS thresholds against a native pull-down, and
-once RST is released and VBAT passes a pinch onset near 2.0 V, the pull-down's pinch device is
-turned off and the macro draws only leakage (2.8 nA at 3.3 V and typical).
+once RST is released and VBAT passes a pinch onset near 2.07 V, the pull-down's pinch device is
+turned off and the macro draws only leakage (3.7 nA at 3.3 V and typical).
 
 Everything is in 5 V (g5v0d10v5) or native (nfet_05v0_nvt) devices, with res_xhigh_po and
 res_high_po resistors and cap_mim_m3_1 capacitors. There is no clock and no logic, so there is no
