@@ -18,7 +18,7 @@ the detector, trim array and hysteresis pair simulated from their extracted layo
 only) and the filter and driver from their schematics with estimated wire loads. A schematic
 figure is from the schematics alone, and a model figure is from the threshold model with its
 parameters from block simulations at the same corner. The sign-off run is ``signoff run signoff/vigil.toml`` in the
-``.ci/run`` of commit c0d665f. Corners are tt (3.3 V, 27 C), ss_cold (slow, 2.2 V, 0 C, res and cap high)
+``.ci/run`` of commit f091a3f. Corners are tt (3.3 V, 27 C), ss_cold (slow, 2.2 V, 0 C, res and cap high)
 and ff_hot (fast, 3.6 V, 70 C, res and cap low).
 
 Pins
@@ -88,44 +88,44 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
      - extracted
    * - Rising threshold under mismatch
      - after trim, ten dies per corner, 0 and 70 C
-     - 1.956
+     - 1.947
      -
-     - 2.053
+     - 2.035
      - V
      - extracted, 60 runs
    * - Hysteresis
      - after trim, 0, 27 and 70 C
-     - 134.9
-     - 154.6
+     - 134.8
+     - 154.3
      - 226.3
      - mV
      - extracted
    * - Post-trim drift
      - 0 to 70 C
-     - 27.2
+     - 27.1
      - 56.2
-     - 71.4
+     - 71.3
      - mV
      - extracted
    * - Supply current, good state
      - 3.3 V, tt, 27 C
      -
-     - 2.78
+     - 3.70
      -
      - nA
      - extracted
    * - Supply current, good state
      - 3.6 V, 70 C
-     - 5.60
-     - 12.3
-     - 26.6
+     - 8.17
+     - 16.2
+     - 32.5
      - nA
      - extracted
    * - Supply current, good state
      - largest from 2.1 to 3.6 V, tt at 27 C and ff_hot at 70 C
      -
-     - 4.42
-     - 28.9
+     - 9.03
+     - 36.8
      - nA
      - extracted
    * - Peak supply current
@@ -139,8 +139,8 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
      - 1 us step from 100 mV above to 100 mV below the falling threshold, 10 us to 3 ms after a
        1 V/ms descent
      - 7.1
-     - 11.6
-     - 39.9
+     - 11.8
+     - 44.4
      - us
      - extracted
    * - RST assertion delay
@@ -224,16 +224,16 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
      - model
    * - Threshold noise, referred to VBAT
      - 1 Hz to the filter's bandwidth, at the trip
-     - 71
-     - 71
+     - 74
+     - 99
      - 109
      - uV rms
      - model, an estimate from .noise
    * - Model against transistors
      - rising threshold after trim
-     - 0.80
-     - 0.80
-     - 5.34
+     - 0.73
+     - 0.73
+     - 5.25
      - mV
      - model and extracted
 
@@ -267,9 +267,9 @@ Threshold spread before trim
 ----------------------------
 
 Before trim, at 27 C and the nominal code 9, the rising threshold is 2.036 V at ss_cold, 2.000 V at
-tt and 1.971 V at ff_hot (extracted). Mismatch adds a sigma of 18.2 to 21.2 mV over the ten
+tt and 1.971 V at ff_hot (extracted). Mismatch adds a sigma of 15.6 to 18.9 mV over the ten
 dies at each corner of the sign-off's mismatch draw (extracted). The model, drawing the kit's threshold mismatch
-for every device that sets the trip, gives 19.0 mV at tt, 14.4 mV at ss_cold and 17.6 mV at
+for every device that sets the trip, gives 19.0 mV at tt, 14.0 mV at ss_cold and 17.6 mV at
 ff_hot. A sigma from ten dies has a 95 % range of about 0.7 to 1.8 times its value, so the two
 agree. The model's distribution of 3000 dies per corner is below, with the transistor dies marked
 under it, and the trimmed trips of the same dies over 0, 27 and 70 C on the right.
@@ -329,8 +329,8 @@ The tester trims every die once, at 27 C:
 The routine predicts the trip at every code as the measured trip plus the table's offset from
 code 9, and picks the code whose prediction lies nearest 2.000 V. A die beyond the table's reach
 by more than half an end step is refused (exit status 2), and so is a missing or garbled
-measurement. For example, a die that measures 2.0281 V at code 9 sits 28.8 mV above the table's
-1.9993 V, so it needs a code whose table entry is near 1.9712 V. Code 12 (1.9742 V) is nearest,
+measurement. For example, a die that measures 2.0281 V at code 9 sits 27.9 mV above the table's
+2.0002 V, so it needs a code whose table entry is near 1.9721 V. Code 12 (1.9751 V) is nearest,
 and the routine prints 12.
 
 The step table is ``vigil/steps.csv``, from the tt schematic at 27 C (``make steps``).

@@ -328,6 +328,12 @@ samples of the built detector at ss_cold (``--samples 4``) gave 43.0 to 48.8 us,
 holds 36.6 to 42.3 us. On a plain 1 V/ms fall at ss_cold, RST now passes half of VBAT 70 mV below
 the falling threshold, against 107 mV in the first drawing (one-off falls from 2.2 V).
 
+In the ``.ci/run`` of commit f091a3f the good-state current is 3.70 nA at tt (2.78 nA before)
+and 32.5 nA at ff_hot and 70 C (26.6 nA), iq_good_sweep 9.03 nA at tt (4.42 nA), model_yield
+99.63, 98.13 and 88.63 % at tt, ss_cold and ff_hot (99.37, 96.73 and 87.30 %), and the model's
+noise estimate at the trip 99, 109 and 74 uV rms (71, 109 and 71 uV), with the chatter estimate
+still zero. Every other row of the sign-off holds as before.
+
 Deep brown-out
 --------------
 

@@ -434,7 +434,7 @@ Threshold yield and brown-outs
 
 A review of the built macro (clean clone of commit 848f943) found the faults below. Each line
 names the change and the run that now covers it. Figures marked extracted come from
-``signoff run signoff/vigil.toml`` in the ``.ci/run`` of commit c0d665f on a clean clone, with the
+``signoff run signoff/vigil.toml`` in the ``.ci/run`` of commit f091a3f on a clean clone, with the
 detector, trim array and hysteresis pair extracted.
 
 .. list-table::
@@ -455,16 +455,16 @@ detector, trim array and hysteresis pair extracted.
        balance, so its hysteresis agrees with the transistors. ``make mismatch-wide`` draws 30 dies
        per corner on another seed.
      - ``model`` (model_yield, model_hyst_agreement) and ``make mismatch-wide`` (design notes).
-       Open: 99.37, 96.73 and 87.30 % at tt, ss_cold and ff_hot; every die trims and at most 0.10 %
+       Open: 99.63, 98.13 and 88.63 % at tt, ss_cold and ff_hot; every die trims and at most 0.07 %
        leave the threshold window, so the losses are the hysteresis window. Hysteresis agreement
-       0.32, 4.72 and 1.86 mV (extracted).
+       0.03, 4.62 and 1.84 mV (extracted).
    * - Y2
      - Five bits on a base at 21 mV reach about 245 mV against 194 mV of corner spread and
        3 sigma of mismatch, so fast dies fall beyond the reach.
      - Trim cells of three 0.42/0.84 fingers per device. The corner spread at 27 C fell from 192 to
        65 mV and the cells' mismatch by half. Two reviewed plans for a wider trim were not built
        (the two reviews above).
-     - ``threshold`` (vth_rise_mismatch): 60 runs in 1.956 to 2.053 V, every die trimmed at codes 4
+     - ``threshold`` (vth_rise_mismatch): 60 runs in 1.947 to 2.035 V, every die trimmed at codes 4
        to 16 (extracted). The model's trim serves all 3000 dies at every corner. The largest step is
        21.2 mV against the 20 mV design target (pending).
    * - Y3
@@ -472,7 +472,7 @@ detector, trim array and hysteresis pair extracted.
        0 to 70 C.
      - The slow die now trims to code 13, but the larger cells' lower current density made the
        slope more negative at every code.
-     - ``drift``. Open: 56.2, 71.4 and 27.2 mV at tt, ss_cold and ff_hot against the 30 mV target
+     - ``drift``. Open: 56.2, 71.3 and 27.1 mV at tt, ss_cold and ff_hot against the 30 mV target
        (drift_corners on the pending list). The design notes give the analysis that bounds it.
    * - Y4
      - After a 1 V/us fall from 3.6 V to 0.9 V at ss_cold DET was stranded 0.8 V above VBAT and
@@ -507,13 +507,14 @@ detector, trim array and hysteresis pair extracted.
    * - Y9
      - CI took 1332 s on a shared machine against the 835 s on record and the 30-minute aim.
      - Each bench prints its ngspice runs and CPU time, and ``.ci/run`` prints its wall time.
-     - Met. The ``.ci/run`` of commit c0d665f on a clean clone printed 1371 s of wall time on
-       8 cores with nothing else running (902 s in the specification's benches, 306 s in the
+     - Met. The ``.ci/run`` of commit f091a3f on a clean clone printed 1283 s of wall time on
+       8 cores with nothing else running (834 s in the specification's benches, 283 s in the
        faults), against the 1800 s aim; the run of commit e45ba96 had printed 1920 s.
    * - Y10
      - Good-state current of 2.59 nA against the 2 nA stretch row.
-     - No change to the pinch. The natives added for the brown-outs leak a few tenths of a nA.
-     - ``iq``. Stretch row missed: 2.78 nA at tt (extracted).
+     - No change to the pinch for it. The natives added for the brown-outs leak a few tenths of a
+       nA, and the load widened for Y12 draws 0.9 nA more.
+     - ``iq``. Stretch row missed: 3.70 nA at tt (extracted).
    * - Y11
      - A 1 V/us power-up to 1.95 V released RST at ss_cold.
      - The leg's gate rises with VBAT through a capacitor, and the leg takes DET's coupled charge.
