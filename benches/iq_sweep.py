@@ -1,4 +1,8 @@
-"""Settled supply current on a staircase from just above the rising threshold to vdd."""
+"""Settled supply current on a staircase from 2.1 V to vdd, each level averaged over its last 2 ms.
+
+The staircase starts at 2.1 V, about 0.1 V above the rising threshold, where the pinch device is
+mostly off; below 2.1 V, and inside the hysteresis window after a release, it still conducts.
+"""
 
 from die import Die
 from vigil import measure

@@ -4,10 +4,12 @@ VIGIL power-on reset and undervoltage lockout
 VIGIL holds RST high while VBAT is too low for the microcontroller, releases it once VBAT passes
 a rising threshold trimmed to 2.00 V, and asserts it again when VBAT falls below the falling
 threshold. It has no reference, divider or bias branch. A PMOS pull-up chain and a native
-pull-down meet on one node, and once RST is released and VBAT is above the pinch onset (near
-2.07 V) the pull-down is pinched off, so the macro draws only leakage in the good state (3.7 nA at
-3.3 V, typical corner and 27 C). It runs from VBAT alone and needs no clock, enable or start-up
-circuit.
+pull-down meet on one node. Once RST is released, the pull-down's pinch device turns off as VBAT
+rises past about 2.1 V. From 2.4 to 3.6 V the macro draws 3.6 to 3.8 nA at the typical corner and
+27 C, leakage and the small standing current of the pinch gate's native load, and at 2.1 V it
+draws 9.0 nA (extracted, the supply-current plot below). Between the rising threshold and 2.1 V,
+and inside the hysteresis window after a release, the pinch device still conducts and the supply
+current is higher. It runs from VBAT alone and needs no clock, enable or start-up circuit.
 
 The threshold is trimmed once, on the production tester at 27 C, through five static trim pins.
 The macro is built in the kit's 5 V (g5v0d10v5) and native devices with poly resistors and MIM
@@ -254,8 +256,9 @@ corner and 0 C the output keeper has not latched yet, and the return of a sag of
 at 0.1 V/us lifts RST to about 20 % of VBAT for a few tens of microseconds (one-off sags).
 
 The three plots below are drawn by ``doc/figures.py`` (``make figures``) from the run folders of
-that sign-off run: the trimmed trip against temperature at the three corners, the settled supply
-current against VBAT, and RST against VBAT on the two power-up ramps at tt.
+that sign-off run: the trimmed trip against temperature at the three corners, the supply current
+against VBAT from 2.1 V up, each level averaged over its last 2 ms as in the table above, and RST
+against VBAT on the two power-up ramps at tt.
 
 .. image:: trip_temperature.png
 

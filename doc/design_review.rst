@@ -115,9 +115,11 @@ Second reading of the plan
    * - 4
      - The pinch criterion and the supply-current rows allow bias current over most of the good
        region.
-     - A sweep of the settled current from just above the rising threshold to 3.6 V.
-     - Project rows iq_good_sweep and iq_good_sweep_hot (``iq_sweep``). Fixed: 4.57 nA at tt and
-       27.0 nA at ff_hot and 70 C.
+     - A sweep of the settled current from 2.1 V, about 0.1 V above the rising threshold, to
+       3.6 V.
+     - Project rows iq_good_sweep and iq_good_sweep_hot (``iq_sweep``). Fixed: 9.03 nA at tt and
+       36.8 nA at ff_hot and 70 C, both at 2.1 V (extracted, clean-clone run of commit f091a3f).
+       Below 2.1 V the current is not swept.
 
 Review of the reworked pinch
 ----------------------------
@@ -523,3 +525,8 @@ detector, trim array and hysteresis pair extracted.
      - After a 1 V/ms descent and a 10 us hold, the step asserted RST in 123 us at ss_cold.
      - GATE drawn short and lowest, a 1.68/4 load, a 0.63/2 drop, no GATE capacitor.
      - ``dynamics``: t_assert 44.4 us (extracted).
+   * - Y13
+     - Leakage claimed from 2.0 V; the plot read each level's last sample, 1.3 uA on the next
+       edge.
+     - Statements follow the sweep from 2.1 V; the plot averages each level's last 2 ms.
+     - Figure tests: last-sample spike.

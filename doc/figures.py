@@ -25,6 +25,8 @@ LIMITS = ROOT / "signoff" / "vigil.limits.toml"
 
 # VBAT counts as flat while it stays within this of where the flat part began
 FLAT_TOLERANCE = 1e-3
+# A level's settled current is its average over this last part of it, as the iq_sweep bench takes it
+SETTLED_WINDOW = 2e-3
 
 ASSIGNMENT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 STAIRCASE_FOLDER = re.compile(r"^(?P<corner>.+)_temp_(?P<temp>[\d.]+)_vdd_[\d.]+$")
@@ -145,8 +147,13 @@ def flat_parts(time, vbat, tolerance=FLAT_TOLERANCE):
     return [run for run, duration in zip(runs, durations) if duration >= longest / 2]
 
 
-def settled_levels(time, vbat, current):
-    """VBAT and supply current at the end of every flat part of VBAT."""
+def settled_levels(time, vbat, current, window=SETTLED_WINDOW):
+    """VBAT and the current of every flat part of VBAT, each averaged over the part's last window.
+
+    The average and not the last sample: the last sample within the flatness tolerance can lie a
+    few ns into the next edge, where the current that charges the macro's capacitance is a
+    thousand times the settled current. In the average such a sample weighs only its few ns.
+    """
     time, vbat, current = (np.asarray(array, dtype=float) for array in (time, vbat, current))
     parts = flat_parts(time, vbat)
 
@@ -155,12 +162,19 @@ def settled_levels(time, vbat, current):
     if held < (time[-1] - time[0]) / 2:
         raise FigureError(f"VBAT is flat for only {held:.3g} s of {time[-1] - time[0]:.3g} s, "
                           "too little for a staircase")
-    ends = [last for _, last in parts]
-    return vbat[ends], current[ends]
+    levels, currents = [], []
+    for first, last in parts:
+        if time[last] - time[first] < window:
+            raise FigureError(f"VBAT holds {vbat[last]:.4g} V for {time[last] - time[first]:.3g} s, "
+                              f"shorter than the {window:.3g} s that the current is averaged over")
+        start = time[last] - window
+        levels.append(measure.average(time, vbat, start, time[last]))
+        currents.append(measure.average(time, current, start, time[last]))
+    return np.array(levels), np.array(currents)
 
 
 def read_staircase(folder):
-    """Settled VBAT levels in V and supply currents in nA of one iq_sweep run folder."""
+    """VBAT levels in V and supply currents in nA, each a level's last 2 ms, of one iq_sweep run folder."""
     bench = Path(folder) / "staircase"
     wave = read_wave(bench, ["v(vbat)", "i(vbat)"])
     # i(vbat) of the source is negative while it delivers current

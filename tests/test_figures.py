@@ -75,8 +75,25 @@ def test_columns_follow_the_wrdata_line():
     assert wave["v(vbat)"][-1] == pytest.approx(3.0)
 
 
-def test_staircase_gives_the_current_at_the_end_of_each_level():
+def test_staircase_gives_the_settled_current_of_each_level():
     levels, currents = figures.read_staircase(STAIRCASE)
+    assert levels == pytest.approx([2.0, 3.0], abs=1e-6)
+    assert currents == pytest.approx([3.0, 5.0], rel=1e-3)
+
+
+def test_current_spike_on_the_last_sample_of_a_level_is_averaged_out(run):
+    # A sample 2 ns into the next edge, VBAT 0.6 mV up (inside the flatness tolerance), 1.3 uA
+    wave = run / "iq_sweep" / "tt_temp_27_vdd_3.6" / "staircase" / "wave.txt"
+    lines = wave.read_text().splitlines()
+    end = next(index for index, line in enumerate(lines) if float(line.split()[0]) == pytest.approx(6e-3))
+    time = 6e-3 + 2e-9
+    lines.insert(end + 1, "".join(f" {value: .10e}" for value in [time, 2.0006, time, 0.0, time, -1.3e-6, time, 0.7]))
+    wave.write_text("\n".join(lines) + "\n")
+
+    read = figures.read_wave(wave.parent, ["v(vbat)", "i(vbat)"])
+    parts = figures.flat_parts(read["time"], read["v(vbat)"])
+    assert read["i(vbat)"][parts[0][1]] == pytest.approx(-1.3e-6)
+    levels, currents = figures.read_staircase(wave.parent.parent)
     assert levels == pytest.approx([2.0, 3.0], abs=1e-6)
     assert currents == pytest.approx([3.0, 5.0], rel=1e-3)
 
@@ -85,9 +102,16 @@ def test_flat_parts_skip_ramps_and_edges():
     time = np.array([0, 1, 2, 3, 4, 5, 5.01, 6, 7, 8, 9, 10, 10.5, 11])
     vbat = np.array([0, 1, 2, 2, 2, 2, 2.5, 3, 3, 3, 3, 3, 1.5, 0])
     current = np.arange(time.size, dtype=float)
-    levels, currents = figures.settled_levels(time, vbat, current)
+    levels, currents = figures.settled_levels(time, vbat, current, window=1)
     assert levels == pytest.approx([2, 3])
-    assert currents == pytest.approx([5, 11])
+    assert currents == pytest.approx([4.5, 10.5])
+
+
+def test_level_shorter_than_the_average_is_refused():
+    time = np.array([0, 1, 2, 3, 4, 5, 5.01, 6, 7, 8, 9, 10, 10.5, 11])
+    vbat = np.array([0, 1, 2, 2, 2, 2, 2.5, 3, 3, 3, 3, 3, 1.5, 0])
+    with pytest.raises(FigureError, match="holds 2 V for 3 s, shorter than the 3.5 s"):
+        figures.settled_levels(time, vbat, np.ones(time.size), window=3.5)
 
 
 def test_ramp_without_levels_is_refused():
@@ -123,7 +147,8 @@ def test_broken_staircase_is_refused(run, defect):
         lines = [" ".join(word.lstrip("-") for word in line.split()) for line in lines]
         wave.write_text("\n".join(lines) + "\n")
     else:
-        wave.write_text("\n".join(lines[:26]) + "\n")
+        # up to the first level's last sample and the step's middle
+        wave.write_text("\n".join(lines[:56]) + "\n")
     with pytest.raises(FigureError, match=str(bench)):
         figures.read_staircase(bench.parent)
 

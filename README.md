@@ -4,9 +4,12 @@ VIGIL is a power-on reset and undervoltage lockout hard macro on SKY130 for the 
 our low-power microcontrollers. It holds RST high while VBAT is too low, releases it once VBAT
 passes a rising threshold trimmed to 2.00 V on the production tester, and asserts it again when
 VBAT falls below the falling threshold. It has no reference, divider or bias branch. DET is set
-by a PMOS pull-up chain that turns on near two PMOS thresholds against a native pull-down, and
-once RST is released and VBAT passes a pinch onset near 2.07 V, the pull-down's pinch device is
-turned off and the macro draws only leakage (3.7 nA at 3.3 V and typical).
+by a PMOS pull-up chain that turns on near two PMOS thresholds against a native pull-down. Once
+RST is released, the pull-down's pinch device turns off as VBAT rises past about 2.1 V. From 2.4
+to 3.6 V the macro draws 3.6 to 3.8 nA at the typical corner and 27 C, leakage and the small
+standing current of the pinch gate's native load, and at 2.1 V it draws 9.0 nA (``iq_sweep`` in
+the sign-off run below). Between the rising threshold and 2.1 V, and inside the hysteresis window
+after a release, the pinch device still conducts and the supply current is higher.
 
 Everything is in 5 V (g5v0d10v5) or native (nfet_05v0_nvt) devices, with res_xhigh_po and
 res_high_po resistors and cap_mim_m3_1 capacitors. There is no clock and no logic, so there is no
