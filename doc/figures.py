@@ -151,8 +151,8 @@ def settled_levels(time, vbat, current, window=SETTLED_WINDOW):
     """VBAT and the current of every flat part of VBAT, each averaged over the part's last window.
 
     The average and not the last sample: the last sample within the flatness tolerance can lie a
-    few ns into the next edge, where the current that charges the macro's capacitance is a
-    thousand times the settled current. In the average such a sample weighs only its few ns.
+    few ns into the next edge, where the current that charges the macro's capacitance is tens to
+    hundreds of times the settled current. In the average such a sample weighs only its few ns.
     """
     time, vbat, current = (np.asarray(array, dtype=float) for array in (time, vbat, current))
     parts = flat_parts(time, vbat)

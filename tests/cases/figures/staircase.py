@@ -4,7 +4,9 @@ A made-up two-level staircase in the iq_sweep bench's timing: VBAT ramps to 2.0 
 5 ms, steps to 3.0 V in 1 us and holds 5 ms. The supply current is 40 nA on the ramp and 60 nA
 on the step, and on each level it settles from 2.575 nA above to 3.0 nA and 5.0 nA with a 0.1 ms
 time constant. RST follows VBAT on the ramp and then sits at VSS, and FILT sits at 0.7 V. The
-save line lists the vectors in another order than the wrdata line on purpose. Run it from anywhere: python3 tests/cases/figures/staircase.py
+save line lists the vectors in another order than the wrdata line on purpose.
+
+Run it from anywhere: python3 tests/cases/figures/staircase.py
 """
 
 import math
@@ -47,7 +49,7 @@ def rows():
 
 
 def main():
-    corners = [(0.0, 0.0)] + [(RAMP, LEVELS[0][0])]
+    corners = [(0.0, 0.0), (RAMP, LEVELS[0][0])]
     time = RAMP
     for index, (level, _) in enumerate(LEVELS):
         if index:
