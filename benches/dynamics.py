@@ -32,26 +32,31 @@ print(f"track_ms = {measure.tracking_error(wave['time'], wave['vbat'], wave['rst
 ipeak = measure.peak_current(wave["time"], wave["ivbat"], 0, stop)
 print(f"ipeak = {ipeak * 1e6:.5f}")
 
-# 1 us step from 100 mV above to 100 mV below the falling threshold, RST released. VBAT comes
-# down from vdd at 1 V/ms and holds above the threshold for 10 us, 100 us or 3 ms before the
-# step, since the row names no settling time; t_assert is the slowest of the three.
+# 1 us step from 100 mV above to 100 mV below the falling threshold, RST released. VBAT rises at
+# 1 V/ms to a start level, holds 2 ms, comes down at 1 V/ms and holds above the threshold for 10 us,
+# 100 us or 3 ms before the step, since the row names no settling time or history. The start levels
+# are the corner's own supply and 3.3 and 3.6 V: a longer descent leaves the pinch gate further from
+# its settled level at the step. t_assert is the slowest of all.
 high, low = falling + 0.1, falling - 0.1
-settle = up + 2e-3 + (vdd - high) * 1e-3
 delays = []
-for hold, label in ((10e-6, "10us"), (100e-6, "100us"), (3e-3, "3ms")):
-    step = settle + hold
-    stop = step + 300e-6
-    stimulus = (f"pwl(0 0 {up:.6g} {vdd} {up + 2e-3:.6g} {vdd} {settle:.6g} {high:.6g} "
-                f"{step:.6g} {high:.6g} {step + 1e-6:.6g} {low:.6g} {stop:.6g} {low:.6g})")
-    wave = die.run(f"step_{label}", stimulus, f"tran 1u {stop:.6g} 0 2u", code=code)
-    try:
-        delay = measure.assert_delay(wave["time"], wave["vbat"], wave["rst"], step)
-    except measure.MeasureError:
-        # Printed as the window's length, a lower bound, so that the row fails with a figure.
-        delay = stop - step
-        print(f"note: RST did not assert within {delay * 1e6:.0f} us of the step after a {label} hold; "
-              "t_assert is a lower bound")
-    print(f"t_assert_{label} = {delay * 1e6:.3f}")
-    delays.append(delay)
+for start in sorted({vdd, 3.3, 3.6}):
+    rise = start * 1e-3
+    settle = rise + 2e-3 + (start - high) * 1e-3
+    for hold, label in ((10e-6, "10us"), (100e-6, "100us"), (3e-3, "3ms")):
+        name = f"{label}_from_{start * 10:.0f}"
+        step = settle + hold
+        stop = step + 300e-6
+        stimulus = (f"pwl(0 0 {rise:.6g} {start} {rise + 2e-3:.6g} {start} {settle:.6g} {high:.6g} "
+                    f"{step:.6g} {high:.6g} {step + 1e-6:.6g} {low:.6g} {stop:.6g} {low:.6g})")
+        wave = die.run(f"step_{name}", stimulus, f"tran 1u {stop:.6g} 0 2u", code=code)
+        try:
+            delay = measure.assert_delay(wave["time"], wave["vbat"], wave["rst"], step)
+        except measure.MeasureError:
+            # Printed as the window's length, a lower bound, so that the row fails with a figure.
+            delay = stop - step
+            print(f"note: RST did not assert within {delay * 1e6:.0f} us of the step after a {label} hold "
+                  f"from {start} V; t_assert is a lower bound")
+        print(f"t_assert_{name} = {delay * 1e6:.3f}")
+        delays.append(delay)
 print(f"t_assert = {max(delays) * 1e6:.3f}")
 die.report_time()
