@@ -74,10 +74,11 @@ a fast fall for hundreds of microseconds.
 
 The pinch that is built now works as follows.
 
-* LEVEL sits two PMOS diodes (0.84/2) below VBAT over a 0.42/8 native sink. Once it passes a
-  5 V NMOS threshold, the drop device (0.63/2) pulls GATE to VSS. On a slow fall (100 V/s,
-  extracted detector) GATE passes 0.2 V at 2.07 V at tt, 2.06 V at ss_cold and 2.02 V at ff_hot,
-  160 to 245 mV above each corner's falling threshold; that level is the onset here. Both PMOS
+* LEVEL sits two PMOS diodes below VBAT over a native sink, each of four fingers (0.84/2 and
+  0.42/8), so that it follows a falling VBAT (see Assertion). Once it passes a 5 V NMOS
+  threshold, the drop device (0.63/2) pulls GATE to VSS. On a slow fall (100 V/s,
+  extracted detector) GATE passes 0.2 V at 2.07 V at tt, 2.06 V at ss_cold and 2.01 V at ff_hot,
+  160 to 240 mV above each corner's falling threshold; that level is the onset here. Both PMOS
   are of the same type as the pull-up's, so the onset moves with the trip over process and
   temperature.
 * TRIP enables the drop device. While RST is asserted the pinch is released whatever LEVEL does,
@@ -96,10 +97,10 @@ The pinch that is built now works as follows.
   lowest of the channel (Layout), so that it releases within microseconds of a step after a
   descent (Assertion).
 
-In the good state the pull-down is the leakage of the floor and the pinch device in series
-(0.4 nA at tt, 5 nA at ff and 70 C), and the pinch's own paths draw the load's current (1.9 nA at
-tt, 13 nA at ff and 70 C) and a few pA in the level chain. The attempts that led there, with the
-failure of each, are in the table of design failures below.
+In the good state the pull-down is the leakage of the floor and the pinch device in series (0.4 nA
+at tt, 5 nA at ff and 70 C), and the pinch's own paths draw the load's current (1.9 nA at tt, 13 nA
+at ff and 70 C) and the level chain's (about 0.5 nA at tt and 5 nA at ff and 70 C). The attempts
+that led there, with the failure of each, are in the table of design failures below.
 
 Threshold budget
 ----------------
@@ -323,8 +324,8 @@ Every variant run lies near one line: a higher onset gives GATE more time on the
 costs current between the rising threshold and the onset, and a stronger load costs current at
 every VBAT (1.9 nA at tt in the good state, against 0.9 nA). A 2.52/4 load with a 0.84/2 drop gave
 42.1 us and 11.1 nA at 2.1 V, over the iq_good_sweep row. Drawing the level chain together as
-well halved the wiring on LEVEL and SHIFT and gained 2 us, so it was not kept. Four mismatch
-samples of the built detector at ss_cold (``--samples 4``) gave 43.0 to 48.8 us, and their 3 ms
+well halved the wiring on LEVEL and SHIFT and gained 2 us, so it was not kept then. Four mismatch
+samples of that detector at ss_cold (``--samples 4``) gave 43.0 to 48.8 us, and their 3 ms
 holds 36.6 to 42.3 us. On a plain 1 V/ms fall at ss_cold, RST now passes half of VBAT 70 mV below
 the falling threshold, against 107 mV in the first drawing (one-off falls from 2.2 V).
 
@@ -333,6 +334,58 @@ and 32.5 nA at ff_hot and 70 C (26.6 nA), iq_good_sweep 9.03 nA at tt (4.42 nA),
 99.63, 98.13 and 88.63 % at tt, ss_cold and ff_hot (99.37, 96.73 and 87.30 %), and the model's
 noise estimate at the trip 99, 109 and 74 uV rms (71, 109 and 71 uV), with the chatter estimate
 still zero. Every other row of the sign-off holds as before.
+
+The dynamics bench first brought VBAT down from the corner's own supply only, which at ss_cold is
+2.2 V. A battery that comes down from 3.3 or 3.6 V is the same row's case, and there the step
+10 us after the descent took 74.3 and 76.3 us at ss_cold. The cause was LEVEL. On a fall the
+sink must carry off the charge that LEVEL's and SHIFT's capacitance to VSS gives up, and at ss
+and 0 C a single 0.42/8 sink (8.5 pA) hardly outran it at 1 V/ms. The diodes then carried almost
+nothing, and LEVEL lagged its settled level further the longer VBAT had been falling: 106 mV at
+the step after a descent from 3.3 V, against 35 mV from 2.2 V. The drop held GATE at 0.10 V
+instead of 0.23 V, the pinch device was still nearly off, and DET started 170 mV higher.
+
+The level chain now has four fingers of each device: the sink, both diodes, and the bias as two
+0.42/10, which carry within 20 % of four 0.42/20 at every corner. The current density, and so
+LEVEL's settled level and the onset, stay those of the single devices, while the sink carries
+four times the current (34 pA at ss and 0 C). LEVEL now lags by 20 mV at most. The chain draws
+about 0.5 nA at tt and 5 nA at ff and 70 C in the good state, which raises the supply current by
+0.38 and 3.9 nA (``iq``).
+
+.. list-table:: Slowest step at ss_cold after 1 V/ms descents from 2.2, 3.3 and 3.6 V, holds of 10 us, 100 us and 3 ms (``signoff sim signoff/vigil.toml dynamics``, extracted detector)
+   :header-rows: 1
+
+   * - Level chain
+     - From 2.2 V
+     - From 3.6 V
+     - After 3 ms
+   * - one finger of each device
+     - 44.4 us
+     - 76.3 us
+     - 37.9 us
+   * - four fingers, drawn where the single devices were
+     - 45.4 us
+     - 47.1 us
+     - 40.7 us
+   * - four fingers, the natives below their diodes (built)
+     - 43.8 us
+     - 44.6 us
+     - 40.3 us
+
+The first drawing of the fingers spread LEVEL's and SHIFT's tracks along the detector, 5.1 and
+7.1 fF to VSS against 2.6 and 3.7 fF before, and lengthened DET's to 12.1 fF. The built one places
+the bias and sink fingers under the diodes and GATE's devices under the mirror, which leaves 6.1 fF
+on LEVEL, 4.0 fF on SHIFT and 9.2 fF on DET. Nine other orders of the two rows and the capacitors,
+each extracted and run on the same steps, took 44.4 to 47.7 us from 3.6 V. The 3 ms holds lost
+2.4 us because the four sinks take more of FALL's charge at the step, which weakens the kick on DET.
+With the four sinks' sources on VSS the kick kept its charge, but the sag to 50 mV below the falling
+threshold at tt waited for LEVEL and took 47 us, so they stay on FALL.
+
+At tt and ff_hot the step takes 12.0 and 7.1 us, at ss and 70 C 13.2 us and at ff and 0 C 10.5 us,
+whatever the descent. Four mismatch samples at ss_cold (``--samples 4``) take 40.6 to 51.5 us. The
+slowest misses 50 us after descents from 3.3 and 3.6 V and takes 50.0 us from 2.2 V, so the row's
+margin of 5 us at the nominal corner is about the spread of mismatch. One-off 1 V/us sags at ss_cold
+to 100 mV below the falling threshold now assert after 73 us from 2.2 V and 104 us from 3.3 V,
+against 69 and 82 us before, for the same reason as the 3 ms holds.
 
 Deep brown-out
 --------------
@@ -665,8 +718,10 @@ tap ring on TA.
 The detector places its natives and NMOS in one row inside a VSS ring, with the floor and the
 pinch device side by side and the two stacked sense NMOS under the sense PMOS. Its PMOS sit in
 one n-well on VBAT, the pull-up resistor among them. GATE carries a few tenths of a nA at ss and
-0 C, so its devices (pinch, load, enable and the mirror at the n-well's end) sit together, and
-its track is the channel's lowest, beside the substrate ring and away from TRIP and FALL.
+0 C, so its devices (pinch, load and enable, with the mirror above them) sit together, and its
+track is the channel's lowest, beside the substrate ring and away from TRIP and FALL. The level
+chain's bias and sink fingers sit below its diodes, next to GATE's devices, which keeps LEVEL's
+and SHIFT's tracks short (see Assertion).
 
 The hysteresis pair is drawn with the detector's machinery: its three natives in one substrate
 row inside a VSS ring and RISE's capacitor above them, with a met2 track for each net. HB reaches
@@ -688,10 +743,10 @@ and 480 nA (2.45 nA at ss_cold, ``signoff run signoff/hysteresis.toml``).
      - 1239 um2
      - 252 fF, of which 105 fF on TA (77 fF to VSS, mostly n-well)
    * - detector
-     - 84.50 by 26.64 um
-     - 2251 um2
-     - 10.1 fF on DET, 27.9 fF on TA, 24.8 fF on SENSE, 4.5 fF on GATE (``signoff extract``, the
-       sum of the wiring capacitors on each net)
+     - 112.42 by 26.64 um
+     - 2994 um2
+     - 9.2 fF on DET, 33.6 fF on TA, 32.1 fF on SENSE, 4.4 fF on GATE, 24.2 fF on LEVEL
+       (``signoff extract``, the sum of the wiring capacitors on each net)
    * - hysteresis pair
      - 8.89 by 15.26 um
      - 136 um2
@@ -1207,6 +1262,27 @@ Design failures
      - The wide device ran at a quarter of the current density, which makes its drops fall faster
        with temperature.
      - Narrow fingers, whose density stays near the minimum cell's.
+   * - The assertion step after a 1 V/ms descent from 3.6 V took 76.3 us at ss_cold (74.3 us from
+       3.3 V), where the bench had descended from 2.2 V only (44.4 us).
+     - The level sink's 8.5 pA hardly outran what LEVEL's and SHIFT's capacitance to VSS gives up
+       at 1 V/ms, so LEVEL lagged 106 mV at the step and the drop held GATE near VSS.
+     - Four fingers of each level-chain device at the same current density, the natives below the
+       diodes: 44.6 us (see Assertion).
+   * - Two fingers of each level-chain device (one-off netlist, extracted detector of commit
+       8c5d100 with the fingers added): 45.3 us from 3.3 V at ss_cold.
+     - LEVEL still lagged 30 mV.
+     - Four fingers.
+   * - A node like FALL for the sink alone, with a 6 um capacitor to VBAT and a 0.42/20 native
+       diode, so that a descent pulls it below VSS and the sink speeds up (one-off netlists).
+     - A native sink starved after every rise, when the node sat 20 to 100 mV above VSS for
+       milliseconds (78 us from 2.2 V). A 5 V NMOS sink gave 37 us from 3.3 V, but held the node
+       about 0.2 V below VSS for a millisecond after a fall and raised the current at 2.1 V to
+       9.3 nA.
+     - Not built.
+   * - The four sink fingers with their sources on VSS, so that the kick keeps FALL's charge.
+     - The sag to 50 mV below the falling threshold at tt waited for LEVEL: 46.6 us against
+       23.6 us (stress bench), and 45.5 us for the step from 3.6 V at ss_cold.
+     - Not built.
 
 Threshold yield at the process extremes
 ---------------------------------------

@@ -157,10 +157,11 @@ sink currents within 15 %.
        of the assertion row.
      - Size the drop device for an onset near 2.04 V at tt, above the falling threshold at every
        corner (lowest at ss and 70 C).
-     - Two 0.84/2 diodes and a 0.63/2 drop against the 1.68/4 load put the onset (GATE through
-       0.2 V on a 100 V/s fall) at 2.07 V at tt, 2.06 V at ss_cold and 2.02 V at ff_hot, 160 to
-       245 mV above the falling threshold. The drop is enabled only once TRIP is high, so an onset
-       at the rising trip no longer matters. ``iq_sweep`` 9.03 nA at tt (iq_good_sweep), met.
+     - Two diodes of four 0.84/2 fingers and a 0.63/2 drop against the 1.68/4 load put the onset
+       (GATE through 0.2 V on a 100 V/s fall) at 2.07 V at tt, 2.06 V at ss_cold and 2.01 V at
+       ff_hot, 160 to 240 mV above the falling threshold. The drop is enabled only once TRIP is
+       high, so an onset at the rising trip no longer matters. ``iq_sweep`` 9.03 nA at tt
+       (iq_good_sweep), met.
    * - P3
      - medium
      - In the good state at 3.6 V, DET and TB sit near 2.8 V. After a fall to 1.8 V nothing
@@ -524,9 +525,13 @@ detector, trim array and hysteresis pair extracted.
    * - Y12
      - After a 1 V/ms descent and a 10 us hold, the step asserted RST in 123 us at ss_cold.
      - GATE drawn short and lowest, a 1.68/4 load, a 0.63/2 drop, no GATE capacitor.
-     - ``dynamics``: t_assert 44.4 us (extracted).
+     - ``dynamics``: 43.8 us from 2.2 V with Y14 (extracted).
    * - Y13
      - Leakage claimed from 2.0 V; the plot read each level's last sample, 1.3 uA on the next
        edge.
      - Statements follow the sweep from 2.1 V; the plot averages each level's last 2 ms.
      - Figure tests: last-sample spike.
+   * - Y14
+     - After a 1 V/ms descent from 3.6 V the step asserted RST in 76.3 us at ss_cold.
+     - Four fingers per level-chain device at equal density, so LEVEL follows the fall.
+     - ``dynamics`` from 2.2, 3.3 and 3.6 V: 44.6 us (extracted).

@@ -35,8 +35,8 @@ Xpinch HB GATE VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=2 ad=0.122 as=0.122 
 * 77 us at ss and 0 C, GATE having risen only to 0.13 V. At L = 4 it varies by 6 % from 0.9 to
 * 3.6 V, where L = 1 drew ten times more at 3.6 V.
 Xload VBAT GATE GATE VSS sky130_fd_pr__nfet_05v0_nvt w=1.68 l=4 ad=0.487 as=0.487 pd=3.94 ps=3.94
-* Mirror of the upper level diode, a few pA: takes GATE to VBAT in the window, which keeps the
-* onset sharp.
+* Mirror of one finger of the upper level diode, a few pA: takes GATE to VBAT in the window,
+* which keeps the onset sharp.
 Xsource GATE SHIFT VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * TRIP enables the drop, so the pinch stays released while RST is asserted. The rising trip
 * therefore never sees the pinch, and a fast power-up that lifts LEVEL cannot pinch the
@@ -45,31 +45,46 @@ Xsource GATE SHIFT VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as
 * and pinched the pull-down again at every trip near the onset.
 Xenable GATE TRIP DROP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * Drop 0.63/2: outweighs load and mirror once LEVEL passes its threshold. That puts the onset
-* (GATE through 0.2 V on a slow fall) at 2.07 V at tt, 2.06 V at ss and 0 C and 2.02 V at ff and
-* 70 C, 160 to 245 mV above the falling threshold. A wider drop lowers the onset and leaves GATE
+* (GATE through 0.2 V on a slow fall) at 2.07 V at tt, 2.06 V at ss and 0 C and 2.01 V at ff and
+* 70 C, 160 to 240 mV above the falling threshold. A wider drop lowers the onset and leaves GATE
 * less time to rise on a descent before the assertion row's step (0.84: 48.4 us at ss and 0 C
 * against 44.4 us); a narrower one raises the current between the rising threshold and the onset
 * (0.84: 7.2 nA at 2.1 V at tt against 9.0 nA). A short gate keeps LEVEL's capacitance to VSS
 * small, so that LEVEL follows a falling VBAT.
 Xdrop DROP LEVEL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.63 l=2 ad=0.183 as=0.183 pd=1.84 ps=1.84
 * GATE has no capacitor of its own. Its devices sit together and its track is the channel's
-* lowest: 4.5 fF of wiring, 0.26 fF of it to TRIP (18.3 and 6.3 fF when its track ran the
+* lowest: 4.4 fF of wiring, 0.26 fF of it to TRIP (18.3 and 6.3 fF when its track ran the
 * detector's length). A 3.9 fF capacitor to VSS, added while the enable still sat below the drop,
 * slowed the step after a descent by 5 us at ss and 0 C.
 
 * level, LEVEL two PMOS diodes below VBAT
-* Diodes 0.84/2 over a 0.42/8 sink set LEVEL for the drop's onset.
-Xshift1 SHIFT SHIFT VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
-Xshift2 LEVEL LEVEL SHIFT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* Sink 0.42/8, about 12 pA at ss and 0 C: outruns the charging current of LEVEL's
-* capacitance on a 1 V/ms ramp, so LEVEL stays at its DC level on slow ramps.
-* Its source is FALL, which rests at VSS, so a fast fall empties LEVEL too and the drop lets go of
-* GATE. At tt SHIFT follows and the mirror lifts GATE within a microsecond. Where VBAT is still
-* above the onset the diodes restore LEVEL within a few us. With LEVEL's coupled charge holding
-* the drop on, a sag to 50 mV below the falling threshold at tt waited over 60 us for the floor.
-Xsink LEVEL VSS FALL VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Each diode is four 0.84/2 fingers over a sink of four 0.42/8 fingers, which sets LEVEL for the
+* drop's onset. The sink carries 34 pA at ss and 0 C, so on a 1 V/ms fall it outruns what
+* LEVEL's and SHIFT's capacitance to VSS takes, and LEVEL lags its settled level by 20 mV at
+* most, however long the fall. With one finger of each (8.5 pA) the lag grew with the fall's
+* length, to 106 mV after a descent from 3.3 V, and the drop held GATE down at the step.
+Xshift1a SHIFT SHIFT VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xshift1b SHIFT SHIFT VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xshift1c SHIFT SHIFT VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xshift1d SHIFT SHIFT VBAT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xshift2a LEVEL LEVEL SHIFT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xshift2b LEVEL LEVEL SHIFT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xshift2c LEVEL LEVEL SHIFT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xshift2d LEVEL LEVEL SHIFT VBAT sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* The sink's source is FALL, which rests at VSS, so a fast fall empties LEVEL too and the drop
+* lets go of GATE. At tt SHIFT follows and the mirror lifts GATE within a microsecond. Where VBAT
+* is still above the onset the diodes restore LEVEL within a few us. With LEVEL's coupled charge
+* holding the drop on, a sag to 50 mV below the falling threshold at tt waited over 60 us for the
+* floor, and with the four fingers on VSS it took 47 us against 24 us.
+Xsink1 LEVEL VSS FALL VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xsink2 LEVEL VSS FALL VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xsink3 LEVEL VSS FALL VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xsink4 LEVEL VSS FALL VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * Keeps SHIFT, and so the mirror, biased down to VBAT = 0.9 V, where the two diodes starve.
-Xbias SHIFT VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Two 0.42/10 carry within 20 % of four 0.42/20, so SHIFT's current density stays as it was
+* with one finger of each device.
+Xbias1 SHIFT VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xbias2 SHIFT VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * LEVEL and SHIFT have their capacitors to VBAT, so both fall with VBAT and the drop lets go
 * at once. With 8 fF from LEVEL to VSS the pinch held for hundreds of us after a deep drop.
 Xclevel LEVEL VBAT sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
