@@ -1,15 +1,15 @@
 VIGIL power-on reset and undervoltage lockout
 =============================================
 
-VIGIL holds RST high while VBAT is too low for the microcontroller, releases it once VBAT passes
-a rising threshold trimmed to 2.00 V, and asserts it again when VBAT falls below the falling
-threshold. It has no reference, divider or bias branch. A PMOS pull-up chain and a native
-pull-down meet on one node. Once RST is released, the pull-down's pinch device turns off as VBAT
-rises past about 2.1 V. From 2.4 to 3.6 V the macro draws 3.6 to 3.8 nA at the typical corner and
-27 C, leakage and the small standing current of the pinch gate's native load, and at 2.1 V it
-draws 9.0 nA (extracted, the supply-current plot below). Between the rising threshold and 2.1 V,
-and inside the hysteresis window after a release, the pinch device still conducts and the supply
-current is higher. It runs from VBAT alone and needs no clock, enable or start-up circuit.
+VIGIL holds RST high while VBAT is too low for the microcontroller, releases it once VBAT passes a
+rising threshold trimmed to 2.00 V, and asserts it again when VBAT falls below the falling
+threshold. It has no reference or divider. A PMOS pull-up chain and a native pull-down
+meet on one node. Once RST is released, the pull-down's pinch device turns off as VBAT rises past
+about 2.1 V. From 2.4 to 3.6 V the macro draws 3.9 to 4.1 nA at the typical corner and 27 C, leakage
+and the small standing currents of the pinch gate's native load and the level chain, and at 2.1 V it
+draws 8.7 nA (extracted, the supply-current plot below). Between the rising threshold and 2.1 V, and
+inside the hysteresis window after a release, the pinch device still conducts and the supply current
+is higher. It runs from VBAT alone and needs no clock, enable or start-up circuit.
 
 The threshold is trimmed once, on the production tester at 27 C, through five static trim pins.
 The macro is built in the kit's 5 V (g5v0d10v5) and native devices with poly resistors and MIM
@@ -19,9 +19,10 @@ Every figure below names where it comes from. An extracted figure is from the si
 the detector, trim array and hysteresis pair simulated from their extracted layouts (capacitance
 only) and the filter and driver from their schematics with estimated wire loads. A schematic
 figure is from the schematics alone, and a model figure is from the threshold model with its
-parameters from block simulations at the same corner. The sign-off run is ``signoff run signoff/vigil.toml`` in the
-``.ci/run`` of commit f091a3f. Corners are tt (3.3 V, 27 C), ss_cold (slow, 2.2 V, 0 C, res and cap high)
-and ff_hot (fast, 3.6 V, 70 C, res and cap low).
+parameters from block simulations at the same corner. The sign-off run is
+``signoff run signoff/vigil.toml`` in the ``.ci/run`` of commit 5978fde. Corners are tt (3.3 V,
+27 C), ss_cold (slow, 2.2 V, 0 C, res and cap high) and ff_hot (fast, 3.6 V, 70 C, res and cap
+low).
 
 Pins
 ----
@@ -83,79 +84,79 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
      - Source
    * - Rising threshold
      - after trim, 0, 27 and 70 C
-     - 1.966
+     - 1.965
      - 2.000
      - 2.037
      - V
      - extracted
    * - Rising threshold under mismatch
      - after trim, ten dies per corner, 0 and 70 C
-     - 1.947
+     - 1.961
      -
-     - 2.035
+     - 2.042
      - V
      - extracted, 60 runs
    * - Hysteresis
      - after trim, 0, 27 and 70 C
      - 134.8
-     - 154.3
+     - 154.6
      - 226.3
      - mV
      - extracted
    * - Post-trim drift
      - 0 to 70 C
-     - 27.1
+     - 27.2
      - 56.2
-     - 71.3
+     - 71.4
      - mV
      - extracted
    * - Supply current, good state
      - 3.3 V, tt, 27 C
      -
-     - 3.70
+     - 4.08
      -
      - nA
      - extracted
    * - Supply current, good state
      - 3.6 V, 70 C
-     - 8.17
-     - 16.2
-     - 32.5
+     - 8.93
+     - 18.0
+     - 36.4
      - nA
      - extracted
    * - Supply current, good state
      - largest from 2.1 to 3.6 V, tt at 27 C and ff_hot at 70 C
      -
-     - 9.03
-     - 36.8
+     - 8.73
+     - 39.8
      - nA
      - extracted
    * - Peak supply current
      - 1 V/ms ramp up and down through the window
-     - 0.41
+     - 0.42
      - 0.58
-     - 0.87
+     - 0.85
      - uA
      - extracted
    * - RST assertion delay
      - 1 us step from 100 mV above to 100 mV below the falling threshold, 10 us to 3 ms after a
-       1 V/ms descent
+       1 V/ms descent from vdd, 3.3 V or 3.6 V
      - 7.1
-     - 11.8
-     - 44.4
+     - 12.0
+     - 44.6
      - us
      - extracted
    * - RST assertion delay
      - 1 V/us fall from 3.6 V to 0.9 V, from the falling threshold
      - 12.0
-     - 19.4
+     - 19.5
      - 35.0
      - us
      - extracted
    * - RST assertion delay
      - dip from vdd to 0.9 V at 1 V/us, held 60 us, from the falling threshold
      - 12.0
-     - 19.4
+     - 19.5
      - 35.2
      - us
      - extracted
@@ -183,9 +184,9 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
      - extracted
    * - RST error against VBAT
      - 1 V/ms power-up, 0.9 V to the rising threshold
-     - 0.05
      - 0.08
-     - 0.11
+     - 0.08
+     - 0.54
      - %
      - extracted
    * - RST error against VBAT
@@ -226,16 +227,16 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
      - model
    * - Threshold noise, referred to VBAT
      - 1 Hz to the filter's bandwidth, at the trip
-     - 74
-     - 99
+     - 66
+     - 68
      - 109
      - uV rms
      - model, an estimate from .noise
    * - Model against transistors
      - rising threshold after trim
-     - 0.73
-     - 0.73
-     - 5.25
+     - 0.78
+     - 0.78
+     - 5.24
      - mV
      - model and extracted
 
@@ -247,13 +248,13 @@ at 1 V/us as at 1 V/ms.
 
 A supply sag that stays above the falling threshold leaves RST low, whatever its slew. A fast sag
 from the good state to 100 mV below the falling threshold asserts RST within about 20 us at tt and
-10 us at ff_hot, but at the slow corner and 0 C only after 68 to 82 us, because the detector
-starts from its good-state level and the pinch releases slowly there (one-off 1 V/us sags from
-3.3 V and 2.2 V on the extracted detector). The assertion delay of the table holds for a step
-that comes 10 us, 100 us or 3 ms after VBAT has come down at 1 V/ms to 100 mV above the falling
-threshold, the slowest of the three. Within about 2 ms of a release at the slow
-corner and 0 C the output keeper has not latched yet, and the return of a sag of 0.8 V or more
-at 0.1 V/us lifts RST to about 20 % of VBAT for a few tens of microseconds (one-off sags).
+10 us at ff_hot, but at the slow corner and 0 C only after 73 to 104 us, because the detector starts
+from its good-state level and TA keeps the excess of the fall there (one-off 1 V/us sags from 3.3 V
+and 2.2 V on the extracted detector). The assertion delay of the table holds for a step that comes
+10 us, 100 us or 3 ms after VBAT has come down at 1 V/ms from vdd, 3.3 V or 3.6 V to 100 mV above
+the falling threshold, the slowest of all. Within about 2 ms of a release at the slow corner and 0 C
+the output keeper has not latched yet, and the return of a sag of 0.8 V or more at 0.1 V/us lifts
+RST to about 20 % of VBAT for a few tens of microseconds (one-off sags).
 
 The three plots below are drawn by ``doc/figures.py`` (``make figures``) from the run folders of
 that sign-off run: the trimmed trip against temperature at the three corners, the supply current
@@ -269,10 +270,10 @@ against VBAT on the two power-up ramps at tt.
 Threshold spread before trim
 ----------------------------
 
-Before trim, at 27 C and the nominal code 9, the rising threshold is 2.036 V at ss_cold, 2.000 V at
-tt and 1.971 V at ff_hot (extracted). Mismatch adds a sigma of 15.6 to 18.9 mV over the ten
+Before trim, at 27 C and the nominal code 9, the rising threshold is 2.035 V at ss_cold, 2.000 V at
+tt and 1.971 V at ff_hot (extracted). Mismatch adds a sigma of 11.2 to 12.8 mV over the ten
 dies at each corner of the sign-off's mismatch draw (extracted). The model, drawing the kit's threshold mismatch
-for every device that sets the trip, gives 19.0 mV at tt, 14.0 mV at ss_cold and 17.6 mV at
+for every device that sets the trip, gives 19.2 mV at tt, 14.2 mV at ss_cold and 17.5 mV at
 ff_hot. A sigma from ten dies has a 95 % range of about 0.7 to 1.8 times its value, so the two
 agree. The model's distribution of 3000 dies per corner is below, with the transistor dies marked
 under it, and the trimmed trips of the same dies over 0, 27 and 70 C on the right.
@@ -355,7 +356,7 @@ that the drawn blocks show between their drawn area and the same sum (``python3 
      - Area
      - From
    * - detector
-     - 2251 um2 (84.50 by 26.64 um)
+     - 2994 um2 (112.42 by 26.64 um)
      - drawn
    * - trim array
      - 1239 um2 (110.53 by 11.21 um)
@@ -364,13 +365,13 @@ that the drawn blocks show between their drawn area and the same sum (``python3 
      - 136 um2 (8.89 by 15.26 um)
      - drawn
    * - glitch filter
-     - 4,444 um2
-     - estimate, 2,619 um2 of device footprints times 1.70
+     - 5,064 um2
+     - estimate, 2,619 um2 of device footprints times 1.93
    * - output driver
-     - 36,543 um2
-     - estimate, 21,538 um2 of device footprints times 1.70
+     - 41,636 um2
+     - estimate, 21,538 um2 of device footprints times 1.93
    * - total
-     - 44,613 um2
+     - 51,069 um2
      - the drawn blocks and the estimates, without the wiring between blocks
 
 The driver's 12.8 pF of coupling capacitance from VBAT to RST and its resistor chains take most

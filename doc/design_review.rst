@@ -117,8 +117,8 @@ Second reading of the plan
        region.
      - A sweep of the settled current from 2.1 V, about 0.1 V above the rising threshold, to
        3.6 V.
-     - Project rows iq_good_sweep and iq_good_sweep_hot (``iq_sweep``). Fixed: 9.03 nA at tt and
-       36.8 nA at ff_hot and 70 C, both at 2.1 V (extracted, clean-clone run of commit f091a3f).
+     - Project rows iq_good_sweep and iq_good_sweep_hot (``iq_sweep``). Fixed: 8.73 nA at tt and
+       39.8 nA at ff_hot and 70 C, both at 2.1 V (extracted, clean-clone run of commit 5978fde).
        Below 2.1 V the current is not swept.
 
 Review of the reworked pinch
@@ -148,8 +148,9 @@ sink currents within 15 %.
      - At least 0.2 nA of gate pull-up at ss and 0 C, and at most 0.4 fF from the gate to VBAT.
      - GATE is lifted by a native load with its gate on its source (1.68/4, 0.29 nA at ss and 0 C
        at any VBAT), with the mirror only for the window, and has no capacitor of its own (see Y12).
-       ``dynamics`` (t_assert, after 10 us, 100 us and 3 ms holds that follow a 1 V/ms descent)
-       44.4 us at ss_cold, met. ``stress`` (t_assert_deep) open, see repair 4.
+       ``dynamics`` (t_assert, after 10 us, 100 us and 3 ms holds that follow 1 V/ms descents
+       from vdd, 3.3 and 3.6 V) 44.6 us at ss_cold, met (Y14). ``stress`` (t_assert_deep) open,
+       see repair 4.
    * - P2
      - medium
      - The two-diode onset lies at 2.19 V at tt with a 0.42/20 drop device, where the floor still
@@ -160,7 +161,7 @@ sink currents within 15 %.
      - Two diodes of four 0.84/2 fingers and a 0.63/2 drop against the 1.68/4 load put the onset
        (GATE through 0.2 V on a 100 V/s fall) at 2.07 V at tt, 2.06 V at ss_cold and 2.01 V at
        ff_hot, 160 to 240 mV above the falling threshold. The drop is enabled only once TRIP is
-       high, so an onset at the rising trip no longer matters. ``iq_sweep`` 9.03 nA at tt
+       high, so an onset at the rising trip no longer matters. ``iq_sweep`` 8.73 nA at tt
        (iq_good_sweep), met.
    * - P3
      - medium
@@ -437,7 +438,7 @@ Threshold yield and brown-outs
 
 A review of the built macro (clean clone of commit 848f943) found the faults below. Each line
 names the change and the run that now covers it. Figures marked extracted come from
-``signoff run signoff/vigil.toml`` in the ``.ci/run`` of commit f091a3f on a clean clone, with the
+``signoff run signoff/vigil.toml`` in the ``.ci/run`` of commit 5978fde on a clean clone, with the
 detector, trim array and hysteresis pair extracted.
 
 .. list-table::
@@ -458,24 +459,24 @@ detector, trim array and hysteresis pair extracted.
        balance, so its hysteresis agrees with the transistors. ``make mismatch-wide`` draws 30 dies
        per corner on another seed.
      - ``model`` (model_yield, model_hyst_agreement) and ``make mismatch-wide`` (design notes).
-       Open: 99.63, 98.13 and 88.63 % at tt, ss_cold and ff_hot; every die trims and at most 0.07 %
+       Open: 99.60, 97.90 and 88.23 % at tt, ss_cold and ff_hot; every die trims and at most 0.03 %
        leave the threshold window, so the losses are the hysteresis window. Hysteresis agreement
-       0.03, 4.62 and 1.84 mV (extracted).
+       0.30, 4.62 and 1.87 mV (extracted).
    * - Y2
      - Five bits on a base at 21 mV reach about 245 mV against 194 mV of corner spread and
        3 sigma of mismatch, so fast dies fall beyond the reach.
      - Trim cells of three 0.42/0.84 fingers per device. The corner spread at 27 C fell from 192 to
        65 mV and the cells' mismatch by half. Two reviewed plans for a wider trim were not built
        (the two reviews above).
-     - ``threshold`` (vth_rise_mismatch): 60 runs in 1.947 to 2.035 V, every die trimmed at codes 4
-       to 16 (extracted). The model's trim serves all 3000 dies at every corner. The largest step is
+     - ``threshold`` (vth_rise_mismatch): 60 runs in 1.961 to 2.042 V, every die trimmed at codes 4
+       to 15 (extracted). The model's trim serves all 3000 dies at every corner. The largest step is
        21.2 mV against the 20 mV design target (pending).
    * - Y3
      - The trip's slope moves with the code, so the slow die trimmed to code 23 drifted 77 mV over
        0 to 70 C.
      - The slow die now trims to code 13, but the larger cells' lower current density made the
        slope more negative at every code.
-     - ``drift``. Open: 56.2, 71.3 and 27.1 mV at tt, ss_cold and ff_hot against the 30 mV target
+     - ``drift``. Open: 56.2, 71.4 and 27.2 mV at tt, ss_cold and ff_hot against the 30 mV target
        (drift_corners on the pending list). The design notes give the analysis that bounds it.
    * - Y4
      - After a 1 V/us fall from 3.6 V to 0.9 V at ss_cold DET was stranded 0.8 V above VBAT and
@@ -483,14 +484,14 @@ detector, trim array and hysteresis pair extracted.
      - FALL, coupled to VBAT, goes below VSS on a fast fall and a native empties DET and TB into
        it. The output stage sinks the filter's current at 0.9 V (2/0.5 NMOS and a native beside
        it), and a native follower lifts RST as soon as HYS rises.
-     - ``stress`` (t_assert_deep). Met: 19.4, 35.0 and 12.0 us (extracted).
+     - ``stress`` (t_assert_deep). Met: 19.5, 35.0 and 12.0 us (extracted).
    * - Y5
      - A dip to 0.9 V held 100 us at ss and 0 C never asserted, and on the return RST rose to 66 %
        of VBAT, a runt.
      - The repairs of Y4, and the stress bench's dips of 5, 20 and 60 us with the runt measurement
        ``vigil.measure.runts`` (pytest cases for a clean pulse, no pulse, a runt and a missing
        waveform).
-     - ``stress`` (dip_assert, runts). Met: dip_assert 19.4, 35.2 and 12.0 us, no runt at any
+     - ``stress`` (dip_assert, runts). Met: dip_assert 19.5, 35.2 and 12.0 us, no runt at any
        corner (extracted).
    * - Y6
      - Fast falls emptied DET, so sags inside the window reset the die.
@@ -510,14 +511,14 @@ detector, trim array and hysteresis pair extracted.
    * - Y9
      - CI took 1332 s on a shared machine against the 835 s on record and the 30-minute aim.
      - Each bench prints its ngspice runs and CPU time, and ``.ci/run`` prints its wall time.
-     - Met. The ``.ci/run`` of commit f091a3f on a clean clone printed 1283 s of wall time on
-       8 cores with nothing else running (834 s in the specification's benches, 283 s in the
+     - Met. The ``.ci/run`` of commit 5978fde on a clean clone printed 1447 s of wall time on
+       8 cores with nothing else running (957 s in the specification's benches, 330 s in the
        faults), against the 1800 s aim; the run of commit e45ba96 had printed 1920 s.
    * - Y10
      - Good-state current of 2.59 nA against the 2 nA stretch row.
      - No change to the pinch for it. The natives added for the brown-outs leak a few tenths of a
        nA, and the load widened for Y12 draws 0.9 nA more.
-     - ``iq``. Stretch row missed: 3.70 nA at tt (extracted).
+     - ``iq``. Stretch row missed: 4.08 nA at tt (extracted).
    * - Y11
      - A 1 V/us power-up to 1.95 V released RST at ss_cold.
      - The leg's gate rises with VBAT through a capacitor, and the leg takes DET's coupled charge.
