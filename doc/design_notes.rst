@@ -373,8 +373,8 @@ about 0.5 nA at tt and 5 nA at ff and 70 C in the good state, which raises the s
 
 The first drawing of the fingers spread LEVEL's and SHIFT's tracks along the detector, 5.1 and
 7.1 fF to VSS against 2.6 and 3.7 fF before, and lengthened DET's to 12.1 fF. The built one places
-the bias and sink fingers under the diodes and GATE's devices under the mirror, which leaves 6.1 fF
-on LEVEL, 4.0 fF on SHIFT and 9.2 fF on DET. Nine other orders of the two rows and the capacitors,
+GATE's devices under the mirror and the bias and sink fingers after them, the bias under the
+diodes, which leaves 6.1 fF on LEVEL, 4.0 fF on SHIFT and 9.2 fF on DET. Nine other orders of the two rows and the capacitors,
 each extracted and run on the same steps, took 44.4 to 47.7 us from 3.6 V. The 3 ms holds lost
 2.4 us because the four sinks take more of FALL's charge at the step, which weakens the kick on DET.
 With the four sinks' sources on VSS the kick kept its charge, but the sag to 50 mV below the falling
@@ -720,8 +720,8 @@ pinch device side by side and the two stacked sense NMOS under the sense PMOS. I
 one n-well on VBAT, the pull-up resistor among them. GATE carries a few tenths of a nA at ss and
 0 C, so its devices (pinch, load and enable, with the mirror above them) sit together, and its
 track is the channel's lowest, beside the substrate ring and away from TRIP and FALL. The level
-chain's bias and sink fingers sit below its diodes, next to GATE's devices, which keeps LEVEL's
-and SHIFT's tracks short (see Assertion).
+chain's bias and sink fingers follow GATE's devices from below the diodes, which keeps LEVEL's and
+SHIFT's tracks short (see Assertion).
 
 The hysteresis pair is drawn with the detector's machinery: its three natives in one substrate
 row inside a VSS ring and RISE's capacitor above them, with a met2 track for each net. HB reaches

@@ -402,7 +402,7 @@ DETECTOR = [
     ("kick", "native", 0.42, 8.0, ("HA", "VSS", "FALL", "VSS")),
     ("restore", "native", 0.42, 1.0, ("FALL", "FALL", "VSS", "VSS")),
     # The pinch gate's devices sit together below its mirror, so that GATE's track is short, and
-    # the level chain's natives below its diodes
+    # the level chain's natives follow them from below its diodes
     ("floor", "native", 2.0, 1.0, ("HA", "VSS", "HB", "VSS")),
     ("pinch", "native", 0.42, 2.0, ("HB", "GATE", "VSS", "VSS")),
     ("load", "native", 1.68, 4.0, ("VBAT", "GATE", "GATE", "VSS")),
