@@ -252,9 +252,9 @@ from the good state to 100 mV below the falling threshold asserts RST within abo
 from its good-state level and TA keeps the excess of the fall there (one-off 1 V/us sags from 3.3 V
 and 2.2 V on the extracted detector). The assertion delay of the table holds for a step that comes
 10 us, 100 us or 3 ms after VBAT has come down at 1 V/ms from vdd, 3.3 V or 3.6 V to 100 mV above
-the falling threshold, the slowest of all. Within about 2 ms of a release at the slow corner and 0 C
-the output keeper has not latched yet, and the return of a sag of 0.8 V or more at 0.1 V/us lifts
-RST to about 20 % of VBAT for a few tens of microseconds (one-off sags).
+the falling threshold, the slowest of all. Within about 3.5 ms of a release at the slow corner and
+0 C the output keeper has not latched yet, and the return of a sag of 0.3 V or more, at 1 V/us or
+0.1 V/us, lifts RST to 11 to 26 % of VBAT for a few tens of microseconds (one-off sags).
 
 The three plots below are drawn by ``doc/figures.py`` (``make figures``) from the run folders of
 that sign-off run: the trimmed trip against temperature at the three corners, the supply current

@@ -536,3 +536,7 @@ detector, trim array and hysteresis pair extracted.
      - After a 1 V/ms descent from 3.6 V the step asserted RST in 76.3 us at ss_cold.
      - Four fingers per level-chain device at equal density, so LEVEL follows the fall.
      - ``dynamics`` from 2.2, 3.3 and 3.6 V: 44.6 us (extracted).
+   * - Y15
+     - Datasheet: keeper unlatched for 2 ms; 0.8 V sags lift RST to 20 %.
+     - The sentence takes keeper_rearm's figures: 3.5 ms, 0.3 V sags at 1 or 0.1 V/us, 11 to 26 %.
+     - keeper_rearm (pending), one-off sags; no bench.
