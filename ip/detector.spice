@@ -117,26 +117,22 @@ Xoutnative TRIP SENSE VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=16 ad=0.122 a
 * 0.42/8: leaks only 0.24 nA at tt and 2.6 nA at ff and 70 C at Vgs = 0 in the good state, and
 * still carries about 0.2 uA at ss and 0 C with FALL half a volt down.
 Xkick HA VSS FALL VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* 12 by 12 um: takes the charge of DET, TB and the trim cells' inner nodes on a fall, so that DET
-* lands near its good-state level at the new VBAT, where the pull-up and the floor decide. At ss and
-* 0 C 13 um left DET below the sense switching point after a sag from 3.3 V into the window, and
-* the macro reset.
-Xcfall VBAT FALL sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* Native diode 0.42/4: returns FALL within a few tens of us after a rise, and leaks only 0.05 nA
-* at ss and 0 C with FALL 0.1 V below VSS, so the kick carries most of a 10 V/ms fall too. At
-* 0.42/1 (1.6 nA) it took nearly all of such a fall, and DET and TB kept its charge. At 0.42/8 the
-* kick's and sinks' leakage held FALL 27 mV above VSS, which starved the level sinks and lowered the
-* onset, and the step 3 ms after a descent at ss and 0 C took 45 us against 37 us.
-Xrestore FALL FALL VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 7.5 by 7.5 um, about the capacitance of DET and TB together, so that DET follows a fast fall
+* volt for volt and lands near its good-state level at the new VBAT, where the pull-up and the
+* floor decide. At ss and 0 C 9.5 um left DET below the sense switching point after sags inside
+* the window, and the macro reset.
+Xcfall VBAT FALL sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+* Native diode 0.42/1: returns FALL at once after a rise, and its 0.6 nA of leakage at ss and 0 C
+* outruns the 0.1 nA that a 1 V/ms fall draws through the capacitor.
+Xrestore FALL FALL VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * start-up capacitors, each to the rail its node starts at
 * DET has none beyond its junctions, to keep its charge and the assertion time down.
 * 2 by 2 um (8 fF) each, several times the gate load of the node it holds.
 Xcdetb VBAT SENSE sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Xctrip TRIP VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* TA: about 0.95 pF, twelve times the trim array's 77 fF to VSS, so that TA follows a falling VBAT
-* within tens of mV instead of emptying its well charge through the pull-up into DET. At 310 fF TA
-* stayed 250 mV high after a 10 V/ms descent from 3.6 V.
-Xcta VBAT TA sky130_fd_pr__cap_mim_m3_1 w=21.7 l=21.7
+* TA: 310 fF, four times the trim array's 77 fF to VSS, so that TA follows a falling VBAT
+* instead of emptying its well charge through the pull-up into DET
+Xcta VBAT TA sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 
 .ends detector

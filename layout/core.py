@@ -400,7 +400,7 @@ DETECTOR = [
     ("head", "native", 2.0, 2.0, ("VBAT", "VBAT", "TOP", "VSS")),
     ("outn", "nmos", 2.0, 0.5, ("TRIP", "SENSE", "VSS", "VSS")),
     ("kick", "native", 0.42, 8.0, ("HA", "VSS", "FALL", "VSS")),
-    ("restore", "native", 0.42, 4.0, ("FALL", "FALL", "VSS", "VSS")),
+    ("restore", "native", 0.42, 1.0, ("FALL", "FALL", "VSS", "VSS")),
     # The pinch gate's devices sit together below its mirror, so that GATE's track is short, and
     # the level chain's natives follow them from below its diodes
     ("floor", "native", 2.0, 1.0, ("HA", "VSS", "HB", "VSS")),
@@ -429,10 +429,10 @@ DETECTOR = [
     ("shift2d", "pmos", 0.84, 2.0, ("LEVEL", "LEVEL", "SHIFT", "VBAT")),
     ("clevel", "mim", 1.4, 1.4, ("LEVEL", "VBAT")),
     ("cshift", "mim", 2.0, 2.0, ("SHIFT", "VBAT")),
-    ("cta", "mim", 21.7, 21.7, ("VBAT", "TA")),
+    ("cta", "mim", 12.5, 12.5, ("VBAT", "TA")),
     ("cdetb", "mim", 2.0, 2.0, ("VBAT", "SENSE")),
     ("ctrip", "mim", 2.0, 2.0, ("TRIP", "VSS")),
-    ("cfall", "mim", 12.0, 12.0, ("VBAT", "FALL")),
+    ("cfall", "mim", 7.5, 7.5, ("VBAT", "FALL")),
 ]
 DETECTOR_PORTS = ["VBAT", "VSS", "TRIP", "TA", "TB", "HA", "HB"]
 # GATE carries a few tenths of a nA at ss and 0 C, so its track is the channel's lowest, beside the
