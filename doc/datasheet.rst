@@ -147,6 +147,14 @@ greatest over the three corners (and over 0, 27 and 70 C where the conditions sa
      - us
      - extracted
    * - RST assertion delay
+     - the same step 10 us after a 10 V/ms to 1 V/us descent; at the slow corner and 0 C it fails
+       the 50 us limit
+     - 7.2
+     - 13.6
+     - 119.5
+     - us
+     - extracted
+   * - RST assertion delay
      - 1 V/us fall from 3.6 V to 0.9 V, from the falling threshold
      - 12.0
      - 19.5
@@ -250,9 +258,12 @@ A supply sag that stays above the falling threshold leaves RST low, whatever its
 from the good state to 100 mV below the falling threshold asserts RST within about 20 us at tt and
 10 us at ff_hot, but at the slow corner and 0 C only after 73 to 104 us, because the detector starts
 from its good-state level and TA keeps the excess of the fall there (one-off 1 V/us sags from 3.3 V
-and 2.2 V on the extracted detector). The assertion delay of the table holds for a step that comes
-10 us, 100 us or 3 ms after VBAT has come down at 1 V/ms from vdd, 3.3 V or 3.6 V to 100 mV above
-the falling threshold, the slowest of all. Within about 3.5 ms of a release at the slow corner and
+and 2.2 V on the extracted detector). The first assertion delay of the table holds for a step that
+comes 10 us, 100 us or 3 ms after VBAT has come down at 1 V/ms from vdd, 3.3 V or 3.6 V to 100 mV
+above the falling threshold. At the slow corner and 0 C the step fails when it comes within 10 us
+of a descent faster than 1 V/ms, taking 68.3 to 119.5 us (the second row, ``signoff sim
+signoff/vigil.toml dynamics`` on commit 4d6b2e7), and after a 100 us hold it asserts in about
+41 us. At every other corner and temperature run it asserts within 16 us at any descent rate. Within about 3.5 ms of a release at the slow corner and
 0 C the output keeper has not latched yet, and the return of a sag of 0.3 V or more, at 1 V/us or
 0.1 V/us, lifts RST to 11 to 26 % of VBAT for a few tens of microseconds (one-off sags).
 

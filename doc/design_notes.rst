@@ -387,6 +387,76 @@ margin of 5 us at the nominal corner is about the spread of mismatch. One-off 1 
 to 100 mV below the falling threshold now assert after 73 us from 2.2 V and 104 us from 3.3 V,
 against 69 and 82 us before, for the same reason as the 3 ms holds.
 
+VBAT may come down at any rate from 1 V/us to 1 V/s, so the dynamics bench also steps 10 us and
+100 us after descents at 10 V/ms, 0.1 V/us and 1 V/us from vdd, 3.3 V and 3.6 V. At ss_cold those
+steps take 68.3 to 119.5 us, while tt and ff_hot take 13.6 and 7.2 us, ss_cold at 70 C 13.3 us and
+ff_hot at 0 C 15.1 us (``signoff sim signoff/vigil.toml dynamics`` on commit 4d6b2e7, with
+``--at temp=70`` and ``--at temp=0`` for the last two). The waveforms show three stores of charge
+that a fall leaves behind: DET and TB, TA's 90 fF to VSS (the trim array's n-well and its
+wiring), and the trim cells' inner nodes, whose pull devices have their gates on VSS. A descent at
+1 V/ms gives the pinched pull-down's leakage a millisecond or more to carry that charge off. After
+a faster one only the floor, under 1 nA, takes it through DET once the pinch has let go, about
+100 us for the fall from 3.6 V. At 10 V/ms the kick hardly acts, because the 1.1 nA that such a
+fall draws through its capacitor goes through the 0.42/1 restore diode instead (1.6 nA at ss and
+0 C with FALL 0.1 V down, a one-deck ``.op``). At 1 V/us the kick takes DET down with VBAT, but
+TA, left 250 mV high, and the cell nodes refill DET within a few microseconds (DET 1.23 V at the
+step against 0.99 V after a 1 V/ms descent).
+
+.. list-table:: Step 10 us after a descent at ss_cold, code 13 (one-off runs of the extracted core, the other blocks as in sign-off, none built)
+   :header-rows: 1
+
+   * - Detector
+     - 10 V/ms from 3.6 V
+     - 1 V/us from 3.6 V
+     - 10 V/ms from 2.2 V
+     - 1 V/us from 2.2 V
+   * - built: 310 fF on TA, restore 0.42/1, kick capacitor 7.5 um
+     - 119.5 us
+     - 118.7 us
+     - 68.3 us
+     - 72.0 us
+   * - TA's capacitor five times larger
+     - 78.9 us
+     - 77.1 us
+     - 60.7 us
+     -
+   * - restore 0.42/4
+     - 73.7 us
+     - 114.4 us
+     - 63.2 us
+     -
+   * - both
+     - 31.6 us
+     - 72.2 us
+     - 55.5 us
+     -
+   * - kick capacitor 12 um, restore 0.42/8
+     - 17.1 us
+     - 51.6 us
+     - 45.1 us
+     - 49.1 us
+   * - and TA's capacitor three times larger
+     - 15.9 us
+     - 15.2 us
+     - 39.1 us
+     - 42.6 us
+   * - the same with restore 0.42/4 (dynamics bench)
+     - 15.7 us
+     - 14.8 us
+     - 28.8 us
+     - 36.5 us
+
+The last two rows were drawn and run through the benches. With the 0.42/8 diode the kick's and
+the level sinks' leakage held FALL 27 mV above VSS, the onset came down towards the window, and
+the step 3 ms after a descent took 44.3 us at ss_cold. With the 0.42/4 diode (commit 7a8f9ac, TA's
+capacitor one 21.7 um MIM) t_assert was 36.5, 11.0 and 7.2 us at ss_cold, tt and ff_hot and the
+sags bench found no false reset, but in the ``.ci/run`` of commit 2983184 the plateau reached
+100 % at ff_hot (a 1 V/us power-up that stops below the rising threshold released RST) and
+model_yield at ff_hot fell from 88.23 to 82.9 %. That detector was taken back, and the step after
+a fast descent at ss_cold stays on the pending list under t_assert. A kick capacitor of 13 um met
+the steps with more margin but reset the die at ss_cold on a 1 V/us sag from 3.3 V to 30 mV above
+the falling threshold.
+
 Deep brown-out
 --------------
 
@@ -1283,6 +1353,19 @@ Design failures
      - The sag to 50 mV below the falling threshold at tt waited for LEVEL: 46.6 us against
        23.6 us (stress bench), and 45.5 us for the step from 3.6 V at ss_cold.
      - Not built.
+   * - The assertion step 10 us after a descent faster than 1 V/ms takes 68.3 to 119.5 us at
+       ss_cold.
+     - The fall leaves charge on DET and TB, on TA and on the trim cells' inner nodes, and the
+       0.42/1 restore diode takes a 10 V/ms fall's current from the kick.
+     - Not closed. Pending under t_assert (see Assertion).
+   * - TA's capacitor 21.7 um, the kick capacitor 12 um and a 0.42/8 restore diode.
+     - Leakage held FALL 27 mV above VSS and lowered the onset; the step 3 ms after a descent took
+       44.3 us at ss_cold.
+     - Restore diode 0.42/4.
+   * - The same with a 0.42/4 restore diode (commit 7a8f9ac): t_assert 36.5 us at ss_cold.
+     - The plateau reached 100 % at ff_hot and model_yield at ff_hot fell to 82.9 % (``.ci/run`` of
+       commit 2983184).
+     - Not kept.
 
 Threshold yield at the process extremes
 ---------------------------------------

@@ -540,3 +540,7 @@ detector, trim array and hysteresis pair extracted.
      - Datasheet: keeper unlatched for 2 ms; 0.8 V sags lift RST to 20 %.
      - The sentence takes keeper_rearm's figures: 3.5 ms, 0.3 V sags at 1 or 0.1 V/us, 11 to 26 %.
      - keeper_rearm (pending), one-off sags; no bench.
+   * - Y16
+     - A 1 us step 10 us after a 10 V/ms to 1 V/us descent asserts RST in 119.5 us at ss_cold.
+     - Larger TA and kick capacitors met it but broke the plateau at ff_hot; not kept.
+     - ``dynamics`` at every rate; t_assert pending.

@@ -61,6 +61,7 @@ each figure with its source.
 | vth_rise_mismatch: 10 samples at 0 and 70 C | 1.94 to 2.06 V | | 60 runs in 1.961 to 2.042 V | met | extracted |
 | hysteresis: after trim, 0, 27, 70 C | 100 to 250 mV | 141 to 196 mV | 135 to 226 mV | met | extracted |
 | t_assert: assertion after the 1 us step, 10 us, 100 us and 3 ms after 1 V/ms descents from vdd, 3.3 V and 3.6 V | at most 50 us | 12.0 us | 44.6 us (ss_cold) | met | extracted |
+| t_assert: the same step 10 us and 100 us after 10 V/ms, 0.1 V/us and 1 V/us descents (commit 4d6b2e7, signoff sim) | at most 50 us | 13.6 us | 119.5 us (ss_cold) | not met, pending | extracted |
 | track_us: RST error, 1 V/us | at most 10 % | 7.5 % | 8.4 % (ff_hot) | met | extracted |
 | track_ms: RST error, 1 V/ms | at most 10 % | 0.08 % | 0.54 % (ff_hot) | met | extracted |
 | model_agreement: post-trim rising threshold, model against transistors | at most 15 mV | 0.78 mV | 5.24 mV (ss_cold, for the record) | met | model and extracted |
