@@ -263,8 +263,8 @@ comes 10 us, 100 us or 3 ms after VBAT has come down at 1 V/ms from vdd, 3.3 V o
 above the falling threshold. At the slow corner and 0 C the step fails when it comes within 10 us
 of a descent faster than 1 V/ms, taking 68.3 to 119.5 us (the second row, ``signoff sim
 signoff/vigil.toml dynamics`` on commit 4d6b2e7), and after a 100 us hold it asserts in about
-41 us. At every other corner and temperature run it asserts within 16 us at any descent rate. Within about 3.5 ms of a release at the slow corner and
-0 C the output keeper has not latched yet, and the return of a sag of 0.3 V or more, at 1 V/us or
+41 us. At every other corner and temperature run it asserts within 16 us at any descent rate.
+Within about 3.5 ms of a release at the slow corner and 0 C the output keeper has not latched yet, and the return of a sag of 0.3 V or more, at 1 V/us or
 0.1 V/us, lifts RST to 11 to 26 % of VBAT for a few tens of microseconds (one-off sags).
 
 The three plots below are drawn by ``doc/figures.py`` (``make figures``) from the run folders of

@@ -402,7 +402,7 @@ fall draws through its capacitor goes through the 0.42/1 restore diode instead (
 TA, left 250 mV high, and the cell nodes refill DET within a few microseconds (DET 1.23 V at the
 step against 0.99 V after a 1 V/ms descent).
 
-.. list-table:: Step 10 us after a descent at ss_cold, code 13 (one-off runs of the extracted core, the other blocks as in sign-off, none built)
+.. list-table:: Step 10 us after a descent at ss_cold, code 13 (one-off runs of the extracted core with the other blocks as in sign-off, and the dynamics bench for the last row)
    :header-rows: 1
 
    * - Detector
@@ -410,7 +410,7 @@ step against 0.99 V after a 1 V/ms descent).
      - 1 V/us from 3.6 V
      - 10 V/ms from 2.2 V
      - 1 V/us from 2.2 V
-   * - built: 310 fF on TA, restore 0.42/1, kick capacitor 7.5 um
+   * - as built: 310 fF on TA, restore 0.42/1, kick capacitor 7.5 um
      - 119.5 us
      - 118.7 us
      - 68.3 us
@@ -446,7 +446,8 @@ step against 0.99 V after a 1 V/ms descent).
      - 28.8 us
      - 36.5 us
 
-The last two rows were drawn and run through the benches. With the 0.42/8 diode the kick's and
+The detectors of the last two rows were also drawn and run through the benches, and neither is
+kept. With the 0.42/8 diode the kick's and
 the level sinks' leakage held FALL 27 mV above VSS, the onset came down towards the window, and
 the step 3 ms after a descent took 44.3 us at ss_cold. With the 0.42/4 diode (commit 7a8f9ac, TA's
 capacitor one 21.7 um MIM) t_assert was 36.5, 11.0 and 7.2 us at ss_cold, tt and ff_hot and the
